@@ -1,0 +1,170 @@
+# ---------------------------------------------------------------------------
+# sky130a.py: SKY130 layers, rules and device facts
+# ---------------------------------------------------------------------------
+
+NAME      = "sky130A"
+FAMILY    = "sky130"
+DBU       = 0.001
+GRID      = 0.005
+
+# ---------------------------------------------------------------------------
+# GDS layers (layer, datatype)
+# ---------------------------------------------------------------------------
+
+LAYERS = {
+    "dnwell": (64, 18),
+    "nwell":  (64, 20),
+    "diff":   (65, 20),
+    "tap":    (65, 44),
+    "poly":   (66, 20),
+    "licon":  (66, 44),
+    "npc":    (95, 20),
+    "nsdm":   (93, 44),
+    "psdm":   (94, 20),
+    "hvi":    (75, 20),
+    "li":     (67, 20),
+    "mcon":   (67, 44),
+    "met1":   (68, 20),
+    "via":    (68, 44),
+    "met2":   (69, 20),
+    "via2":   (69, 44),
+    "met3":   (70, 20),
+    "via3":   (70, 44),
+    "met4":   (71, 20),
+    "capm":   (89, 44),
+}
+
+LABELS = {
+    "li":   (67, 5),
+    "met1": (68, 5),
+    "met2": (69, 5),
+    "met3": (70, 5),
+    "met4": (71, 5),
+}
+
+# ---------------------------------------------------------------------------
+# Cuts: size, spacing, enclosure by the lower and upper layer (um)
+# ---------------------------------------------------------------------------
+
+CUTS = {
+    #          layer    size  space  lower   low_enc  upper   up_enc
+    "licon": ("licon", 0.17, 0.17,  None,   0.06,    "li",   0.08),
+    "mcon":  ("mcon",  0.17, 0.19,  "li",   0.00,    "met1", 0.06),
+    "via":   ("via",   0.15, 0.17,  "met1", 0.085,   "met2", 0.085),
+    "via2":  ("via2",  0.20, 0.20,  "met2", 0.085,   "met3", 0.065),
+    "via3":  ("via3",  0.20, 0.20,  "met3", 0.09,    "met4", 0.065),
+}
+
+# ---------------------------------------------------------------------------
+# Rules (um); high-voltage values where the kit has them
+# ---------------------------------------------------------------------------
+
+RULES = {
+    # diffusion and taps
+    "diff_width":          0.29,
+    "diff_space":          0.30,
+    "tap_width":           0.29,
+    "diff_tap_space":      0.27,
+    "ndiff_ptap_space":    0.37,
+    "nwell_diff_ptap":     0.76,
+    "implant_enclosure":   0.125,
+    "implant_space":       0.38,
+    "implant_width":       0.38,
+    # gate
+    "gate_length":         0.50,
+    "gate_width":          0.42,
+    "poly_width":          0.15,
+    "poly_space":          0.21,
+    "poly_endcap":         0.13,
+    "poly_diff_space":     0.075,
+    "sd_extension":        0.25,
+    "licon_gate_space":    0.055,
+    "licon_diff_enc":      0.04,
+    "licon_diff_enc_end":  0.06,
+    "licon_poly_enc":      0.05,
+    "licon_poly_enc_end":  0.08,
+    "poly_licon_diff":     0.19,
+    "npc_licon_enc":       0.10,
+    "npc_diff_licon":      0.09,
+    # interconnect
+    "li_width":            0.17,
+    "li_space":            0.17,
+    "met1_width":          0.14,
+    "met1_space":          0.14,
+    "met2_width":          0.14,
+    "met2_space":          0.14,
+    "met3_width":          0.30,
+    "met3_space":          0.30,
+    "met4_width":          0.30,
+    "met4_space":          0.30,
+    # wells and marker
+    "hvi_enclosure":       0.18,
+    "hvi_width":           0.60,
+    "nwell_width":         0.84,
+    "nwell_pdiff_enc":     0.33,
+    "nwell_ntap_enc":      0.33,
+    "nwell_ndiff_space":   0.34,
+    "nwell_ptap_space":    0.13,
+    "dnwell_width":        3.00,
+    "dnwell_space":        6.30,
+    "dnwell_nwell_out":    0.40,
+    "dnwell_nwell_in":     1.03,
+    "dnwell_nwell_space":  4.50,
+    "latchup_distance":    15.0,
+    # MiM capacitor
+    "capm_width":          1.00,
+    "capm_space":          0.84,
+    "capm_met3_enc":       0.14,
+    "capm_via3_enc":       0.20,
+    "capm_via3_space":     0.20,
+    "capm_met3_space":     0.50,
+    "bottom_plate_space":  1.20,
+}
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+
+DEVICES = {
+    "nfet_hv": "sky130_fd_pr__nfet_g5v0d10v5",
+    "pfet_hv": "sky130_fd_pr__pfet_g5v0d10v5",
+    "mim":     "sky130_fd_pr__cap_mim_m3_1",
+}
+
+# MiM capacitance of cap_mim_m3_1: C = CA (w + DW)(l + DW), from the kit's
+# continuous models (sw_cap_mim_ca, sw_cap_mim_dw, nominal corner).
+MIM_AREA_F_PER_UM2 = 2.0e-15
+MIM_DW_UM          = 0.15
+MIM_MODEL_FILE     = "libs.tech/combined/continuous/parameters_cap_nom.spice"
+
+# Thick-oxide gate facts used for first-cut sizing only; the sizing study
+# replaces them with simulated figures.
+GATE_OXIDE_F_PER_UM2 = 3.0e-15
+GATE_OVERLAP_F_PER_UM = 0.4e-15
+JUNCTION_F_PER_UM2   = 1.0e-15
+KN_PRIME_SLOW        = 60e-6
+KP_PRIME_SLOW        = 24e-6
+VTH_N_SLOW           = 1.19
+VTH_P_SLOW           = 1.19
+SUPPLY_SLOW_FACTOR   = 0.9
+
+MODEL_LIBRARY = "libs.tech/combined/sky130.lib.spice"
+
+# ---------------------------------------------------------------------------
+# Netlist cards
+# ---------------------------------------------------------------------------
+
+def mos_card(name, kind, drain, gate, source, body, width, length):
+    """One high-voltage MOSFET; width and length in um."""
+    model = DEVICES[kind]
+    return f"X{name} {drain} {gate} {source} {body} {model} W={width:.3f} L={length:.3f}"
+
+
+def mim_card(name, top, bottom, width, length):
+    """One MiM capacitor, top plate first; width and length in um."""
+    return f"X{name} {top} {bottom} {DEVICES['mim']} W={width:.3f} L={length:.3f}"
+
+
+def mim_capacitance(width, length):
+    """Nominal capacitance (F) of one cap_mim_m3_1 of width by length um."""
+    return MIM_AREA_F_PER_UM2 * (width + MIM_DW_UM) * (length + MIM_DW_UM)

@@ -1,0 +1,70 @@
+# ---------------------------------------------------------------------------
+# devices.py: high-voltage MOSFET with contacts to metal 1
+# ---------------------------------------------------------------------------
+
+import dataclasses
+
+from .draw import Box, nm
+
+# source and drain contact clearance to the gate, above the kit minimum
+GATE_CONTACT_SPACE = 0.10
+# gate contact clearance to the diffusion
+GATE_PAD_RISE      = 0.30
+
+
+@dataclasses.dataclass
+class Mosfet:
+    cell:     object
+    diff:     Box
+    implant:  Box
+    source:   Box
+    drain:    Box
+    gate:     Box
+
+
+def mosfet(drawing, name, polarity, width, length):
+    """One finger: source left, drain right, gate contact above."""
+    cell  = drawing.new_cell(name)
+    rule  = drawing.rule
+    w, l  = nm(width), nm(length)
+    if w < rule("gate_width") or l < rule("gate_length"):
+        raise ValueError(f"{name}: W {width} um and L {length} um are below the kit minimum")
+
+    cut       = nm(drawing.kit.CUTS["licon"][1])
+    li_enc    = nm(drawing.kit.CUTS["licon"][6])
+    to_gate   = max(nm(GATE_CONTACT_SPACE), rule("licon_gate_space"))
+    end_enc   = rule("licon_diff_enc_end")
+    extension = to_gate + cut + end_enc
+    if extension < rule("sd_extension"):
+        extension = rule("sd_extension")
+
+    # diffusion, gate and implant
+    diff = drawing.box(cell, "diff", Box(0, 0, 2 * extension + l, w))
+    gate_x1, gate_x2 = extension, extension + l
+    implant_name = "nsdm" if polarity == "n" else "psdm"
+    implant = drawing.box(cell, implant_name, diff.grow(rule("implant_enclosure")))
+
+    # source and drain contacts
+    strips = []
+    for x1 in (gate_x1 - to_gate - cut, gate_x2 + to_gate):
+        area = Box(x1, end_enc, x1 + cut, w - end_enc)
+        cuts = drawing.cut_array(cell, "licon", area)
+        strip = drawing.box(cell, "li", cuts.grow(li_enc))
+        drawing.via(cell, "mcon", strip)
+        strips.append(strip)
+
+    # gate contact on a poly pad above the diffusion
+    rise   = max(nm(GATE_PAD_RISE), rule("poly_licon_diff"))
+    centre = (gate_x1 + gate_x2) // 2
+    contact = Box(centre - cut // 2, w + rise, centre - cut // 2 + cut, w + rise + cut)
+    pad_top = contact.y2 + rule("licon_poly_enc_end")
+    drawing.box(cell, "poly", Box(gate_x1, -rule("poly_endcap"), gate_x2, pad_top))
+    if l < cut + 2 * rule("licon_poly_enc"):
+        drawing.box(cell, "poly", Box(contact.x1 - rule("licon_poly_enc_end"), contact.y1 - rule("licon_poly_enc"),
+                                      contact.x2 + rule("licon_poly_enc_end"), pad_top))
+    drawing.cut_array(cell, "licon", contact)
+    drawing.box(cell, "npc", contact.grow(rule("npc_licon_enc")))
+    gate = drawing.box(cell, "li", contact.grow(li_enc))
+    drawing.via(cell, "mcon", gate)
+
+    return Mosfet(cell, diff, implant, strips[0], strips[1], gate)

@@ -1,0 +1,71 @@
+# ---------------------------------------------------------------------------
+# wells.py: taps, guard rings, n-well and deep n-well
+# ---------------------------------------------------------------------------
+
+from .draw import Box, nm
+
+# tap ring width, to hold one contact column with the tap enclosure
+RING_WIDTH = 0.41
+# n-well ring over the deep n-well edge, beyond the kit minimum
+DNWELL_NWELL_OUT = 0.50
+DNWELL_NWELL_IN  = 1.10
+
+
+def sides(outer, width):
+    """Four boxes of a closed ring: full-length bottom and top, inner left and right."""
+    return [Box(outer.x1, outer.y1, outer.x2, outer.y1 + width),
+            Box(outer.x1, outer.y2 - width, outer.x2, outer.y2),
+            Box(outer.x1, outer.y1 + width, outer.x1 + width, outer.y2 - width),
+            Box(outer.x2 - width, outer.y1 + width, outer.x2, outer.y2 - width)]
+
+
+def tap_ring(drawing, cell, polarity, inner, width=RING_WIDTH):
+    """Closed tap ring whose inner edge is inner; returns its outer box."""
+    rule  = drawing.rule
+    w     = nm(width)
+    outer = inner.grow(w)
+    implant = "psdm" if polarity == "p" else "nsdm"
+    enclosure = rule("implant_enclosure")
+    for side in sides(outer, w):
+        drawing.box(cell, "tap", side)
+        drawing.box(cell, "li", side)
+        drawing.box(cell, "met1", side)
+    for side in sides(outer.grow(enclosure), w + 2 * enclosure):
+        drawing.box(cell, implant, side)
+
+    # contacts: along the full bottom and top, between them on the sides
+    licon = drawing.kit.CUTS["licon"]
+    mcon  = drawing.kit.CUTS["mcon"]
+    cut_space = nm(max(licon[2], mcon[2]))
+    for kind, enclosure in (("licon", nm(0.12)), ("mcon", nm(0.12))):
+        for index, side in enumerate(sides(outer, w)):
+            area = side.grow(-enclosure)
+            if index >= 2:
+                area = Box(area.x1, side.y1 + cut_space, area.x2, side.y2 - cut_space)
+            drawing.cut_array(cell, kind, area)
+    return outer
+
+
+def nwell_box(drawing, cell, box):
+    return drawing.box(cell, "nwell", box)
+
+
+def deep_nwell(drawing, cell, box):
+    """Deep n-well with its n-well ring over the edge; returns the ring's outer box."""
+    out, inside = nm(DNWELL_NWELL_OUT), nm(DNWELL_NWELL_IN)
+    if box.width < drawing.rule("dnwell_width") or box.height < drawing.rule("dnwell_width"):
+        raise ValueError(f"deep n-well {box} narrower than the kit minimum")
+    drawing.box(cell, "dnwell", box)
+    outer = box.grow(out)
+    for side in sides(outer, out + inside):
+        drawing.box(cell, "nwell", side)
+    return outer
+
+
+def ntap_ring_on_dnwell(drawing, cell, box, width=RING_WIDTH):
+    """n-tap ring centred in the n-well ring over the deep n-well edge."""
+    out, inside = nm(DNWELL_NWELL_OUT), nm(DNWELL_NWELL_IN)
+    w = nm(width)
+    centre = (out - inside) // 2
+    inner = box.grow(drawing.snap(centre - w // 2))
+    return tap_ring(drawing, cell, "n", inner, width)

@@ -1,0 +1,93 @@
+# ---------------------------------------------------------------------------
+# sizing.py: first-cut stage and tile sizes
+# ---------------------------------------------------------------------------
+
+import dataclasses
+import math
+
+# settling time constants in the transfer window, and strength margin
+TIME_CONSTANTS   = 5
+TRANSFER_SHARE   = 0.25
+STRENGTH_MARGIN  = 8.0
+BOOST_RATIO      = 0.85
+P_TO_N_RATIO     = 2.5
+BODY_SHARE       = 0.10
+AUX_SHARE        = 0.25
+TILE_LARGEST_F   = 0.25e-12
+
+
+@dataclasses.dataclass(frozen=True)
+class Stage:
+    polarity:   str
+    transfer_w: float
+    aux_w:      float
+    body_w:     float
+    length:     float
+    boost_side: float
+    boost_f:    float
+    gate_load:  float
+
+
+def snap(value, grid=0.005):
+    return round(math.ceil(value / grid - 1e-9) * grid, 3)
+
+
+def branch_capacitance(design):
+    """Pump capacitance of one branch of one slice (F)."""
+    return design.pump_capacitance / (2 * design.slices)
+
+
+def stage(design, kit, polarity):
+    """Device sizes of one stage of one branch of one slice."""
+    rules  = kit.RULES
+    length = rules["gate_length"]
+    period = 1.0 / design.clock_frequency
+
+    # on-resistance for the settling of two branch capacitors in series
+    c_series   = branch_capacitance(design) / 2
+    resistance = TRANSFER_SHARE * period / (TIME_CONSTANTS * c_series)
+    overdrive  = 2 * design.supply * kit.SUPPLY_SLOW_FACTOR * BOOST_RATIO - kit.VTH_N_SLOW
+    if overdrive <= 0:
+        raise ValueError(f"boost of {design.supply:.2f} V supply cannot open the stage")
+    aspect = STRENGTH_MARGIN / (kit.KN_PRIME_SLOW * overdrive * resistance)
+    if polarity == "p":
+        aspect *= P_TO_N_RATIO
+    transfer_w = max(rules["gate_width"], snap(aspect * length))
+    aux_w      = max(rules["gate_width"], snap(AUX_SHARE * transfer_w))
+    body_w     = max(rules["gate_width"], snap(BODY_SHARE * transfer_w))
+
+    # gate node load: transfer and body gates, auxiliary junction
+    gate_load = (kit.GATE_OXIDE_F_PER_UM2 * length * (transfer_w + body_w)
+                 + kit.GATE_OVERLAP_F_PER_UM * (transfer_w + body_w + aux_w)
+                 + kit.JUNCTION_F_PER_UM2 * 0.5 * aux_w)
+    boost_f = BOOST_RATIO / (1 - BOOST_RATIO) * gate_load
+    side    = mim_side(kit, boost_f)
+    return Stage(polarity, transfer_w, aux_w, body_w, length, side,
+                 kit.mim_capacitance(side, side), gate_load)
+
+
+def mim_side(kit, capacitance):
+    """Side (um) of the square MiM of at least this capacitance."""
+    side = math.sqrt(capacitance / kit.MIM_AREA_F_PER_UM2) - kit.MIM_DW_UM
+    return max(kit.RULES["capm_width"] * 2, snap(side, 0.01))
+
+
+def tile_capacitance(design):
+    """Largest unit up to TILE_LARGEST_F that divides the branch and COUT."""
+    branch = branch_capacitance(design)
+    femto  = [round(value * 1e15) for value in (branch, design.reservoir)]
+    unit   = math.gcd(*femto)
+    while unit * 1e-15 > TILE_LARGEST_F:
+        divisor = next(d for d in range(2, unit + 1) if unit % d == 0)
+        unit //= divisor
+    if unit < 20:
+        raise ValueError(f"no MiM tile divides {branch * 1e12:.3f} pF and {design.reservoir * 1e12:.3f} pF")
+    return unit * 1e-15
+
+
+def tile(design, kit):
+    """Side (um) and capacitance (F) of the square pump-capacitor tile."""
+    target = tile_capacitance(design)
+    side   = math.sqrt(target / kit.MIM_AREA_F_PER_UM2) - kit.MIM_DW_UM
+    side   = round(round(side / 0.01) * 0.01, 2)
+    return side, target
