@@ -8,7 +8,7 @@ import math
 # settling time constants in the transfer window, and strength margin
 TIME_CONSTANTS   = 5
 TRANSFER_SHARE   = 0.25
-STRENGTH_MARGIN  = 8.0
+STRENGTH_MARGIN  = 3.0
 BOOST_RATIO      = 0.85
 P_TO_N_RATIO     = 2.5
 BODY_SHARE       = 0.10
@@ -56,20 +56,29 @@ def stage(design, kit, polarity):
     aux_w      = max(rules["gate_width"], snap(AUX_SHARE * transfer_w))
     body_w     = max(rules["gate_width"], snap(BODY_SHARE * transfer_w))
 
-    # gate node load: transfer and body gates, auxiliary junction
+    # gate node load: transfer and body gates, auxiliary junction, wiring
     gate_load = (kit.GATE_OXIDE_F_PER_UM2 * length * (transfer_w + body_w)
                  + kit.GATE_OVERLAP_F_PER_UM * (transfer_w + body_w + aux_w)
-                 + kit.JUNCTION_F_PER_UM2 * 0.5 * aux_w)
-    boost_f = BOOST_RATIO / (1 - BOOST_RATIO) * gate_load
-    side    = mim_side(kit, boost_f)
+                 + kit.JUNCTION_F_PER_UM2 * 0.5 * aux_w
+                 + kit.GATE_WIRING_F)
+
+    # the ratio must hold with the MiM at its low corner
+    boost_f = BOOST_RATIO / (1 - BOOST_RATIO) * gate_load / kit.MIM_LOW_FACTOR
+    side    = max(kit.RULES["capm_width"] * 2, mim_side(kit, boost_f))
     return Stage(polarity, transfer_w, aux_w, body_w, length, side,
                  kit.mim_capacitance(side, side), gate_load)
 
 
-def mim_side(kit, capacitance):
-    """Side (um) of the square MiM of at least this capacitance."""
-    side = math.sqrt(capacitance / kit.MIM_AREA_F_PER_UM2) - kit.MIM_DW_UM
-    return max(kit.RULES["capm_width"] * 2, snap(side, 0.01))
+def mim_side(kit, capacitance, grid=0.01):
+    """Side (um) of the smallest square MiM of at least this capacitance."""
+    low, high = 0.0, 1000.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if kit.mim_capacitance(middle, middle) < capacitance:
+            low = middle
+        else:
+            high = middle
+    return round(math.ceil(high / grid - 1e-6) * grid, 2)
 
 
 def tile_capacitance(design):
@@ -88,6 +97,7 @@ def tile_capacitance(design):
 def tile(design, kit):
     """Side (um) and capacitance (F) of the square pump-capacitor tile."""
     target = tile_capacitance(design)
-    side   = math.sqrt(target / kit.MIM_AREA_F_PER_UM2) - kit.MIM_DW_UM
-    side   = round(round(side / 0.01) * 0.01, 2)
+    above  = mim_side(kit, target)
+    below  = round(above - 0.01, 2)
+    side   = min((above, below), key=lambda s: abs(kit.mim_capacitance(s, s) - target))
     return side, target

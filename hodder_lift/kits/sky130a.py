@@ -136,12 +136,15 @@ DEVICES = {
 MIM_AREA_F_PER_UM2 = 2.0e-15
 MIM_DW_UM          = 0.15
 MIM_MODEL_FILE     = "libs.tech/combined/continuous/parameters_cap_nom.spice"
+# cap low corner: CA 1.78 fF/um2 (parameters_cap_low.spice), as a share of nominal
+MIM_LOW_FACTOR     = 0.89
 
 # Thick-oxide gate facts used for first-cut sizing only; the sizing study
 # replaces them with simulated figures.
 GATE_OXIDE_F_PER_UM2 = 3.0e-15
 GATE_OVERLAP_F_PER_UM = 0.4e-15
 JUNCTION_F_PER_UM2   = 1.0e-15
+GATE_WIRING_F        = 6.0e-15
 KN_PRIME_SLOW        = 60e-6
 KP_PRIME_SLOW        = 24e-6
 VTH_N_SLOW           = 1.19

@@ -1,0 +1,122 @@
+# ---------------------------------------------------------------------------
+# cli.py: command line that builds the cell views
+# ---------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import klayout.db
+
+from hodder_lift import cells, design, kits
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+class BuildError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Generation in memory
+# ---------------------------------------------------------------------------
+
+def gds_bytes(layout):
+    options = klayout.db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    return layout.write_bytes(options)
+
+
+def netlist(name, generator, block, kit):
+    try:
+        text = generator.netlist(block, kit)
+    except Exception as error:
+        raise BuildError(f"cell {name}: netlist generator failed: {type(error).__name__}: {error}") from error
+    if not isinstance(text, str):
+        raise BuildError(f"cell {name}: netlist generator returned {type(text).__name__}, not a text")
+
+    subcircuits = SUBCKT.findall(text)
+    if subcircuits != [name]:
+        raise BuildError(f"cell {name}: netlist must hold exactly one .subckt {name}, found {subcircuits}")
+    return text.encode()
+
+
+def layout(name, generator, block, kit):
+    try:
+        drawn = generator.layout(block, kit)
+    except Exception as error:
+        raise BuildError(f"cell {name}: layout generator failed: {type(error).__name__}: {error}") from error
+    if not isinstance(drawn, klayout.db.Layout):
+        raise BuildError(f"cell {name}: layout generator returned {type(drawn).__name__}, not a Layout")
+
+    top_cells = [cell.name for cell in drawn.top_cells()]
+    if top_cells != [name]:
+        raise BuildError(f"cell {name}: layout must have exactly one top cell {name}, found {top_cells}")
+    return gds_bytes(drawn)
+
+
+def generate(kit_name, design_path=None, overrides=()):
+    """File name and contents of every output, built before anything is written."""
+    block = design.load(kit_name, design_path, overrides)
+    kit = kits.load(kit_name)
+    drawn = getattr(kit, "DRAWN", True)
+
+    outputs = {}
+    for name in cells.NAMES:
+        try:
+            generator = cells.module(name)
+        except Exception as error:
+            raise BuildError(f"cell {name}: cannot import the generator: {type(error).__name__}: {error}") from error
+        outputs[f"{name}.spice"] = netlist(name, generator, block, kit)
+        if drawn:
+            outputs[f"{name}.gds"] = layout(name, generator, block, kit)
+    return outputs, drawn
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="hodder_lift", description="hodder-lift cell generator")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    build = commands.add_parser("build", help="write every cell's netlist and layout")
+    build.add_argument("--kit", required=True, help=f"process kit, one of {', '.join(kits.KITS)}")
+    build.add_argument("--out", required=True, type=Path, help="output folder")
+    build.add_argument("--design", type=Path, help="design file (default designs/<kit>.toml)")
+    build.add_argument("--set", dest="overrides", action="append", default=[], metavar="KEY=VALUE",
+                       help="override one design value, for example --set stages=5")
+    return parser.parse_args(argv)
+
+
+def build(options):
+    try:
+        kits.check(options.kit)
+        outputs, drawn = generate(options.kit, options.design, options.overrides)
+    except (kits.KitError, design.DesignError, BuildError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    if not drawn:
+        print(f"note: layouts are not drawn yet on {options.kit}", file=sys.stderr)
+
+    try:
+        options.out.mkdir(parents=True, exist_ok=True)
+        for file_name, contents in outputs.items():
+            (options.out / file_name).write_bytes(contents)
+    except OSError as error:
+        print(f"error: cannot write to {options.out}: {error}", file=sys.stderr)
+        return 1
+
+    print(f"wrote {len(outputs)} files to {options.out}")
+    return 0
+
+
+def main(argv=None):
+    parsed = arguments(argv)
+    if parsed.command == "build":
+        return build(parsed)
+    return 2
