@@ -31,7 +31,7 @@ check: build
 test:
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: check
 	$(if $(SIGNOFF_$(KIT)),,$(error no sign-off configuration for KIT=$(KIT), use sky130A or ihp-sg13g2))
 	signoff run $(SIGNOFF_$(KIT))
 

@@ -6,14 +6,14 @@ The generator is made of two blocks. `hv_pump` holds the four-phase clock genera
 
 ## 1 Set-up
 
-Python 3.11 or later is required. On a fresh machine, the first command below installs the package with its test dependencies and builds the default kit (sky130A) into build/sky130A/. The second command runs the tests.
+Python 3.11 or later is required. On a fresh machine, the first command below installs the package with its test dependencies, builds the default kit (sky130A) into build/sky130A/ and runs its sign-off. The second command runs the tests.
 
 ```
-python3 -m pip install -e '.[test]' && make
+python3 -m pip install -e '.[test]' && make signoff
 make test
 ```
 
-Sign-off also needs magic, netgen, klayout, ngspice and the `signoff` command on the PATH, and the process kits under `$PDK_ROOT`. The `signoff` command is a separate tool installed on the machine (normally in /usr/local/bin). It is not a Python package, so pip does not install it.
+The project needs the sign-off tool `signoff`, which is installed on the machine (normally in /usr/local/bin) and is not a Python package, so pip does not install it. Sign-off also needs magic, netgen, klayout and ngspice on the PATH, and the process kits under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ## 2 Build
 
@@ -62,4 +62,4 @@ Sign-off is run by `signoff run` on signoff/hvgen_sky130.toml for sky130A and on
 
 ## 5 Continuous integration
 
-The CI job is .ci/run. It installs the package, checks that the sign-off tools are on the PATH, runs the tests, builds sky130A and runs sign-off on the sky130A configuration. It then prints signoff/pending and exits with the exit code of `signoff`, so the job fails unless sign-off passes.
+The CI job is .ci/run. It installs the package, checks that the sign-off tools are on the PATH, runs the tests, builds sky130A and runs sign-off on the sky130A configuration. It then prints signoff/pending and exits with the exit code of `signoff`. The job therefore fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`, and also when the output does not end on a verdict line. A `SIGNOFF OPEN` verdict, where every failing item stands in signoff/pending, lets the job pass, but it is not signed off.
