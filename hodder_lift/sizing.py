@@ -63,18 +63,19 @@ def stage(design, kit, polarity):
                  + kit.GATE_WIRING_F)
 
     # the ratio must hold with the MiM at its low corner
-    boost_f = BOOST_RATIO / (1 - BOOST_RATIO) * gate_load / kit.MIM_LOW_FACTOR
-    side    = max(kit.RULES["capm_width"] * 2, mim_side(kit, boost_f))
+    boost_low = BOOST_RATIO / (1 - BOOST_RATIO) * gate_load
+    side      = max(kit.RULES["capm_width"] * 2, mim_side(kit, boost_low, kit.mim_capacitance_low))
     return Stage(polarity, transfer_w, aux_w, body_w, length, side,
                  kit.mim_capacitance(side, side), gate_load)
 
 
-def mim_side(kit, capacitance, grid=0.01):
+def mim_side(kit, capacitance, model=None, grid=0.01):
     """Side (um) of the smallest square MiM of at least this capacitance."""
+    model = model or kit.mim_capacitance
     low, high = 0.0, 1000.0
     for _ in range(60):
         middle = (low + high) / 2
-        if kit.mim_capacitance(middle, middle) < capacitance:
+        if model(middle, middle) < capacitance:
             low = middle
         else:
             high = middle

@@ -25,7 +25,7 @@ MIM_MODEL_FILE          = "libs.tech/ngspice/models/capacitors_mod.lib"
 
 MODEL_LIBRARY = "libs.tech/ngspice/models/cornerMOShv.lib"
 # first cut of the bcs corner, as a share of nominal
-MIM_LOW_FACTOR = 0.9
+MIM_LOW_SHARE = 0.9
 
 # ---------------------------------------------------------------------------
 # Rules (um), from the SG13_dev PCell technology file sg13g2_tech.json
@@ -67,3 +67,8 @@ def mim_card(name, top, bottom, width, length):
 def mim_capacitance(width, length):
     """Nominal capacitance (F) of one cap_cmim of width by length um."""
     return MIM_AREA_F_PER_UM2 * width * length + 2 * MIM_PERIMETER_F_PER_UM * (width + length)
+
+
+def mim_capacitance_low(width, length):
+    """Capacitance (F) of the same MiM at the low corner, first cut."""
+    return MIM_LOW_SHARE * mim_capacitance(width, length)

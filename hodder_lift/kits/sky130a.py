@@ -136,8 +136,9 @@ DEVICES = {
 MIM_AREA_F_PER_UM2 = 2.0e-15
 MIM_DW_UM          = 0.15
 MIM_MODEL_FILE     = "libs.tech/combined/continuous/parameters_cap_nom.spice"
-# cap low corner: CA 1.78 fF/um2 (parameters_cap_low.spice), as a share of nominal
-MIM_LOW_FACTOR     = 0.89
+# cap low corner (parameters_cap_low.spice): CA 1.78 fF/um2, DW 0.055 um
+MIM_LOW_AREA_F_PER_UM2 = 1.78e-15
+MIM_LOW_DW_UM          = 0.055
 
 # Thick-oxide gate facts used for first-cut sizing only; the sizing study
 # replaces them with simulated figures.
@@ -171,3 +172,8 @@ def mim_card(name, top, bottom, width, length):
 def mim_capacitance(width, length):
     """Nominal capacitance (F) of one cap_mim_m3_1 of width by length um."""
     return MIM_AREA_F_PER_UM2 * (width + MIM_DW_UM) * (length + MIM_DW_UM)
+
+
+def mim_capacitance_low(width, length):
+    """Capacitance (F) of the same MiM at the cap low corner."""
+    return MIM_LOW_AREA_F_PER_UM2 * (width + MIM_LOW_DW_UM) * (length + MIM_LOW_DW_UM)

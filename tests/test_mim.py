@@ -1,0 +1,198 @@
+# ---------------------------------------------------------------------------
+# test_mim.py: drawn, netlisted and simulated MiM tile capacitance
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db
+import pytest
+
+from conftest import ROOT
+from hodder_lift import design, kits, sizing
+from hodder_lift.characterise import ngspice
+from hodder_lift.layout.draw import Drawing
+from hodder_lift.layout.mim import mim
+
+KIT       = "sky130A"
+CELL      = "pump_cap"
+TOLERANCE = 0.02
+
+# charge current and the window it flows over
+CURRENT = 1e-6
+START   = 10e-9
+WINDOW  = 100e-9
+STEP    = 0.1e-9
+
+NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+CARD   = re.compile(rf"^X\S+\s+TOP\s+BOTTOM\s+sky130_fd_pr__cap_mim_m3_1\s+W=({NUMBER})\s+L=({NUMBER})\s*$",
+                    re.IGNORECASE | re.MULTILINE)
+
+
+def mismatch(measured, expected, tolerance=TOLERANCE):
+    """Description of the disagreement when over tolerance, else None."""
+    error = abs(measured - expected) / expected
+    if error > tolerance:
+        return f"{measured * 1e15:.2f} fF against {expected * 1e15:.2f} fF, {error:.1%} apart"
+    return None
+
+
+# ---------------------------------------------------------------------------
+# Kit figures
+# ---------------------------------------------------------------------------
+
+def parameter(text, name):
+    """Nominal value of one corner parameter written as {base+corner_factor*delta}."""
+    pattern = rf"^\.param\s+{name}\s*=\s*\{{\s*({NUMBER})\s*\+\s*corner_factor\s*\*\s*({NUMBER})\s*\}}"
+    match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ValueError(f"no readable .param {name}")
+    return float(match.group(1)) + float(match.group(2))
+
+
+def mim_figures(kit):
+    """Area capacitance (F/um2) and edge growth DW (um) of cap_mim_m3_1."""
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    text = (Path(os.environ["PDK_ROOT"]) / kit.NAME / kit.MIM_MODEL_FILE).read_text()
+    return parameter(text, "sw_cap_mim_ca"), parameter(text, "sw_cap_mim_dw") * 1e6
+
+
+def capacitance(figures, area, perimeter, count=1):
+    area_f, dw = figures
+    return area_f * area + area_f * dw * perimeter / 2 + area_f * dw ** 2 * count
+
+
+# ---------------------------------------------------------------------------
+# Drawn plates
+# ---------------------------------------------------------------------------
+
+def capm_geometry(path, kit):
+    """Area (um2), perimeter (um) and count of the capm rectangles in a GDS."""
+    layout = klayout.db.Layout()
+    layout.read(str(path))
+    index = layout.find_layer(*kit.LAYERS["capm"])
+    if index is None:
+        raise ValueError(f"{path}: no capm layer {kit.LAYERS['capm']}")
+
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"{path}: {len(tops)} top cells")
+    region = klayout.db.Region(tops[0].begin_shapes_rec(index)).merged()
+    if region.is_empty():
+        raise ValueError(f"{path}: the capm layer is empty")
+    if not all(polygon.is_box() for polygon in region.each()):
+        raise ValueError(f"{path}: a capm shape is not a rectangle")
+
+    dbu = layout.dbu
+    return region.area() * dbu * dbu, region.perimeter() * dbu, region.count()
+
+
+def drawn_capacitance(path, kit):
+    return capacitance(mim_figures(kit), *capm_geometry(path, kit))
+
+
+# ---------------------------------------------------------------------------
+# Fixtures
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def kit():
+    return kits.load(KIT)
+
+
+@pytest.fixture(scope="module")
+def built():
+    result = subprocess.run([sys.executable, "-m", "hodder_lift", "build", "--kit", KIT, "--out", f"build/{KIT}"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    return ROOT / "build" / KIT
+
+
+@pytest.fixture(scope="module")
+def target(kit):
+    _, capacitance_f = sizing.tile(design.load(KIT), kit)
+    return capacitance_f
+
+
+@pytest.fixture(scope="module")
+def drawn(built, kit):
+    return drawn_capacitance(built / f"{CELL}.gds", kit)
+
+
+# ---------------------------------------------------------------------------
+# Drawn against sizing and netlist
+# ---------------------------------------------------------------------------
+
+def test_drawn_matches_target(drawn, target):
+    assert mismatch(drawn, target) is None
+
+
+def test_drawn_matches_netlist(built, drawn, kit):
+    cards = CARD.findall((built / f"{CELL}.spice").read_text())
+    assert len(cards) == 1, f"expected one MiM card in {CELL}.spice, found {len(cards)}"
+    width, length = map(float, cards[0])
+    netlisted = capacitance(mim_figures(kit), width * length, 2 * (width + length))
+    assert mismatch(drawn, netlisted) is None
+
+
+# ---------------------------------------------------------------------------
+# Simulated against drawn
+# ---------------------------------------------------------------------------
+
+def simulated_capacitance(netlist, kit):
+    """C = I t / delta V of the tile charged by a constant current at tt."""
+    header = ngspice.header(kit, ngspice.CORNERS["typical"])
+    deck = "\n".join([
+        f"* capacitance of {CELL}",
+        header,
+        '.include "cell.spice"',
+        "",
+        f"X1 TOP 0 {CELL}",
+        f"ICHARGE 0 TOP DC {CURRENT:g}",
+        "RLEAK   TOP 0 1T",
+        ".ic v(top)=0",
+        "",
+        f".tran {STEP:g} {2 * START + WINDOW:g} 0 {STEP:g}",
+        f".measure tran top_start FIND v(top) AT={START:g}",
+        f".measure tran top_end   FIND v(top) AT={START + WINDOW:g}",
+        ".end",
+        ""])
+    values = ngspice.run(deck, ("top_start", "top_end"), files={"cell.spice": netlist.read_text()})
+    rise = values["top_end"] - values["top_start"]
+    if rise <= 0:
+        raise ngspice.SimulationError(f"{CELL}: TOP did not rise ({rise:g} V)")
+    return CURRENT * WINDOW / rise
+
+
+def test_simulated_matches_drawn(built, drawn, kit):
+    assert mismatch(simulated_capacitance(built / f"{CELL}.spice", kit), drawn) is None
+
+
+# ---------------------------------------------------------------------------
+# Faults that must be caught
+# ---------------------------------------------------------------------------
+
+def test_small_capacitor_fails(tmp_path, kit, target):
+    area_f, dw = mim_figures(kit)
+    side = round(math.sqrt(0.9 * target / area_f) - dw, 2)
+    drawing = Drawing(kit, CELL)
+    mim(drawing, drawing.top, 0, 0, side, side)
+    path = tmp_path / f"{CELL}.gds"
+    drawing.layout.write(str(path))
+
+    assert mismatch(drawn_capacitance(path, kit), target) is not None
+
+
+def test_missing_capm_raises(built, tmp_path, kit):
+    layout = klayout.db.Layout()
+    layout.read(str(built / f"{CELL}.gds"))
+    layout.delete_layer(layout.find_layer(*kit.LAYERS["capm"]))
+    path = tmp_path / f"{CELL}.gds"
+    layout.write(str(path))
+
+    with pytest.raises(ValueError, match="capm"):
+        drawn_capacitance(path, kit)

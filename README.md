@@ -37,7 +37,19 @@ The accepted kits are sky130A and ihp-sg13g2. Any other name, or a design file t
 
 Layouts are not drawn yet on ihp-sg13g2, so only netlists are written for that kit and the build prints a note. Every generated file must be no larger than 50 KB (51,200 bytes). The check is run by make, and can be run on any folder with `python3 -m hodder_lift.checks.filesize DIR`. A missing or empty folder fails the check.
 
-## 3 Design files
+## 3 Cells
+
+The library draws the cells below on SKY130. Device sizes follow from the block parameters in hodder_lift/sizing.py and are printed in each netlist.
+
+| cell | ports | contents |
+|---|---|---|
+| `pump_stage_n` | LOW HIGH BOOST VSS | N-stage: transfer device N1, auxiliary N2, body devices NB and NB2 (nfet_g5v0d10v5), boost capacitor Cg from the gate to BOOST |
+| `pump_stage_p` | LOW HIGH BOOST VSS | P-stage: P1, P2, PB and PB2 (pfet_g5v0d10v5), W about 2.5 times the N-stage's, and Cg |
+| `pump_cap` | TOP BOTTOM | one cap_mim_m3_1 tile; whole tiles build a branch capacitor and the reservoir |
+
+The N-stage sits in its own p-well inside its own deep n-well. A p-tap ring inside the deep n-well and an n-tap ring on the n-well over its edge both tie the wells to the stage body, and a p-tap ring to VSS surrounds the whole stage. The P-stage sits in its own n-well over a deep n-well island, with an n-tap ring to its body and a p-tap ring to VSS. Cg is a MiM capacitor whose top plate is the gate node, and it is sized for a boost ratio of 0.85 with the MiM at its low corner. The ports LOW and HIGH are labelled on metal 2, BOOST on metal 3 (the bottom plate of Cg), VSS on metal 1 and the tile's TOP and BOTTOM on metal 4 and metal 3.
+
+## 4 Design files
 
 The block parameters of each kit are held in designs/sky130A.toml and designs/ihp-sg13g2.toml. A file names its kit at the top level, and the parameters below go in its `[block]` table.
 
@@ -56,10 +68,10 @@ The block parameters of each kit are held in designs/sky130A.toml and designs/ih
 
 A physical value is a text holding a number and the key's unit, with an optional SI prefix (f, p, n, u, m, k, M or G), for example `"2.4 pF"`. A count is a TOML integer. Every value must be positive. A missing key, an unknown key, a value without its unit or with the wrong unit, and a file made for another kit are rejected with an error that names the key. Overrides given with `--set key=value` follow the same rules.
 
-## 4 Sign-off
+## 5 Sign-off
 
 Sign-off is run by `signoff run` on signoff/hvgen_sky130.toml for sky130A and on signoff/hvgen_sg13g2.toml for ihp-sg13g2. A run is signed off only when its last line is `SIGNOFF PASS`. Specification items that are not met yet are listed in signoff/pending, each with its reason.
 
-## 5 Continuous integration
+## 6 Continuous integration
 
 The CI job is .ci/run. It installs the package, checks that the sign-off tools are on the PATH, runs the tests, builds sky130A and runs sign-off on the sky130A configuration. It then prints signoff/pending and exits with the exit code of `signoff`. The job therefore fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`, and also when the output does not end on a verdict line. A `SIGNOFF OPEN` verdict, where every failing item stands in signoff/pending, lets the job pass, but it is not signed off.
