@@ -155,3 +155,17 @@ def test_ngspice_failure_fails(extracted, tmp_path, monkeypatch, body, message):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ngspice.SimulationError, match=message):
         boost.ratio(extracted / "pump_stage_n.spice", "n")
+
+
+# ---------------------------------------------------------------------------
+# Comparison at its limit
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("simulated, expected, caught", [
+    (0.9405, 0.85, True),
+    (0.7565, 0.85, True),
+    (0.9335, 0.85, False),
+    (0.7735, 0.85, False),
+])
+def test_mismatch_limit(simulated, expected, caught):
+    assert (mismatch(simulated, expected) is not None) == caught

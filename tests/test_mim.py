@@ -196,3 +196,17 @@ def test_missing_capm_raises(built, tmp_path, kit):
 
     with pytest.raises(ValueError, match="capm"):
         drawn_capacitance(path, kit)
+
+
+# ---------------------------------------------------------------------------
+# Comparison at its limit
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("measured, expected, caught", [
+    (1.021e-13, 1.0e-13, True),
+    (0.979e-13, 1.0e-13, True),
+    (1.019e-13, 1.0e-13, False),
+    (0.981e-13, 1.0e-13, False),
+])
+def test_mismatch_limit(measured, expected, caught):
+    assert (mismatch(measured, expected) is not None) == caught
