@@ -92,3 +92,79 @@ built yet, its row in signoff/pending is named.
      - major
      - Contacts, vias and MiM tiles are drawn as array references.
      - tests/test_filesize.py and tests/test_build.py on every built file
+
+2 Second review
+---------------
+
+A second reading of the plan and the specification gave four more cases. Each
+was checked with the shortest run that shows it, or by its arithmetic where
+no block of it is built yet. All four hold. The rule that each case sets is
+given below, and each stands in signoff/pending until the part it concerns is
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 35 20
+
+   * - id
+     - failing case
+     - rule
+     - pending row
+   * - S1
+     - A regulate sample simulates 5 us of settling and 20 periods, so 105 s
+       of CPU at 15 s per simulated microsecond. Thirty samples on two kits
+       take 6,300 s, or 52 minutes on two cores, against 16 minutes for both
+       Monte Carlo benches. That budget leaves 32 s a sample, of which model
+       loading takes 17 s, so about 1 us of pump time.
+     - A Monte Carlo sample starts the stage nodes from a saved steady state,
+       halts the pump during the oscillator trim search, simulates at most
+       10 periods of the pump and judges vout_v alone over its last periods.
+     - hodder:bench:regulate
+   * - S2
+     - A startup window of 200 periods at 10.5 MHz lasts 19.05 us. When the
+       output never reaches 90 % the bench would print the window length,
+       which the 20 us row accepts.
+     - The startup bench prints no setup_us when 90 % of the target is not
+       reached, whatever the window length, so that the run fails.
+     - hodder:bench:startup
+   * - S3
+     - Skip-mode regulation does not repeat every 20 periods, so VOUT can end
+       the window up to the ripple of 39 mV lower than it began. On 60 pF that
+       is 2.3 pC against 22 pC of load and divider charge, and a true
+       efficiency of 23.5 % can read above 25 %.
+     - The output energy counts the change of energy stored on CL and COUT
+       over the window, negative when VOUT falls.
+     - hodder:bench:regulate
+   * - S4
+     - With every node and well at 0 V, the first clock edge forward-biases a
+       P-stage's p+ to n-well junction before its body devices conduct.
+     - The clock generator parks the P-set boost clocks high and the N-set
+       boost clocks low while disabled and ramps the clock amplitudes at
+       enable. The junction bench runs a start-up window from an all-zero
+       state as well as one period in regulation, on extracted diffusion
+       geometry, probes LOW, HIGH and the gate node of every stage, and fails
+       above a forward voltage of 400 mV.
+     - hodder:bench:junction, hodder:cell:fourphase
+
+Case S4 was simulated on one extracted P-stage of this release with a 30 fF
+well capacitance added in the bench, all nodes and the well starting at 0 V,
+LOW driven through 0.6 pF from a clock of VDD swing, and HIGH on 0.6 pF. The
+first clock edge forward-biases the LOW junction by 1.10 V at slow_cold and by
+1.01 V at tt. The junction current peaks at 44 uA and 50 uA, which is the well
+capacitance times the edge rate, and stays above 1 uA for about 0.5 ns. The
+junction delivers 12 fC and 19 fC of well charge, against 9 fC and 2 fC through
+the body devices in the first period. Note that the cold junction clamps at
+1.0 V to 1.1 V, not at the 0.7 V that the case assumed. With the boost clock
+parked low, its first rising edge forward-biases the gate junction by 1.18 V
+at slow_cold. A boost clock parked high removes that event, and clock and
+boost amplitudes ramped from zero over 1 us lower the peak junction current
+to 8 nA at slow_cold and 12 nA at tt. Latch-up was not simulated, since the
+netlists hold no parasitic bipolar path.
+
+The same run shows a weakness of the stage itself. Once pumping, the HIGH edge
+forward-biases the P-stage well by 0.78 V at slow_cold and 0.85 V at tt every
+period, because the body devices are too narrow to carry the well's
+displacement current. Widening both body devices four times lowers this to
+0.46 V and 0.33 V, but raises the gate node's forward bias in later periods.
+The body devices are therefore sized in the sizing study against the well
+capacitance and the edge rate, with the gate node watched.
