@@ -146,25 +146,27 @@ built.
        above a forward voltage of 400 mV.
      - hodder:bench:junction, hodder:cell:fourphase
 
-Case S4 was simulated on one extracted P-stage of this release with a 30 fF
-well capacitance added in the bench, all nodes and the well starting at 0 V,
-LOW driven through 0.6 pF from a clock of VDD swing, and HIGH on 0.6 pF. The
-first clock edge forward-biases the LOW junction by 1.10 V at slow_cold and by
-1.01 V at tt. The junction current peaks at 44 uA and 50 uA, which is the well
-capacitance times the edge rate, and stays above 1 uA for about 0.5 ns. The
-junction delivers 12 fC and 19 fC of well charge, against 9 fC and 2 fC through
-the body devices in the first period. Note that the cold junction clamps at
-1.0 V to 1.1 V, not at the 0.7 V that the case assumed. With the boost clock
-parked low, its first rising edge forward-biases the gate junction by 1.18 V
-at slow_cold. A boost clock parked high removes that event, and clock and
-boost amplitudes ramped from zero over 1 us lower the peak junction current
-to 8 nA at slow_cold and 12 nA at tt. Latch-up was not simulated, since the
-netlists hold no parasitic bipolar path.
+Case S4 was simulated with the start-up probe of hodder_lift/characterise/
+junction.py (``python3 -m hodder_lift.characterise.junction`` after
+``signoff extract`` of pump_stage_p). The probe drives one extracted P-stage
+with LOW and HIGH each on 0.6 pF from two antiphase clocks of VDD swing, the
+boost clock held low, and a 30 fF well capacitance added in the bench, all
+nodes and the well starting at 0 V. In the first period the LOW junction is
+forward-biased by 1,114 mV at slow_cold and by 1,030 mV at tt, and the junction
+current peaks at 73 uA and 82 uA. That current is the well and body wiring
+capacitance times the edge rate, so no body device timed by the gate can take
+it. Note that the cold junction clamps at 1.0 V to 1.1 V, not at the 0.7 V that
+the case assumed. One-off runs outside the repository, not kept, showed that a
+boost clock parked low adds a forward bias of about 1.2 V on the gate node at
+its first rising edge, and that clock and boost amplitudes ramped from zero
+over 1 us lower the peak junction current to some nanoamperes. Latch-up was
+not simulated, since the netlists hold no parasitic bipolar path.
 
-The same run shows a weakness of the stage itself. Once pumping, the HIGH edge
-forward-biases the P-stage well by 0.78 V at slow_cold and 0.85 V at tt every
-period, because the body devices are too narrow to carry the well's
-displacement current. Widening both body devices four times lowers this to
-0.46 V and 0.33 V, but raises the gate node's forward bias in later periods.
-The body devices are therefore sized in the sizing study against the well
-capacitance and the edge rate, with the gate node watched.
+The same probe shows a weakness of the stage itself. In the third period the
+HIGH edge still forward-biases the well by 699 mV at slow_cold and 1,002 mV at
+tt (45 uA at tt), because the body devices are too narrow to carry the well's
+displacement current. The body devices must therefore be sized against the
+well capacitance and the clock edge rate, with the gate node watched, in the
+sizing study. Both misses are tests of tests/test_junction.py that are marked
+as listed misses, and they stand in signoff/pending as hodder:case:junction_startup
+and hodder:case:junction_high_edge.

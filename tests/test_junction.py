@@ -1,0 +1,228 @@
+# ---------------------------------------------------------------------------
+# test_junction.py: P stage well junction bias at start-up
+# ---------------------------------------------------------------------------
+
+import re
+import subprocess
+import sys
+import time
+
+import pytest
+
+from conftest import ROOT
+from hodder_lift.characterise import junction, ngspice
+
+LIMIT_MV = 400
+
+KIT       = "sky130A"
+SIGNOFF   = "signoff/hvgen_sky130.toml"
+TOLERANCE = 0.25
+
+# Each row is a known forward bias over the limit; it must come off when the design meets it.
+MISSES = {
+    ("slow_cold", "first", "low"):  "first LOW edge lifts the well through the LOW junction",
+    ("slow_cold", "first", "high"): "first HIGH edge forward-biases the HIGH junction",
+    ("slow_cold", "last",  "high"): "every HIGH edge forward-biases the HIGH junction",
+    ("typical",   "first", "low"):  "first LOW edge lifts the well through the LOW junction",
+    ("typical",   "first", "high"): "first HIGH edge forward-biases the HIGH junction",
+    ("typical",   "last",  "high"): "every HIGH edge forward-biases the HIGH junction",
+}
+
+# rows of signoff/pending that list the misses
+ROWS = {"first": "hodder:case:junction_startup", "last": "hodder:case:junction_high_edge"}
+
+NUMBER    = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+CAPACITOR = re.compile(rf"^C\S*\s+(\S+)\s+(\S+)\s+({NUMBER})\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def command(*arguments):
+    result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, f"{' '.join(arguments)} failed:\n{result.stdout}{result.stderr}"
+
+
+def meets(value_mv, limit=LIMIT_MV):
+    return value_mv <= limit
+
+
+def mismatch(simulated, expected, tolerance=TOLERANCE):
+    """Description of the disagreement when over tolerance, else None."""
+    error = abs(simulated - expected) / expected
+    if error > tolerance:
+        return f"simulated {simulated:.1f} uA against {expected:.1f} uA, {error:.1%} apart"
+    return None
+
+
+def hand_current(netlist, corner_name, well_scale=1.0):
+    """Well charging current (uA) while the first LOW edge drags the well along."""
+    well = junction.CWELL
+    for first, second, value in CAPACITOR.findall(netlist.read_text()):
+        ends = {first.lower(), second.lower()}
+        if junction.WELL in ends and "low" not in ends:
+            well += float(value)
+    well *= well_scale
+
+    supply = ngspice.CORNERS[corner_name].supply
+    slope  = supply / junction.EDGE * junction.PUMP / (junction.PUMP + well)
+    return well * slope * 1e6
+
+
+# ---------------------------------------------------------------------------
+# Fixtures
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def extracted():
+    start = time.time()
+    command(sys.executable, "-m", "hodder_lift", "build", "--kit", KIT, "--out", f"build/{KIT}")
+    command("signoff", "extract", SIGNOFF, junction.STAGE)
+
+    # A netlist left over from an earlier run is not a result.
+    path = ROOT / "build" / "extracted" / f"{junction.STAGE}.spice"
+    assert path.is_file(), f"{path} was not written"
+    assert path.stat().st_mtime >= start - 1, f"{path} is older than this run"
+    return path
+
+
+@pytest.fixture(scope="module")
+def figures(extracted):
+    return {corner: junction.probe(extracted, corner) for corner in junction.CORNERS}
+
+
+# ---------------------------------------------------------------------------
+# Forward bias against the limit
+# ---------------------------------------------------------------------------
+
+def cases():
+    found = []
+    for corner in junction.CORNERS:
+        for part in junction.WINDOWS:
+            for node in junction.NODES:
+                key   = (corner, part, node)
+                marks = ()
+                if key in MISSES:
+                    marks = pytest.mark.xfail(strict=True, reason=f"listed miss {ROWS[key[1]]}: {MISSES[key]}")
+                found.append(pytest.param(*key, marks=marks, id="-".join(key)))
+    return found
+
+
+@pytest.mark.parametrize("corner, part, node", cases())
+def test_forward_bias_limit(figures, corner, part, node):
+    value = figures[corner]["vfwd_mv"][part][node]
+    assert meets(value), f"{node} at {corner}, {part} period: {value:.0f} mV over {LIMIT_MV} mV"
+
+
+@pytest.mark.parametrize("value, passed", [(399, True), (400, True), (401, False)])
+def test_limit_edge(value, passed):
+    assert meets(value) == passed
+
+
+# ---------------------------------------------------------------------------
+# Figures against hand values
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", junction.CORNERS)
+def test_current_matches_hand(figures, extracted, corner):
+    simulated = figures[corner]["ifwd_ua"]["first"]
+    assert mismatch(simulated, hand_current(extracted, corner)) is None
+
+
+@pytest.mark.parametrize("corner", junction.CORNERS)
+@pytest.mark.parametrize("well_scale", [0.5, 2.0])
+def test_factor_of_two_is_caught(figures, extracted, corner, well_scale):
+    simulated = figures[corner]["ifwd_ua"]["first"]
+    assert mismatch(simulated, hand_current(extracted, corner, well_scale)) is not None
+
+
+# The gate starts level with the well and the parked boost holds it while the
+# well only rises, so it is never forward; a swapped sense reads about 1 V here.
+@pytest.mark.parametrize("corner", junction.CORNERS)
+def test_node_below_well_is_not_forward(figures, corner):
+    assert figures[corner]["vfwd_mv"]["first"]["gate"] < 50
+
+
+# ---------------------------------------------------------------------------
+# Worst node
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("voltages", [
+    {"low": 300.0, "high": 500.0},
+    {"high": 500.0, "low": 300.0},
+])
+def test_worst_either_order(voltages):
+    assert junction.worst(voltages) == ("high", 500.0)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        junction.worst({})
+
+
+# ---------------------------------------------------------------------------
+# Netlist reading
+# ---------------------------------------------------------------------------
+
+def test_junctions_read(extracted):
+    found = junction.junctions(extracted.read_text(), extracted)
+    nets  = {net for _, _, net in found}
+    assert nets == {"low", "high", "gate"}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("X1 HIGH gate LOW body", "X1/a HIGH gate LOW body", "cannot probe"),
+    ("X1 HIGH gate LOW body", "X1 HIGH gate LOW VSS",    "bulk on vss"),
+])
+def test_unreadable_instance_fails(extracted, old, new, message):
+    text = extracted.read_text()
+    assert old in text
+    with pytest.raises(ngspice.SimulationError, match=message):
+        junction.junctions(text.replace(old, new), extracted)
+
+
+def test_missing_current_fails(extracted, monkeypatch):
+    monkeypatch.setattr(junction, "vector", lambda instance, side: f"@m.x1.{instance}.mmissing[{side}]")
+    with pytest.raises(ngspice.SimulationError, match="reported"):
+        junction.probe(extracted, "slow_cold")
+
+
+# ---------------------------------------------------------------------------
+# Simulator failures
+# ---------------------------------------------------------------------------
+
+def fake_ngspice(folder, body):
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(0o755)
+
+
+RESULTS = "".join(f"echo '{name} = 0.25'\n" for name in junction.measures())
+
+
+def test_fake_ngspice_runs(extracted, tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, RESULTS)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    result = junction.probe(extracted, "slow_cold")
+    assert result["vfwd_mv"]["last"]["high"] == pytest.approx(250.0)
+    assert result["ifwd_ua"]["first"] == pytest.approx(250000.0)
+
+
+def test_missing_ngspice_fails(extracted, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ngspice.SimulationError, match="not found"):
+        junction.probe(extracted, "slow_cold")
+
+
+@pytest.mark.parametrize("body, message", [
+    (RESULTS.replace("echo 'ifwd_last = 0.25'\n", ""),                  "no result line"),
+    (RESULTS.replace("vfwd_first_low = 0.25", "vfwd_first_low = 0.2x5"), "cannot read"),
+    (RESULTS.replace("vfwd_last_gate = 0.25", "vfwd_last_gate = nan"),   "cannot read"),
+    (RESULTS.replace("vfwd_last_high = 0.25", "vfwd_last_high ="),       "cannot read"),
+    (RESULTS + "echo 'vfwd_first_high = 0.3'\n",                          "result lines"),
+    (RESULTS + "echo ' meas tran ifwd_last max junction failed!'\n"
+               "echo 'Error: measure ifwd_last failed' >&2\n",             "reported"),
+    (RESULTS + "exit 1\n",                                                "exited with code 1"),
+])
+def test_bad_measure_fails(extracted, tmp_path, monkeypatch, body, message):
+    fake_ngspice(tmp_path, body)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ngspice.SimulationError, match=message):
+        junction.probe(extracted, "slow_cold")
