@@ -168,5 +168,5 @@ tt (45 uA at tt), because the body devices are too narrow to carry the well's
 displacement current. The body devices must therefore be sized against the
 well capacitance and the clock edge rate, with the gate node watched, in the
 sizing study. Both misses are tests of tests/test_junction.py that are marked
-as listed misses, and they stand in signoff/pending as hodder:case:junction_startup
-and hodder:case:junction_high_edge.
+as listed misses, and each stands in signoff/pending as a row
+hodder:junction:CORNER/WINDOW/NODE.

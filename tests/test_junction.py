@@ -28,9 +28,6 @@ MISSES = {
     ("typical",   "last",  "high"): "every HIGH edge forward-biases the HIGH junction",
 }
 
-# rows of signoff/pending that list the misses
-ROWS = {"first": "hodder:case:junction_startup", "last": "hodder:case:junction_high_edge"}
-
 NUMBER    = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 CAPACITOR = re.compile(rf"^C\S*\s+(\S+)\s+(\S+)\s+({NUMBER})\s*$", re.IGNORECASE | re.MULTILINE)
 
@@ -100,7 +97,7 @@ def cases():
                 key   = (corner, part, node)
                 marks = ()
                 if key in MISSES:
-                    marks = pytest.mark.xfail(strict=True, reason=f"listed miss {ROWS[key[1]]}: {MISSES[key]}")
+                    marks = pytest.mark.xfail(strict=True, reason=f"listed miss hodder:junction:{'/'.join(key)}: {MISSES[key]}")
                 found.append(pytest.param(*key, marks=marks, id="-".join(key)))
     return found
 

@@ -49,6 +49,15 @@ The library draws the cells below on SKY130. Device sizes follow from the block 
 
 The N-stage sits in its own p-well inside its own deep n-well. A p-tap ring inside the deep n-well and an n-tap ring on the n-well over its edge both tie the wells to the stage body, and a p-tap ring to VSS surrounds the whole stage. The P-stage sits in its own n-well over a deep n-well island, with an n-tap ring to its body and a p-tap ring to VSS. Cg is a MiM capacitor whose top plate is the gate node, and it is sized for a boost ratio of 0.85 with the MiM at its low corner. The ports LOW and HIGH are labelled on metal 2, BOOST on metal 3 (the bottom plate of Cg), VSS on metal 1 and the tile's TOP and BOTTOM on metal 4 and metal 3.
 
+The stages and the tile are characterised on their Magic extraction (`signoff extract signoff/hvgen_sky130.toml CELL`), and the tests run each characterisation. The commands below print the figures.
+
+| command | figure |
+|---|---|
+| `python3 -m hodder_lift.characterise.boost` | boost ratio of each stage at slow_cold, with the MiM at its low corner |
+| `python3 -m hodder_lift.characterise.junction` | peak forward voltage and current of the P-stage junctions in the first and third period from an all-zero start |
+
+The MiM tile is compared in tests/test_mim.py with the kit's area and edge figures of cap_mim_m3_1 and with an ngspice run. The junction figures miss the project's limit of 400 mV, and these misses are listed in signoff/pending and explained in doc/design_review.rst.
+
 ## 4 Design files
 
 The block parameters of each kit are held in designs/sky130A.toml and designs/ihp-sg13g2.toml. A file names its kit at the top level, and the parameters below go in its `[block]` table.
