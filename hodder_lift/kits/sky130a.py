@@ -119,6 +119,19 @@ RULES = {
     "capm_via3_space":     0.20,
     "capm_met3_space":     0.50,
     "bottom_plate_space":  1.20,
+    # drawn values: the minimum above plus margin
+    "sd_contact_space":    0.10,
+    "gate_pad_rise":       0.30,
+    "ring_width":          0.41,
+    "ring_cut_enc":        0.12,
+    "ring_clear":          0.50,
+    "dnwell_ring_out":     0.50,
+    "dnwell_ring_in":      1.10,
+    "dnwell_tap_margin":   1.40,
+    "well_tap_enc":        0.40,
+    "dnwell_in_nwell":     0.41,
+    "outer_ring_clear":    0.40,
+    "hvi_margin":          0.30,
 }
 
 # ---------------------------------------------------------------------------

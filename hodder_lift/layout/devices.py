@@ -6,11 +6,6 @@ import dataclasses
 
 from .draw import Box, nm
 
-# source and drain contact clearance to the gate, above the kit minimum
-GATE_CONTACT_SPACE = 0.10
-# gate contact clearance to the diffusion
-GATE_PAD_RISE      = 0.30
-
 
 @dataclasses.dataclass
 class Mosfet:
@@ -32,7 +27,7 @@ def mosfet(drawing, name, polarity, width, length):
 
     cut       = nm(drawing.kit.CUTS["licon"][1])
     li_enc    = nm(drawing.kit.CUTS["licon"][6])
-    to_gate   = max(nm(GATE_CONTACT_SPACE), rule("licon_gate_space"))
+    to_gate   = max(rule("sd_contact_space"), rule("licon_gate_space"))
     end_enc   = rule("licon_diff_enc_end")
     extension = to_gate + cut + end_enc
     if extension < rule("sd_extension"):
@@ -54,7 +49,7 @@ def mosfet(drawing, name, polarity, width, length):
         strips.append(strip)
 
     # gate contact on a poly pad above the diffusion
-    rise   = max(nm(GATE_PAD_RISE), rule("poly_licon_diff"))
+    rise   = max(rule("gate_pad_rise"), rule("poly_licon_diff"))
     centre = (gate_x1 + gate_x2) // 2
     contact = Box(centre - cut // 2, w + rise, centre - cut // 2 + cut, w + rise + cut)
     pad_top = contact.y2 + rule("licon_poly_enc_end")

@@ -16,12 +16,7 @@ BUS_GAP       = 300
 BUS_CLEARANCE = 600
 STRAP_WIDTH   = 400
 ISLAND        = 500
-RING_CLEAR    = 500
 PLATE_CLEAR   = 1500
-WELL_MARGIN   = 400
-DNWELL_MARGIN = 1400
-OUTER_CLEAR   = 400
-HVI_MARGIN    = 300
 
 
 def connections(polarity):
@@ -167,25 +162,24 @@ def layout(name, polarity, sizes, kit):
 
     # contents, then the rings around them
     contents = drawing_bbox(drawing, top)
-    body_rings = []
+    rule = drawing.rule
     if polarity == "n":
-        inner_ring = tap_ring(drawing, top, "p", contents.grow(RING_CLEAR))
-        dnwell     = inner_ring.grow(DNWELL_MARGIN)
+        inner_ring = tap_ring(drawing, top, "p", contents.grow(rule("ring_clear")))
+        dnwell     = inner_ring.grow(rule("dnwell_tap_margin"))
         well_outer = deep_nwell(drawing, top, dnwell)
         ntap_outer = ntap_ring_on_dnwell(drawing, top, dnwell)
-        body_rings = [inner_ring, ntap_outer]
+
         # bridges from the p-well tap ring to the deep n-well tap ring
-        ntap_inner = ntap_outer.grow(-nm(0.41))
+        ntap_inner = ntap_outer.grow(-rule("ring_width"))
         cx = inner_ring.cx
         drawing.box(top, "met1", Box(cx - 300, ntap_inner.y1 - 10, cx + 300, inner_ring.y1 + 10))
         drawing.box(top, "met1", Box(cx - 300, inner_ring.y2 - 10, cx + 300, ntap_inner.y2 + 10))
     else:
-        inner_ring = tap_ring(drawing, top, "n", contents.grow(RING_CLEAR))
-        well_outer = drawing.box(top, "nwell", inner_ring.grow(WELL_MARGIN))
-        drawing.box(top, "dnwell", well_outer.grow(-nm(0.4) - 10))
-        body_rings = [inner_ring]
-    outer_ring = tap_ring(drawing, top, "p", well_outer.grow(OUTER_CLEAR))
-    drawing.box(top, "hvi", outer_ring.grow(HVI_MARGIN))
+        inner_ring = tap_ring(drawing, top, "n", contents.grow(rule("ring_clear")))
+        well_outer = drawing.box(top, "nwell", inner_ring.grow(rule("well_tap_enc")))
+        drawing.box(top, "dnwell", well_outer.grow(-rule("dnwell_in_nwell")))
+    outer_ring = tap_ring(drawing, top, "p", well_outer.grow(rule("outer_ring_clear")))
+    drawing.box(top, "hvi", outer_ring.grow(rule("hvi_margin")))
 
     # body terminals down to the inner ring
     for net, box, side in terminals:

@@ -4,12 +4,6 @@
 
 from .draw import Box, nm
 
-# tap ring width, to hold one contact column with the tap enclosure
-RING_WIDTH = 0.41
-# n-well ring over the deep n-well edge, beyond the kit minimum
-DNWELL_NWELL_OUT = 0.50
-DNWELL_NWELL_IN  = 1.10
-
 
 def sides(outer, width):
     """Four boxes of a closed ring: full-length bottom and top, inner left and right."""
@@ -19,10 +13,10 @@ def sides(outer, width):
             Box(outer.x2 - width, outer.y1 + width, outer.x2, outer.y2 - width)]
 
 
-def tap_ring(drawing, cell, polarity, inner, width=RING_WIDTH):
+def tap_ring(drawing, cell, polarity, inner, width=None):
     """Closed tap ring whose inner edge is inner; returns its outer box."""
     rule  = drawing.rule
-    w     = nm(width)
+    w     = rule("ring_width") if width is None else nm(width)
     outer = inner.grow(w)
     implant = "psdm" if polarity == "p" else "nsdm"
     enclosure = rule("implant_enclosure")
@@ -37,7 +31,8 @@ def tap_ring(drawing, cell, polarity, inner, width=RING_WIDTH):
     licon = drawing.kit.CUTS["licon"]
     mcon  = drawing.kit.CUTS["mcon"]
     cut_space = nm(max(licon[2], mcon[2]))
-    for kind, enclosure in (("licon", nm(0.12)), ("mcon", nm(0.12))):
+    enclosure = rule("ring_cut_enc")
+    for kind in ("licon", "mcon"):
         for index, side in enumerate(sides(outer, w)):
             area = side.grow(-enclosure)
             if index >= 2:
@@ -52,7 +47,7 @@ def nwell_box(drawing, cell, box):
 
 def deep_nwell(drawing, cell, box):
     """Deep n-well with its n-well ring over the edge; returns the ring's outer box."""
-    out, inside = nm(DNWELL_NWELL_OUT), nm(DNWELL_NWELL_IN)
+    out, inside = drawing.rule("dnwell_ring_out"), drawing.rule("dnwell_ring_in")
     if box.width < drawing.rule("dnwell_width") or box.height < drawing.rule("dnwell_width"):
         raise ValueError(f"deep n-well {box} narrower than the kit minimum")
     drawing.box(cell, "dnwell", box)
@@ -62,10 +57,10 @@ def deep_nwell(drawing, cell, box):
     return outer
 
 
-def ntap_ring_on_dnwell(drawing, cell, box, width=RING_WIDTH):
+def ntap_ring_on_dnwell(drawing, cell, box):
     """n-tap ring centred in the n-well ring over the deep n-well edge."""
-    out, inside = nm(DNWELL_NWELL_OUT), nm(DNWELL_NWELL_IN)
-    w = nm(width)
+    out, inside = drawing.rule("dnwell_ring_out"), drawing.rule("dnwell_ring_in")
+    w = drawing.rule("ring_width")
     centre = (out - inside) // 2
     inner = box.grow(drawing.snap(centre - w // 2))
-    return tap_ring(drawing, cell, "n", inner, width)
+    return tap_ring(drawing, cell, "n", inner)
