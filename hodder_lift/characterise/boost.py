@@ -42,6 +42,16 @@ def subcircuit(text, source):
     return name
 
 
+def read_stage(netlist):
+    """Text and subcircuit name of one stage netlist."""
+    netlist = Path(netlist)
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise ngspice.SimulationError(f"{netlist}: cannot read the netlist ({error.strerror})") from None
+    return text, subcircuit(text, netlist)
+
+
 def deck(name, polarity, header, supply):
     rail  = RAIL[polarity]
     swing = 2 * supply
@@ -78,12 +88,7 @@ def ratio(netlist, polarity, corner_name="slow_cold", kit_name=KIT):
     """|delta V(gate)| / |delta V(BOOST)| of one stage netlist over a 2 VDD boost edge."""
     if polarity not in RAIL:
         raise ValueError(f"polarity {polarity!r} must be n or p")
-    netlist = Path(netlist)
-    try:
-        text = netlist.read_text()
-    except OSError as error:
-        raise ngspice.SimulationError(f"{netlist}: cannot read the netlist ({error.strerror})") from None
-    name = subcircuit(text, netlist)
+    text, name = read_stage(netlist)
 
     kit    = kits.load(kit_name)
     corner = ngspice.CORNERS[corner_name]

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from hodder_lift import kits
 from hodder_lift.characterise import ngspice
-from hodder_lift.characterise.boost import subcircuit
+from hodder_lift.characterise.boost import read_stage
 
 KIT     = "sky130A"
 STAGE   = "pump_stage_p"
@@ -137,13 +137,8 @@ def deck(name, header, supply, probes):
 
 def probe(netlist, corner_name="slow_cold", kit_name=KIT):
     """Peak forward bias (mV) and junction current (uA) of each window."""
-    netlist = Path(netlist)
-    try:
-        text = netlist.read_text()
-    except OSError as error:
-        raise ngspice.SimulationError(f"{netlist}: cannot read the netlist ({error.strerror})") from None
-    name   = subcircuit(text, netlist)
-    probes = junctions(text, netlist)
+    text, name = read_stage(netlist)
+    probes     = junctions(text, netlist)
 
     kit    = kits.load(kit_name)
     corner = ngspice.CORNERS[corner_name]
