@@ -88,16 +88,13 @@ def layout(name, polarity, sizes, kit):
         implant = implant.union(device.implant.moved(dx, 0))
     drawing.box(top, "nsdm" if polarity == "n" else "psdm", implant)
 
-    def placed(box, dx):
-        return box.moved(dx, 0)
-
     # terminals: (net, met1 box, side)
     terminals = []
     for key, role, drain, gate, source in plan:
         device, dx = devices[key]
-        terminals.append((source, placed(device.source, dx), "below"))
-        terminals.append((drain,  placed(device.drain, dx),  "below"))
-        terminals.append((gate,   placed(device.gate, dx),   "above"))
+        terminals.append((source, device.source.moved(dx, 0), "below"))
+        terminals.append((drain,  device.drain.moved(dx, 0),  "below"))
+        terminals.append((gate,   device.gate.moved(dx, 0),   "above"))
 
     below_nets = ["HIGH", "LOW", "GATE", "BODY"]
     above_nets = [net for net in ("GATE", "HIGH", "LOW") if any(t[0] == net and t[2] == "above" for t in terminals)]
