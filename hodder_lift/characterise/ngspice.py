@@ -38,6 +38,10 @@ CORNERS = {
                         (("parameters_res_nom",       "parameters_res_high"),
                          ("parameters_cap_nom",       "parameters_cap_low"),
                          ("res_typical__cap_typical", "res_high__cap_low"))),
+    "fast_hot":  Corner("fast_hot", "ff", 125.0, 1.98,
+                        (("parameters_res_nom",       "parameters_res_low"),
+                         ("parameters_cap_nom",       "parameters_cap_high"),
+                         ("res_typical__cap_typical", "res_low__cap_high"))),
 }
 
 INCLUDE = re.compile(r'\.inc(?:lude)?\s+"?([^"\s]+)"?', re.IGNORECASE)

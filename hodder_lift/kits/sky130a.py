@@ -111,6 +111,10 @@ RULES = {
     "dnwell_nwell_in":     1.03,
     "dnwell_nwell_space":  4.50,
     "latchup_distance":    15.0,
+    # high-voltage spacings (hvdifftap.18, .20 and .24)
+    "hv_nwell_ndiff_space": 0.43,
+    "hv_nwell_ptap_space":  0.43,
+    "hv_ndiff_nwell_space": 0.43,
     # MiM capacitor
     "capm_width":          1.00,
     "capm_space":          0.84,
