@@ -164,15 +164,18 @@ def test_junctions_read(extracted):
     assert nets == {"low", "high", "gate"}
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("X1 HIGH gate LOW body", "X1/a HIGH gate LOW body", "cannot probe"),
-    ("X1 HIGH gate LOW body", "X1 HIGH gate LOW VSS",    "bulk on vss"),
+TRANSFER = re.compile(r"^(X\d+) (HIGH gate LOW|LOW gate HIGH) body ", re.MULTILINE)
+
+
+@pytest.mark.parametrize("new, message", [
+    (r"\1/a \2 body ", "cannot probe"),
+    (r"\1 \2 VSS ",    "bulk on vss"),
 ])
-def test_unreadable_instance_fails(extracted, old, new, message):
+def test_unreadable_instance_fails(extracted, new, message):
     text = extracted.read_text()
-    assert old in text
+    assert len(TRANSFER.findall(text)) == 1
     with pytest.raises(ngspice.SimulationError, match=message):
-        junction.junctions(text.replace(old, new), extracted)
+        junction.junctions(TRANSFER.sub(new, text), extracted)
 
 
 def test_missing_current_fails(extracted, monkeypatch):

@@ -66,9 +66,26 @@ def netlist(name, polarity, sizes, kit, design):
 # Layout
 # ---------------------------------------------------------------------------
 
+# Pin of each port: layer and the cell edge that it reaches
+PINS = {
+    "LOW":   ("met2", "left"),
+    "HIGH":  ("met2", "right"),
+    "BOOST": ("met3", "top"),
+    "VSS":   ("met1", "bottom"),
+}
+
+BELOW_NETS = ("GATE", "HIGH", "LOW")
+
+
+def halo(kit):
+    """Clearance (nm) from the deep n-well to the cell boundary: half the deep n-well spacing."""
+    return nm(kit.RULES["dnwell_space"]) // 2
+
+
 def layout(name, polarity, sizes, kit):
     drawing = Drawing(kit, name)
     top     = drawing.top
+    rule    = drawing.rule
     names   = device_names(polarity)
     width   = widths(sizes)
     plan    = connections(polarity)
@@ -96,14 +113,13 @@ def layout(name, polarity, sizes, kit):
         terminals.append((drain,  device.drain.moved(dx, 0),  "below"))
         terminals.append((gate,   device.gate.moved(dx, 0),   "above"))
 
-    below_nets = ["HIGH", "LOW", "GATE", "BODY"]
+    # GATE nearest the row below, so that the pump-node buses pass under both straps' ends
     above_nets = [net for net in ("GATE", "HIGH", "LOW") if any(t[0] == net and t[2] == "above" for t in terminals)]
-    shared     = [net for net in above_nets if net in below_nets]
     right_net  = "GATE"
-    left_net   = next(net for net in shared if net != right_net)
+    left_net   = next(net for net in above_nets if net != right_net)
 
-    # buses on metal 2
-    left_strap  = Box(-BUS_GAP - STRAP_WIDTH - 2 * BUS_GAP, 0, -3 * BUS_GAP, 0)
+    # strap columns and bus ends
+    left_strap  = Box(-3 * BUS_GAP - STRAP_WIDTH, 0, -3 * BUS_GAP, 0)
     right_strap = Box(row_right + 3 * BUS_GAP, 0, row_right + 3 * BUS_GAP + STRAP_WIDTH, 0)
     bus_x1, bus_x2 = -BUS_GAP, row_right + BUS_GAP
 
@@ -112,9 +128,10 @@ def layout(name, polarity, sizes, kit):
         x2 = right_strap.x2 if net == right_net else bus_x2
         return x1, x2
 
+    # buses on metal 2
     lowest = min(t[1].y1 for t in terminals) - BUS_CLEARANCE
     buses = {}
-    for index, net in enumerate(below_nets):
+    for index, net in enumerate(BELOW_NETS):
         y2 = lowest - index * (BUS_WIDTH + BUS_GAP)
         x1, x2 = bus_span(net)
         buses[("below", net)] = drawing.box(top, "met2", Box(x1, y2 - BUS_WIDTH, x2, y2))
@@ -131,9 +148,11 @@ def layout(name, polarity, sizes, kit):
         y2 = buses[("above", net)].y2
         straps[net] = drawing.box(top, "met2", Box(strap.x1, y1, strap.x2, y2))
 
-    # terminal risers on metal 1 with a via onto their bus
+    # terminal risers on metal 1 with a via onto their bus; BODY goes to the inner ring instead
     via_side = drawing.via_size("via")
     for net, box, side in terminals:
+        if net == "BODY":
+            continue
         bus = buses[(side, net)]
         if side == "below":
             riser = Box(box.x1, bus.y1, box.x2, box.y1)
@@ -144,25 +163,17 @@ def layout(name, polarity, sizes, kit):
                       box.cx - via_side // 2 + via_side, bus.cy - via_side // 2 + via_side)
         drawing.via(top, "via", drawing_snap(drawing, landing))
 
-    # boost capacitor over the device row, top plate to the gate strap
-    side_nm = nm(sizes.boost_side)
-    strap   = straps[right_net]
-    island  = Box(strap.cx - ISLAND // 2, strap.cy - ISLAND // 2, strap.cx - ISLAND // 2 + ISLAND,
-                  strap.cy - ISLAND // 2 + ISLAND)
-    island  = drawing_snap(drawing, island)
-    drawing.via(top, "via2", island)
-    drawing.via(top, "via3", island)
-    cap_x2 = island.x1 - PLATE_CLEAR
-    cap_y1 = drawing.snap(strap.cy - side_nm // 2)
-    cap    = mim(drawing, top, cap_x2 - side_nm, cap_y1, sizes.boost_side, sizes.boost_side)
-    drawing.box(top, "met4", Box(cap.top.x2 - ISLAND, island.y1, island.x2, island.y2))
+    # HIGH jogs down past the GATE strap, so that LOW and HIGH leave at one height
+    low_bus, high_bus = buses[("below", "LOW")], buses[("below", "HIGH")]
+    jog_x1 = right_strap.x2 + BUS_GAP
+    drawing.box(top, "met2", Box(high_bus.x1, high_bus.y1, jog_x1 + BUS_WIDTH, high_bus.y2))
+    drawing.box(top, "met2", Box(jog_x1, low_bus.y1, jog_x1 + BUS_WIDTH, high_bus.y2))
 
     # contents, then the rings around them
     contents = drawing_bbox(drawing, top)
-    rule = drawing.rule
     if polarity == "n":
         inner_ring = tap_ring(drawing, top, "p", contents.grow(rule("ring_clear")))
-        dnwell     = inner_ring.grow(rule("dnwell_tap_margin"))
+        dnwell     = inner_ring.grow(rule("dnwell_ring_in") + rule("hv_tap_clear"))
         well_outer = deep_nwell(drawing, top, dnwell)
         ntap_outer = ntap_ring_on_dnwell(drawing, top, dnwell)
 
@@ -174,7 +185,7 @@ def layout(name, polarity, sizes, kit):
     else:
         inner_ring = tap_ring(drawing, top, "n", contents.grow(rule("ring_clear")))
         well_outer = drawing.box(top, "nwell", inner_ring.grow(rule("well_tap_enc")))
-        drawing.box(top, "dnwell", well_outer.grow(-rule("dnwell_in_nwell")))
+        dnwell     = drawing.box(top, "dnwell", well_outer.grow(-rule("dnwell_in_nwell")))
     outer_ring = tap_ring(drawing, top, "p", well_outer.grow(rule("outer_ring_clear")))
     drawing.box(top, "hvi", outer_ring.grow(rule("hvi_margin")))
 
@@ -183,11 +194,40 @@ def layout(name, polarity, sizes, kit):
         if net == "BODY":
             drawing.box(top, "met1", Box(box.x1, inner_ring.y1 + 10, box.x2, box.y1))
 
-    # labels
-    drawing.label(top, "met2", "LOW",  buses[("below", "LOW")].cx,  buses[("below", "LOW")].cy)
-    drawing.label(top, "met2", "HIGH", buses[("below", "HIGH")].cx, buses[("below", "HIGH")].cy)
-    drawing.label(top, "met3", "BOOST", cap.bottom.x1 + 100, cap.bottom.cy)
-    drawing.label(top, "met1", "VSS", outer_ring.cx, outer_ring.y1 + 100)
+    # boost capacitor above the rings, clear of every pump-node bus, top plate to the gate strap
+    side_nm = nm(sizes.boost_side)
+    strap   = straps[right_net]
+    plate_y = outer_ring.y2 + rule("cg_ring_clear") + rule("capm_met3_enc")
+    island_x = strap.x1 + (strap.width - ISLAND) // 2
+    island_y = plate_y + (side_nm - ISLAND) // 2
+    island   = drawing_snap(drawing, Box(island_x, island_y, island_x + ISLAND, island_y + ISLAND))
+    drawing.box(top, "met2", Box(strap.x1, strap.y2 - BUS_WIDTH, strap.x2, island.y2))
+    drawing.via(top, "via2", island)
+    drawing.via(top, "via3", island)
+    cap = mim(drawing, top, drawing.snap(island.x1 - PLATE_CLEAR - side_nm), drawing.snap(plate_y),
+              sizes.boost_side, sizes.boost_side)
+    drawing.box(top, "met4", Box(cap.top.x2 - ISLAND, island.y1, island.x2, island.y2))
+
+    # boundary: half the deep n-well spacing around the deep n-well, and everything drawn
+    edge = dnwell.grow(halo(kit)).union(drawing_bbox(drawing, top).grow(BUS_GAP))
+    edge = Box(drawing.snap(edge.x1), drawing.snap(edge.y1), -drawing.snap(-edge.x2), -drawing.snap(-edge.y2))
+    drawing.box(top, "boundary", edge)
+
+    # pins out to the boundary
+    pin_y = (low_bus.y1, low_bus.y2)
+    pins = {
+        "LOW":   drawing.box(top, "met2", Box(edge.x1, pin_y[0], low_bus.x1 + BUS_WIDTH, pin_y[1])),
+        "HIGH":  drawing.box(top, "met2", Box(jog_x1, pin_y[0], edge.x2, pin_y[1])),
+        "BOOST": drawing.box(top, "met3", Box(cap.bottom.cx - BUS_WIDTH, cap.bottom.y2 - BUS_WIDTH,
+                                              cap.bottom.cx + BUS_WIDTH, edge.y2)),
+        "VSS":   drawing.box(top, "met1", Box(outer_ring.cx - BUS_WIDTH, edge.y1,
+                                              outer_ring.cx + BUS_WIDTH, outer_ring.y1 + 10)),
+    }
+
+    # labels on the pins, halfway out
+    for port, (metal, side) in PINS.items():
+        pin = pins[port]
+        drawing.label(top, metal, port, pin.cx, pin.cy)
     return drawing.layout
 
 

@@ -1,0 +1,159 @@
+# ---------------------------------------------------------------------------
+# test_ports.py: stage pins on the cell edges and the well halo
+# ---------------------------------------------------------------------------
+
+import klayout.db as db
+import pytest
+
+from hodder_lift import cells, design, kits
+from hodder_lift.layout import stage
+
+KIT    = "sky130A"
+STAGES = ("pump_stage_n", "pump_stage_p")
+
+
+# ---------------------------------------------------------------------------
+# Reading the built layout
+# ---------------------------------------------------------------------------
+
+class Cell:
+    """Flattened regions, labels and boundary of one built stage."""
+
+    def __init__(self, layout, kit):
+        self.layout = layout
+        self.kit    = kit
+        tops = layout.top_cells()
+        assert len(tops) == 1
+        self.top = tops[0]
+
+    def region(self, name):
+        index = self.layout.find_layer(*self.kit.LAYERS[name])
+        if index is None:
+            return db.Region()
+        return db.Region(self.top.begin_shapes_rec(index)).merged()
+
+    def labels(self, metal, text):
+        index = self.layout.find_layer(*self.kit.LABELS[metal])
+        found = []
+        if index is not None:
+            for shape in self.top.each_shape(index):
+                if shape.is_text() and shape.text.string == text:
+                    found.append(shape.text.trans.disp)
+        return found
+
+    def boundary(self):
+        region = self.region("boundary")
+        assert region.count() == 1, f"{region.count()} boundary shapes"
+        return region.bbox()
+
+    def pin(self, port):
+        """Merged metal polygon under the port's one label."""
+        metal, _ = stage.PINS[port]
+        points = self.labels(metal, port)
+        assert len(points) == 1, f"{port}: {len(points)} labels on {metal}"
+        point = db.Box(points[0] - db.Vector(1, 1), points[0] + db.Vector(1, 1))
+        hits = [polygon for polygon in self.region(metal).each() if polygon.touches(point)]
+        assert len(hits) == 1, f"{port}: label touches {len(hits)} {metal} polygons"
+        return db.Region(hits[0])
+
+
+def touches_edge(region, boundary, side):
+    """True when the region reaches the boundary on that side and stays inside it."""
+    box = region.bbox()
+    if not boundary.contains(box.p1) or not boundary.contains(box.p2):
+        return False
+    return {"left":   box.left == boundary.left,
+            "right":  box.right == boundary.right,
+            "bottom": box.bottom == boundary.bottom,
+            "top":    box.top == boundary.top}[side]
+
+
+@pytest.fixture(scope="module")
+def layouts():
+    block = design.load(KIT)
+    kit = kits.load(KIT)
+    return {name: Cell(cells.module(name).layout(block, kit), kit) for name in STAGES}
+
+
+# ---------------------------------------------------------------------------
+# Pins
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", STAGES)
+@pytest.mark.parametrize("port", stage.PORTS)
+def test_pin_on_its_edge(layouts, name, port):
+    cell = layouts[name]
+    _, side = stage.PINS[port]
+    assert touches_edge(cell.pin(port), cell.boundary(), side), f"{name}: {port} does not reach the {side} edge"
+
+
+def test_every_port_has_a_pin():
+    assert set(stage.PINS) == set(stage.PORTS)
+
+
+@pytest.mark.parametrize("name", STAGES)
+def test_pump_nodes_clear_of_boost_plate(layouts, name):
+    cell  = layouts[name]
+    plate = cell.pin("BOOST")
+    for port in ("LOW", "HIGH"):
+        assert (cell.pin(port) & plate).is_empty(), f"{name}: {port} runs under the Cg bottom plate"
+
+
+def edge_span(region, boundary, side):
+    """Bottom and top (or left and right) of the region where it meets the boundary side."""
+    strips = {"left":   db.Box(boundary.left, boundary.bottom, boundary.left + 1, boundary.top),
+              "right":  db.Box(boundary.right - 1, boundary.bottom, boundary.right, boundary.top),
+              "bottom": db.Box(boundary.left, boundary.bottom, boundary.right, boundary.bottom + 1),
+              "top":    db.Box(boundary.left, boundary.top - 1, boundary.right, boundary.top)}
+    box = (region & db.Region(strips[side])).bbox()
+    return (box.bottom, box.top) if side in ("left", "right") else (box.left, box.right)
+
+
+# LOW and HIGH leave at one height, so that stages chain by abutment
+@pytest.mark.parametrize("name", STAGES)
+def test_low_and_high_at_one_height(layouts, name):
+    cell = layouts[name]
+    edge = cell.boundary()
+    assert edge_span(cell.pin("LOW"), edge, "left") == edge_span(cell.pin("HIGH"), edge, "right")
+
+
+# ---------------------------------------------------------------------------
+# Deep n-well halo
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", STAGES)
+def test_boundary_holds_half_the_deep_nwell_spacing(layouts, name):
+    cell   = layouts[name]
+    dnwell = cell.region("dnwell").bbox()
+    edge   = cell.boundary()
+    need   = stage.halo(cell.kit)
+    gaps   = (dnwell.left - edge.left, edge.right - dnwell.right,
+              dnwell.bottom - edge.bottom, edge.top - dnwell.top)
+    assert min(gaps) >= need, f"{name}: deep n-well {min(gaps)} nm from the boundary against {need} nm"
+
+
+# ---------------------------------------------------------------------------
+# The test's own reading
+# ---------------------------------------------------------------------------
+
+BOUNDARY = db.Box(0, 0, 10000, 8000)
+
+
+@pytest.mark.parametrize("box, side, reaches", [
+    (db.Box(0, 100, 500, 500),        "left",   True),
+    (db.Box(5, 100, 500, 500),        "left",   False),
+    (db.Box(9500, 100, 10000, 500),   "right",  True),
+    (db.Box(9500, 100, 9995, 500),    "right",  False),
+    (db.Box(100, 7500, 500, 8000),    "top",    True),
+    (db.Box(100, 0, 500, 500),        "bottom", True),
+    (db.Box(100, 0, 500, 500),        "top",    False),
+    (db.Box(-5, 100, 500, 500),       "left",   False),
+])
+def test_touches_edge(box, side, reaches):
+    assert touches_edge(db.Region(box), BOUNDARY, side) == reaches
+
+
+def test_pin_moved_off_the_edge_fails(layouts):
+    cell = layouts["pump_stage_n"]
+    moved = cell.pin("LOW").moved(db.Vector(10, 0))
+    assert not touches_edge(moved, cell.boundary(), "left")
