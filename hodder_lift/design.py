@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import dataclasses
-import math
 import re
 import tomllib
 from pathlib import Path
@@ -27,6 +26,27 @@ KEYS = {
     "reservoir":        "F",
     "trim_width":       None,
 }
+
+# Accepted range of each key, both ends included
+RANGES = {
+    "supply":           ("1.0 V",  "2.0 V"),
+    "target_output":    ("2.0 V",  "10 V"),
+    "stages":           (1,        16),
+    "pump_capacitance": ("0.1 pF", "100 pF"),
+    "clock_frequency":  ("1 MHz",  "100 MHz"),
+    "slices":           (1,        8),
+    "load_current":     ("100 nA", "1 mA"),
+    "load_capacitance": ("1 pF",   "1 nF"),
+    "reservoir":        ("1 pF",   "1 nF"),
+    "trim_width":       (1,        8),
+}
+
+# Range ends are compared with a relative slack so that "100 fF" still meets
+# "0.1 pF" after the two texts are scaled along different float paths.
+RANGE_SLACK = 1e-9
+
+# Longest value shown in a message
+SHOWN_LENGTH = 40
 
 # Decimal exponent of each SI prefix
 PREFIXES = {
@@ -67,14 +87,21 @@ class Design:
 # Values
 # ---------------------------------------------------------------------------
 
+def shown(value):
+    text = repr(value)
+    if len(text) > SHOWN_LENGTH:
+        return text[:SHOWN_LENGTH - 3] + "..."
+    return text
+
+
 def quantity(key, value, unit):
     """SI value of a text such as '2.4 pF' for a key measured in unit."""
     if not isinstance(value, str):
-        raise DesignError(f"{key}: {value!r} has no unit, write it as a text such as \"1 {unit}\"")
+        raise DesignError(f"{key}: {shown(value)} has no unit, write it as a text such as \"1 {unit}\"")
 
     match = NUMBER.fullmatch(value)
     if not match:
-        raise DesignError(f"{key}: cannot read {value!r} as a number with the unit {unit}")
+        raise DesignError(f"{key}: cannot read {shown(value)} as a number with the unit {unit}")
     number, suffix = float(match.group(1)), match.group(2)
 
     if suffix == unit:
@@ -82,12 +109,10 @@ def quantity(key, value, unit):
     elif suffix[:1] in PREFIXES and suffix[1:] == unit:
         exponent = PREFIXES[suffix[0]]
     elif not suffix:
-        raise DesignError(f"{key}: {value!r} has no unit, expected {unit}")
+        raise DesignError(f"{key}: {shown(value)} has no unit, expected {unit}")
     else:
-        raise DesignError(f"{key}: {value!r} has the wrong unit, expected {unit}")
-
-    if not number > 0 or math.isinf(number):
-        raise DesignError(f"{key}: {value!r} must be positive and finite")
+        raise DesignError(f"{key}: {shown(value)} has the wrong unit, expected {unit} "
+                          f"with an optional prefix {', '.join(PREFIXES)}")
 
     # Dividing by an exact power of ten keeps "10 uA" at 1e-05 rather than 9.999e-06
     if exponent < 0:
@@ -96,22 +121,39 @@ def quantity(key, value, unit):
 
 
 def count(key, value, from_text=False):
-    """Positive integer count; a text is accepted only from an override."""
+    """Integer count; a text is accepted only from an override."""
     if isinstance(value, str):
         if not from_text:
-            raise DesignError(f"{key}: {value!r} must be a whole number written without quotes")
+            raise DesignError(f"{key}: {shown(value)} must be a whole number written without quotes")
         if COUNT.fullmatch(value):
-            value = int(value)
+            # Python will not convert a count of over 4300 digits, which is far out of range anyway
+            try:
+                value = int(value)
+            except ValueError:
+                raise outside(key, value) from None
     if isinstance(value, bool) or not isinstance(value, int):
-        raise DesignError(f"{key}: {value!r} must be a whole number")
-    if value <= 0:
-        raise DesignError(f"{key}: {value!r} must be positive")
+        raise DesignError(f"{key}: {shown(value)} must be a whole number")
     return value
 
 
+def outside(key, raw):
+    low, high = RANGES[key]
+    return DesignError(f"{key}: {shown(raw)} is outside the range {low} to {high}")
+
+
 def parse(key, raw, from_text=False):
+    """Value of one key, read and held to its range."""
     unit = KEYS[key]
-    return count(key, raw, from_text) if unit is None else quantity(key, raw, unit)
+    low, high = RANGES[key]
+    if unit is None:
+        value = count(key, raw, from_text)
+    else:
+        value = quantity(key, raw, unit)
+        low, high = quantity(key, low, unit), quantity(key, high, unit)
+
+    if not low * (1 - RANGE_SLACK) <= value <= high * (1 + RANGE_SLACK):
+        raise outside(key, raw)
+    return value
 
 
 def override(text):
@@ -119,9 +161,9 @@ def override(text):
     key, separator, value = text.partition("=")
     key = key.strip()
     if not separator or not key:
-        raise DesignError(f"override {text!r} must be written as key=value")
+        raise DesignError(f"override {shown(text)} must be written as key=value")
     if key not in KEYS:
-        raise DesignError(f"{key}: unknown key in override {text!r}, the keys are {', '.join(KEYS)}")
+        raise DesignError(f"{key}: unknown key in override {shown(text)}, the keys are {', '.join(KEYS)}")
     return key, value.strip()
 
 
@@ -144,13 +186,26 @@ def default_path(kit_name):
 def read(path):
     try:
         with open(path, "rb") as stream:
-            return tomllib.load(stream)
+            data = stream.read()
     except FileNotFoundError:
         raise DesignError(f"{path}: design file not found") from None
     except OSError as error:
         raise DesignError(f"{path}: cannot read the design file ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
+
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise DesignError(f"{path}: not UTF-8 text, byte 0x{data[error.start]:02x} on line {line}") from None
+
+    # An integer of over 4300 digits raises a plain ValueError and deep nesting
+    # a RecursionError, neither of them a TOMLDecodeError.
+    try:
+        return tomllib.loads(text)
+    except ValueError as error:
         raise DesignError(f"{path}: not a valid TOML file: {error}") from None
+    except RecursionError:
+        raise DesignError(f"{path}: not a valid TOML file: arrays or tables nested too deep") from None
 
 
 def load(kit_name, path=None, overrides=()):
@@ -166,7 +221,7 @@ def load(kit_name, path=None, overrides=()):
     if "kit" not in document:
         raise DesignError(f"{path}: kit: missing key")
     if document["kit"] != kit_name:
-        raise DesignError(f"{path}: kit: the file is for {document['kit']!r}, not {kit_name!r}")
+        raise DesignError(f"{path}: kit: the file is for {shown(document['kit'])}, not {kit_name!r}")
     block = document.get("block")
     if not isinstance(block, dict):
         raise DesignError(f"{path}: block: missing [block] table")
@@ -179,12 +234,14 @@ def load(kit_name, path=None, overrides=()):
         if key not in block:
             raise DesignError(f"{path}: {key}: missing key")
 
-    fields = {"kit": kit_name}
+    fields  = {"kit": kit_name}
+    sources = {}
     for key in KEYS:
         try:
             fields[key] = parse(key, block[key])
         except DesignError as error:
             raise DesignError(f"{path}: {error}") from None
+        sources[key] = str(path)
 
     # overrides
     for text in overrides:
@@ -192,5 +249,11 @@ def load(kit_name, path=None, overrides=()):
         try:
             fields[key] = parse(key, text_value, from_text=True)
         except DesignError as error:
-            raise DesignError(f"override {text!r}: {error}") from None
+            raise DesignError(f"override {shown(text)}: {error}") from None
+        sources[key] = f"override {shown(text)}"
+
+    # pump must lift the supply
+    if not fields["target_output"] > fields["supply"]:
+        raise DesignError(f"target_output: {fields['target_output']:g} V from {sources['target_output']} "
+                          f"must exceed the supply of {fields['supply']:g} V from {sources['supply']}")
     return Design(**fields)

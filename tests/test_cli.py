@@ -2,25 +2,31 @@
 # test_cli.py: build command errors and output rules
 # ---------------------------------------------------------------------------
 
+import dataclasses
+import re
 import types
 
 import klayout.db
 import pytest
 
 from conftest import CASES
-from hodder_lift import cells, cli
+from hodder_lift import cells, cli, design, kits, sizing
+
+EARLIER = b"* pump_cap from an earlier run\n"
 
 # ---------------------------------------------------------------------------
 # Stand-in generators
 # ---------------------------------------------------------------------------
 
-def fake_generator(name, failing=None):
+def fake_generator(name, failing=None, step="netlist"):
     def netlist(block, kit):
-        if name == failing:
+        if (name, step) == (failing, "netlist"):
             raise RuntimeError("stand-in failure")
         return f".subckt {name} a b\nR1 a b 1k\n.ends {name}\n"
 
     def layout(block, kit):
+        if (name, step) == (failing, "layout"):
+            raise RuntimeError("stand-in failure")
         drawn = klayout.db.Layout()
         drawn.create_cell(name)
         return drawn
@@ -30,9 +36,39 @@ def fake_generator(name, failing=None):
 
 @pytest.fixture
 def fake_cells(monkeypatch):
-    def install(failing=None):
-        monkeypatch.setattr(cells, "module", lambda name: fake_generator(name, failing))
+    def install(failing=None, step="netlist"):
+        monkeypatch.setattr(cells, "module", lambda name: fake_generator(name, failing, step))
     return install
+
+# ---------------------------------------------------------------------------
+# Output folder state
+# ---------------------------------------------------------------------------
+
+def contents(folder):
+    """Every path under folder with its bytes and time stamp, or None for a folder."""
+    def state(path):
+        return (path.read_bytes(), path.stat().st_mtime_ns) if path.is_file() else None
+
+    return {str(path.relative_to(folder)): state(path) for path in sorted(folder.rglob("*"))}
+
+
+@pytest.fixture
+def out(tmp_path):
+    """Output folder holding one cell file from an earlier run."""
+    folder = tmp_path / "out"
+    folder.mkdir()
+    (folder / "pump_cap.spice").write_bytes(EARLIER)
+    return folder
+
+
+def rejected(code, stdout, stderr, cause):
+    assert code != 0
+    assert "Traceback" not in stderr
+    lines = stderr.splitlines()
+    assert len(lines) == 1, stderr
+    assert lines[0].startswith("error: ")
+    assert re.search(cause, lines[0]), lines[0]
+    assert stdout == ""
 
 # ---------------------------------------------------------------------------
 # Rejected input
@@ -62,11 +98,164 @@ def test_bad_override_writes_nothing(run_cli, tmp_path):
     assert "stages" in result.stderr
     assert not out.exists()
 
+
+@pytest.mark.parametrize("arguments, cause", [
+    (("--design", CASES / "latin1.toml"),
+     r"latin1\.toml: not UTF-8 text, byte 0xb1 on line 11"),
+    (("--set", "pump_capacitance=1 uF"),
+     r"pump_capacitance: '1 uF' is outside the range 0\.1 pF to 100 pF"),
+    (("--set", "supply=1e300 V"),
+     r"supply: '1e300 V' is outside the range 1\.0 V to 2\.0 V"),
+    (("--set", "stages=99999999999999999999999"),
+     r"stages: '99999999999999999999999' is outside the range 1 to 16"),
+    (("--set", "clock_frequency=1e-300 Hz"),
+     r"clock_frequency: '1e-300 Hz' is outside the range 1 MHz to 100 MHz"),
+    (("--set", "trim_width=100000000000000000000"),
+     r"trim_width: '100000000000000000000' is outside the range 1 to 8"),
+    (("--set", "reservoir=0.1 pF"),
+     r"reservoir: '0\.1 pF' is outside the range 1 pF to 1 nF"),
+])
+def test_bad_input_writes_nothing(run_cli, out, arguments, cause):
+    before = contents(out)
+    result = run_cli("build", "--kit", "sky130A", "--out", out, *arguments)
+    rejected(result.returncode, result.stdout, result.stderr, cause)
+    assert contents(out) == before
+
+
+def test_tile_mismatch_writes_nothing(run_cli, out):
+    before = contents(out)
+    result = run_cli("build", "--kit", "ihp-sg13g2", "--out", out, "--set", "slices=8")
+    rejected(result.returncode, result.stdout, result.stderr,
+             r"pump_capacitance, slices and reservoir: no MiM tile divides 0\.263 pF and 40\.000 pF")
+    assert contents(out) == before
+
+
+def test_folder_in_place_of_cell_file(run_cli, out):
+    (out / "pump_stage_n.gds").mkdir()
+    before = contents(out)
+    result = run_cli("build", "--kit", "sky130A", "--out", out)
+    rejected(result.returncode, result.stdout, result.stderr,
+             r"pump_stage_n\.gds: not a regular file, cannot write the cell file there")
+    assert contents(out) == before
+
+
+def test_output_folder_is_a_file(run_cli, tmp_path):
+    out = tmp_path / "out"
+    out.write_bytes(EARLIER)
+    result = run_cli("build", "--kit", "sky130A", "--out", out)
+    rejected(result.returncode, result.stdout, result.stderr, r"out: the output folder exists and is not a folder")
+    assert out.read_bytes() == EARLIER
+
+
+def test_output_parent_is_a_file(run_cli, tmp_path):
+    parent = tmp_path / "parent"
+    parent.write_bytes(EARLIER)
+    result = run_cli("build", "--kit", "sky130A", "--out", parent / "out")
+    rejected(result.returncode, result.stdout, result.stderr,
+             r"cannot make the output folder, .*parent is not a folder")
+    assert parent.read_bytes() == EARLIER
+
+# ---------------------------------------------------------------------------
+# MiM tile counts
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("part", ["reservoir", "branch capacitor"])
+@pytest.mark.parametrize("share, passes", [(0.499, False), (0.501, True)])
+def test_tile_rounding(monkeypatch, part, share, passes):
+    tile  = sizing.TILE_LARGEST_F
+    block = design.load("sky130A")
+    if part == "reservoir":
+        block = dataclasses.replace(block, reservoir=share * tile)
+    else:
+        block = dataclasses.replace(block, pump_capacitance=share * tile * 2 * block.slices)
+    monkeypatch.setattr(sizing, "tile_capacitance", lambda _: tile)
+
+    if passes:
+        assert cli.tiles(block)[part] == 1
+    else:
+        with pytest.raises(cli.BuildError, match=rf"{part}: 124\.8 fF rounds to no 250 fF MiM tile"):
+            cli.tiles(block)
+
+# ---------------------------------------------------------------------------
+# Range ends build
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("key, end", [(key, end) for key, ends in design.RANGES.items() for end in ends])
+def test_range_end_builds(key, end):
+    outputs, drawn = cli.generate("sky130A", overrides=[f"{key}={end}"])
+    assert drawn
+    assert sorted(outputs) == sorted(f"{name}.{kind}" for name in cells.NAMES for kind in ("spice", "gds"))
+
+# ---------------------------------------------------------------------------
+# Generator faults
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", cells.NAMES)
+@pytest.mark.parametrize("step", ["netlist", "layout"])
+def test_generator_fault_writes_nothing(fake_cells, out, capsys, name, step):
+    fake_cells(failing=name, step=step)
+    before = contents(out)
+    code = cli.main(["build", "--kit", "sky130A", "--out", str(out)])
+    captured = capsys.readouterr()
+    rejected(code, captured.out, captured.err,
+             rf"cell {name}: {step} generator failed: RuntimeError: stand-in failure")
+    assert contents(out) == before
+
+
+def test_gds_writer_fault_writes_nothing(fake_cells, monkeypatch, out, capsys):
+    fake_cells()
+
+    def refuse(layout):
+        raise RuntimeError("Cannot write array references with more than 32767 columns or rows")
+
+    monkeypatch.setattr(cli, "gds_bytes", refuse)
+    before = contents(out)
+    code = cli.main(["build", "--kit", "sky130A", "--out", str(out)])
+    captured = capsys.readouterr()
+    rejected(code, captured.out, captured.err,
+             r"cell pump_stage_n: GDS writer failed: RuntimeError: Cannot write array references")
+    assert contents(out) == before
+
+
+def test_tile_sizing_fault_writes_nothing(monkeypatch, out, capsys):
+    monkeypatch.setattr(sizing, "tile_capacitance", lambda block: block.missing)
+    before = contents(out)
+    code = cli.main(["build", "--kit", "sky130A", "--out", str(out)])
+    captured = capsys.readouterr()
+    rejected(code, captured.out, captured.err, r"MiM tile sizing failed: AttributeError: .*missing")
+    assert contents(out) == before
+
+
+def no_module(name):
+    raise ImportError(f"no module {name}")
+
+
+@pytest.mark.parametrize("package, loader, cause", [
+    (kits,  "load",   r"kit sky130A: cannot import the kit: ImportError: no module sky130A"),
+    (cells, "module", r"cell pump_stage_n: cannot import the generator: ImportError: no module pump_stage_n"),
+])
+def test_import_fault_writes_nothing(monkeypatch, out, capsys, package, loader, cause):
+    monkeypatch.setattr(package, loader, no_module)
+    before = contents(out)
+    code = cli.main(["build", "--kit", "sky130A", "--out", str(out)])
+    captured = capsys.readouterr()
+    rejected(code, captured.out, captured.err, cause)
+    assert contents(out) == before
+
+
+def test_design_reader_fault_writes_nothing(monkeypatch, out, capsys):
+    monkeypatch.setattr(design, "read", lambda path: None)
+    before = contents(out)
+    code = cli.main(["build", "--kit", "sky130A", "--out", str(out)])
+    captured = capsys.readouterr()
+    rejected(code, captured.out, captured.err, r"design reader failed: TypeError: ")
+    assert contents(out) == before
+
 # ---------------------------------------------------------------------------
 # Output rules
 # ---------------------------------------------------------------------------
 
-def test_generator_failure_writes_nothing(fake_cells, tmp_path, capsys):
+def test_generator_failure_makes_no_folder(fake_cells, tmp_path, capsys):
     fake_cells(failing=cells.NAMES[-1])
     out = tmp_path / "out"
     assert cli.main(["build", "--kit", "sky130A", "--out", str(out)]) != 0
