@@ -9,9 +9,12 @@ Design review
 --------------
 
 The plan was reviewed for ordinary operation, limits and mode changes, and
-the budgets. The table below gives each finding with its failing case, its
-severity, the fix, and the test or run that covers it. Where that test is not
-built yet, its row in signoff/pending is named.
+the budgets. The figures of this section come from short ngspice runs on the
+installed kits and on ideal-switch pumps, and from arithmetic on the plan.
+None of these runs is kept in the repository. The table below gives each
+finding with its failing case, its severity, the fix, and the test or run that
+covers it. Where that test is not built yet, its row in signoff/pending is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -25,30 +28,34 @@ built yet, its row in signoff/pending is named.
    * - R1
      - A boost clock of VDD swing leaves the high-voltage stages at slow_cold
        below threshold (step of 0.85 V on SKY130 against 0.97 V to 1.19 V), and
-       the P branch at a third of its ideal current.
+       the P branch at a third to two fifths of its ideal current.
      - critical
-     - Boost clocks swing 2 VDD from local doublers. Cg is sized from the gate
-       load of the transfer device for a boost ratio of 0.85 with the MiM at
-       its low corner.
+     - Boost clocks swing 2 VDD from local doublers. Cg is sized from the load
+       of the gate node for a boost ratio of 0.85 with the MiM at its low
+       corner. Case T1 lowers that target.
      - tests/test_boost_ratio.py on the extracted stages at slow_cold;
        hodder:cell:boost_doubler, hvgen_sky130:spec:drive
    * - R2
      - With the deep n-well tied to the body, the floating body forward-biases
        its junction to the low node by 0.46 V to 0.82 V every period.
      - major
-     - A second body device from the body to the low node, gated by the high
-       node, is drawn in both stages.
-     - LVS of pump_stage_n and pump_stage_p; hodder:bench:junction
+     - A second body device is drawn in each stage. NB2 joins the N-stage
+       body to LOW and is gated by HIGH. PB2 joins the P-stage body to HIGH
+       and is gated by LOW.
+     - listed misses hodder:junction:CORNER/PERIOD/NODE of the start-up
+       probe (section 2.1), which show the P-stage junctions still
+       forward-biased; hodder:steady:STAGE/CORNER/NODE, hodder:bench:junction
    * - R3
      - Parked minimum-length core PMOS leak 100 to 260 nA per um at fast_hot,
        so the disabled current is about ten times over.
      - critical
-     - Core domain behind a header opened by EN; powered core PMOS drawn hvt or
-       with L of 0.25 um or more.
+     - Core domain behind a header opened by EN. Powered core PMOS are drawn
+       hvt or with L of 0.25 um or more.
      - hodder:cell:header, hvgen_sky130:spec:disabled_current
    * - R4
-     - The per-kit CI table sums to 60 minutes before installs, and 30 Monte
-       Carlo samples cost about 135 core-minutes for one kit.
+     - The CI table of one kit sums to 30 minutes, or 60 minutes for two kits
+       before installs, and 30 Monte Carlo samples cost about 135
+       core-minutes for one kit.
      - critical
      - Windows as counts of periods from the first timing of the extracted
        block, precharged benches, faults at the fewest corners.
@@ -67,8 +74,10 @@ built yet, its row in signoff/pending is named.
      - Fixed settling after release, then whole periods.
      - hodder:bench:regulate
    * - R7
-     - Equation 2.16 ignores the 455 kOhm load, and the set-up time at 1.62 V
-       with low capacitance reaches 18 to 23 us.
+     - Equation 2.16 of the dissertation High Efficiency and Low Noise Charge
+       Pump Circuits for Non-volatile Memories (section 2.3) ignores the
+       455 kOhm load, and the set-up time at 1.62 V with low capacitance
+       reaches 18 to 23 us.
      - major
      - Budget with equation 2.15, slow corner paired with low capacitance,
        strength raised through the slices.
@@ -77,8 +86,9 @@ built yet, its row in signoff/pending is named.
      - One branch capacitor at a quarter keeps 0.8 of the strength, inside the
        1.25 margin, and a phase swap crashes the set-up measure.
      - major
-     - Locked drive row, and the startup bench reports when 90 % is never
-       reached.
+     - Locked drive row of 10 uA into VOUT at the top of the window. The
+       startup bench gives no set-up figure when 90 % is never reached (case
+       S2), so the run fails without crashing.
      - hodder:fault:quarter_cap, hodder:fault:phase_swap
    * - R9
      - The oscillator trim span of plus and minus 40 % reaches only 9.2 MHz at
@@ -90,17 +100,19 @@ built yet, its row in signoff/pending is named.
    * - R10
      - A tap ring drawn with one box a contact is 52.8 KB, over the 50 KB limit.
      - major
-     - Contacts, vias and MiM tiles are drawn as array references.
-     - tests/test_filesize.py and tests/test_build.py on every built file
+     - Contacts and vias are drawn as array references. The MiM tiles of the
+       branch capacitors and the reservoir are to be placed the same way in
+       hv_pump.
+     - tests/test_filesize.py with a case just past the limit, and
+       tests/test_build.py and the size check of make on every built sky130A
+       file; hodder:cell:hv_pump
 
 2 Second review
 ---------------
 
-A second reading of the plan and the specification gave four more cases. Each
-was checked with the shortest run that shows it, or by its arithmetic where
-no block of it is built yet. All four hold. The rule that each case sets is
-given below, and each stands in signoff/pending until the part it concerns is
-built.
+A second reading of the plan and the specification gave four more cases. The
+table below gives each case with the rule that it sets and the row that stands
+in signoff/pending until the part it concerns is built.
 
 .. list-table::
    :header-rows: 1
@@ -111,11 +123,11 @@ built.
      - rule
      - pending row
    * - S1
-     - A regulate sample simulates 5 us of settling and 20 periods, so 105 s
-       of CPU at 15 s per simulated microsecond. Thirty samples on two kits
-       take 6,300 s, or 52 minutes on two cores, against 16 minutes for both
-       Monte Carlo benches. That budget leaves 32 s a sample, of which model
-       loading takes 17 s, so about 1 us of pump time.
+     - A regulate sample simulates 5 us of settling and 20 periods. At 15 s of
+       CPU per simulated microsecond it costs 105 s, and thirty samples on two
+       kits take 6,300 s, or 52 minutes on two cores, against 16 minutes for
+       both Monte Carlo benches. That budget leaves 32 s a sample, of which
+       model loading takes 17 s, so about 1 us of pump time remains.
      - A Monte Carlo sample starts the stage nodes from a saved steady state,
        halts the pump during the oscillator trim search, simulates at most
        10 periods of the pump and judges vout_v alone over its last periods.
@@ -146,27 +158,275 @@ built.
        above a forward voltage of 400 mV.
      - hodder:bench:junction, hodder:cell:fourphase
 
-Case S4 was simulated with the start-up probe of hodder_lift/characterise/
-junction.py (``python3 -m hodder_lift.characterise.junction`` after
-``signoff extract`` of pump_stage_p). The probe drives one extracted P-stage
-with LOW and HIGH each on 0.6 pF from two antiphase clocks of VDD swing, the
-boost clock held low, and a 30 fF well capacitance added in the bench, all
-nodes and the well starting at 0 V. In the first period the LOW junction is
-forward-biased by 1,114 mV at slow_cold and by 1,030 mV at tt, and the junction
-current peaks at 73 uA and 82 uA. That current is the well and body wiring
-capacitance times the edge rate, so no body device timed by the gate can take
-it. Note that the cold junction clamps at 1.0 V to 1.1 V, not at the 0.7 V that
-the case assumed. One-off runs outside the repository, not kept, showed that a
-boost clock parked low adds a forward bias of about 1.2 V on the gate node at
-its first rising edge, and that clock and boost amplitudes ramped from zero
-over 1 us lower the peak junction current to some nanoamperes. Latch-up was
-not simulated, since the netlists hold no parasitic bipolar path.
+S1 to S3 concern benches and blocks that are not built, so they were checked
+by arithmetic alone. The two rates that S1 starts from, 15 s of CPU per
+simulated microsecond (as in case R4) and 17 s of model loading, are
+estimates, and no run in the repository measures either of them. Every
+other figure of S1 is arithmetic on these rates, the 16-minute budget and the
+10 MHz clock. The figures of S2 and S3 are arithmetic on the 10.5 MHz top of
+the trimmed clock, the ripple budget, the 60 pF of CL and COUT, the 10 uA load
+and the divider current. S4 was run with the start-up junction probe below.
 
-The same probe shows a weakness of the stage itself. In the third period the
-HIGH edge still forward-biases the well by 699 mV at slow_cold and 1,002 mV at
-tt (45 uA at tt), because the body devices are too narrow to carry the well's
-displacement current. The body devices must therefore be sized against the
-well capacitance and the clock edge rate, with the gate node watched, in the
-sizing study. Both misses are tests of tests/test_junction.py that are marked
-as listed misses, and each stands in signoff/pending as a row
-hodder:junction:CORNER/WINDOW/NODE.
+2.1 Start-up junction probe
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Case S4 was run with the start-up probe
+``python3 -m hodder_lift.characterise.junction`` on the Magic extraction of
+pump_stage_p (``signoff extract signoff/hvgen_sky130.toml pump_stage_p``). The
+testbench drives LOW and HIGH of one extracted P-stage, each through 0.6 pF,
+from two antiphase clocks of VDD swing at 10 MHz with 1 ns edges. The boost
+clock is held low, a well capacitance of 30 fF is added, and every node and the
+well start at 0 V. LOW and HIGH have no source and no load, so the three
+simulated periods are a start-up and never steady pumping.
+
+The table below gives the peak forward bias of each p+ node over the well and
+the peak junction current in the first and third period, from a run of the
+probe on the stages as now drawn. The six forward biases above the limit of
+case S4 are listed misses of tests/test_junction.py, and each stands in
+signoff/pending as a row hodder:junction:CORNER/PERIOD/NODE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 12 12 16
+
+   * - corner
+     - period
+     - LOW (mV)
+     - HIGH (mV)
+     - gate (mV)
+     - junction current
+   * - slow_cold
+     - first
+     - 1,113
+     - 792
+     - 0
+     - 70 uA
+   * - slow_cold
+     - third
+     - 111
+     - 703
+     - 34
+     - 33 pA
+   * - typical
+     - first
+     - 1,028
+     - 998
+     - 0
+     - 79 uA
+   * - typical
+     - third
+     - 261
+     - 1,000
+     - 73
+     - 42 uA
+
+In the first period the LOW edge lifts the well through the LOW junction. The
+junction current is within 8 % of the hand value of tests/test_junction.py,
+which is the extracted well wiring capacitance plus the added 30 fF times the
+edge rate, so nearly all of the well's charging current passes through the
+junction in this run. The cold junction reaches about 1.1 V, not the 0.7 V
+that case S4 assumed (finding F2). Latch-up was not simulated, since the
+extracted netlists hold no parasitic bipolar path.
+
+In the third period the HIGH junction is still forward-biased at both
+corners. These figures describe the start-up only. The levels of LOW and HIGH are set by the charge that the first periods
+left on their capacitors, so the run neither shows nor rules out a forward bias
+on the HIGH edges of steady pumping, and it does not show whether the body
+devices are wide enough for the well. The steady-state junction bench of
+finding F1 drives the stage nodes for that purpose.
+
+3 Findings on the first cells
+-----------------------------
+
+F1 to F3 came from the boost and junction characterisations of the extracted
+SKY130 stages, F4 from reading the regulation against the disabled state, and
+F5 and F6 from region checks and a port-access check of the stages as first
+drawn. The table below gives each finding in the form of section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The body devices are drawn at the minimum width of 0.42 um, since a
+       tenth of the transfer device is narrower, and may be too weak to carry
+       the well's displacement current in steady pumping. The start-up probe
+       cannot show this (section 2.1). Magic extracts well and deep n-well
+       capacitance as an area term only, and the kit's junction diode models
+       on the drawn areas and perimeters give two to four times more, so the
+       well charge is larger than the extraction shows.
+     - critical
+     - The sizing study sizes the body devices from the well and deep n-well
+       capacitance and the edge rate, together with the well area. The
+       benches add the kit's well junction diodes from the drawn well areas
+       and perimeters.
+     - ``python3 -m hodder_lift.characterise.steady`` and
+       tests/test_steady.py, misses as rows hodder:steady:STAGE/CORNER/NODE;
+       well diodes of hodder_lift/characterise/wells.py and
+       tests/test_wells.py, hodder:pex:well_junctions; hodder:study:sizing
+   * - F2
+     - From all nodes at 0 V the LOW junction at slow_cold goes about 1.1 V
+       forward in the start-up probe (section 2.1), not the 0.7 V that case
+       S4 assumed, so the forward excursion at start-up is larger than first
+       estimated.
+     - major
+     - Boost parking and amplitude ramp as in case S4. The junction limit
+       stands.
+     - start-up case of ``python3 -m hodder_lift.characterise.junction``,
+       listed misses hodder:junction:CORNER/PERIOD/NODE;
+       hodder:cell:fourphase, hodder:bench:junction
+   * - F3
+     - The efficiency budget left out Cg. At a boost ratio of 0.85 the sizing
+       gives Cg of 59 fF on the N-stage and 78 fF on the P-stage, as printed
+       in the built netlists, against a branch capacitor of 0.6 pF. Cg is
+       driven by 2 VDD and loads every pump node through the auxiliary
+       device. By arithmetic on the budget, the SKY130 efficiency at tt falls
+       from 31 % to about 25 %.
+     - critical
+     - The sizing study counts the boost energy and the Cg load, and wins
+       margin with the boost ratio, the branch capacitor at a divided pump
+       clock, shared boost clocks, slices and COUT.
+     - hodder:study:sizing, hodder:analysis:equations,
+       hvgen_sky130:spec:efficiency
+   * - F4
+     - A divider disconnected while disabled by a switch at its foot lets
+       every tap float up to VOUT, so the core-device tap multiplexer sees
+       5 V at EN low while CL is still charged.
+     - major
+     - The divider stays connected while disabled and discharges VOUT. No
+       switch is placed in the ladder.
+     - hodder:cell:divider, hodder:bench:disabled,
+       hvgen_sky130:spec:disabled_current
+   * - F5
+     - The SKY130 decks of signoff do not check the HV n-well spacing to p+
+       tap of 0.43 um (hvdifftap.20 in the FEOL section of the kit's older
+       full KLayout deck). The stages as first drawn placed the VSS ring
+       0.40 um from the HV n-well and the N-stage's body ring 0.30 um from its
+       n-well ring, and passed sign-off.
+     - major
+     - The kit module holds the HV spacings, and the stages are drawn to
+       them. The HV spacing check of the project stands in for the rule that
+       the decks lack.
+     - ``python3 -m hodder_lift.checks.hv_spacing``, run by make, and
+       tests/test_hv_spacing.py; tool row hodder:drc:hv_spacing
+   * - F6
+     - LOW and HIGH were labelled inside 0.4 um metal 2 buses under the Cg
+       plate, no pin reached a cell edge, and the deep n-well sat 1.5 um from
+       the cell edge against a deep n-well spacing of 6.3 um, so the stages
+       could neither abut nor be routed in hv_pump.
+     - major
+     - The pins reach the cell edges. LOW and HIGH leave on metal 2 at one
+       height on the left and right edges, BOOST on metal 3 at the top and
+       VSS on metal 1 at the bottom. LOW and HIGH stay clear of the Cg plate,
+       and the boundary holds half the deep n-well spacing (3.15 um) around
+       the deep n-well.
+     - tests/test_ports.py; the hv_pump layout through sign-off,
+       hodder:cell:hv_pump
+
+4 Third review
+--------------
+
+The plan as changed after sections 2 and 3 was reviewed once more. T1 to T5
+come from short ngspice runs of an ideal-switch dual pump of four stages
+(2.4 pF a stage, 10 MHz), a behavioural model of the regulation loop and
+arithmetic on the plan's figures. T6 and T7 come from a schematic-level run of
+the N-stages in one four-phase branch with ideal clocks. None of these runs is
+kept in the repository, so the table below gives the figures that follow by
+arithmetic and otherwise the outcome against the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - With the other parasitics of a pump node, Cg at a boost ratio of 0.85
+       lowers the coupling ratio of the pump to 0.81 to 0.83 from the 0.87
+       that was counted. At 1.62 V with low capacitance the drive then barely
+       exceeds the load, and the set-up time and the efficiency at tt miss
+       their rows.
+     - critical
+     - A first cut at a boost ratio of about 0.7, which keeps the coupling
+       near 0.87. The sizing study sets the ratio from the slow_cold drive and
+       the fast_hot efficiency together. The stages are still sized for 0.85.
+     - hodder:study:sizing, hvgen_sky130:spec:drive,
+       hvgen_sky130:spec:setup, hvgen_sky130:spec:efficiency
+   * - T2
+     - The efficiency budget was not carried to fast_hot. By arithmetic the
+       Palumbo bound there is 47.4 %, and with the larger boost energy and
+       leakage the same design reads about 21 % on SKY130 and 24 % on SG13G2
+       against 25 %. The boost charge of the P-stage is 42 fC, not the 31 fC
+       of the N-stage.
+     - critical
+     - Shared boost clocks in the first cut, a full budget at each corner
+       before sizing, and three stages compared with four on SKY130.
+     - hodder:study:sizing, hodder:analysis:equations,
+       hvgen_sky130:spec:efficiency
+   * - T3
+     - The CI budget fails by the figures of the plan. A regulate sample of
+       release, 5 us settling and 20 periods costs 122 s, 30 samples on two
+       kits take 61 minutes on two cores, and startup at three corners on two
+       kits takes 16 minutes against 12 minutes for all corner benches.
+     - critical
+     - The bench table carries the rule of case S1. Trims run with the pump
+       halted, each sample is released from the corner's saved steady state,
+       and a Monte Carlo sample simulates at most 10 periods. The block is
+       timed before its windows are fixed.
+     - CI prints the sign-off time; hodder:bench:regulate,
+       hodder:bench:startup
+   * - T4
+     - While disabled the parked P-set boost clocks have no supply. Their
+       drivers sit behind the header and their 2 VDD comes from doublers that
+       need the stopped clock, so the nets decay to 0 V, the on state of the
+       P transfer devices. At EN rising they step from 0 V to 2 VDD and lift
+       every P gate node far above its well, still at 0 V.
+     - major
+     - The boost clocks are parked from the always-on supply through hvt or
+       long devices outside the header, and the doubler nodes are clamped to
+       VDD while disabled. Their leakage is counted in the disabled budget,
+       and the EN sequences are ordered.
+     - hodder:cell:fourphase, hodder:bench:junction,
+       hvgen_sky130:spec:disabled_current
+   * - T5
+     - No bench sees the case that the ramp exists for. The junction bench
+       was planned for one period in regulation and the startup bench prints
+       only setup_us, so a build without the ramp passes every bench.
+     - major
+     - The junction bench runs through EN rising from 0 V, skipped periods,
+       EN falling and a re-enable with VOUT charged. It probes the
+       body-to-node and gate-node junctions and fails above the junction
+       limit.
+     - hodder:bench:junction, hodder:cell:fourphase
+   * - T6
+     - N1 conducts backwards on the falling edge of LOW. GATE follows LOW only
+       through N2, whose gate is HIGH, and with 1 ns clock edges a minimum
+       N2 cannot slew Cg and the gate load. GATE lags, and N1 turns on in
+       reverse during the edge. The output stage, whose N2 gate sits at VOUT,
+       is worst, and fast_hot is worse than tt.
+     - major
+     - N2 is sized for the slew of the gate node at the chosen edge rate, and
+       the edge rate of the drivers is set with it.
+     - ``python3 -m hodder_lift.characterise.steady``, which prints the
+       reverse charge of the transfer device per period, and
+       tests/test_steady.py; hvgen_sky130:spec:efficiency
+   * - T7
+     - The N-stage body forward-biases too. On the rising edge of LOW's clock
+       the body rises over GATE (the n+ source of N2), because NB2 pulls the
+       body up faster than N2 lifts GATE. At the end of HIGH's falling edge
+       it rises over HIGH before NB turns on. Both exceed the junction limit
+       with 1 ns edges.
+     - major
+     - The body devices, N2 and the edge rate are sized together against the
+       junction limit.
+     - ``python3 -m hodder_lift.characterise.steady`` on both stage types at
+       every corner and tests/test_steady.py, misses as rows
+       hodder:steady:STAGE/CORNER/NODE; hodder:study:sizing

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -10,22 +11,26 @@ import time
 import pytest
 
 from conftest import ROOT
-from hodder_lift.characterise import junction, ngspice
+from hodder_lift import kits
+from hodder_lift.characterise import junction, ngspice, wells
+from test_wells import MODEL as WELL_MODEL
 
 LIMIT_MV = 400
 
 KIT       = "sky130A"
 SIGNOFF   = "signoff/hvgen_sky130.toml"
 TOLERANCE = 0.25
+WELL_BIAS = 0.35
 
-# Each row is a known forward bias over the limit; it must come off when the design meets it.
+# Known forward bias over the limit, each a row of signoff/pending. A row comes
+# off when the design meets the limit, since the strict mark then fails.
 MISSES = {
-    ("slow_cold", "first", "low"):  "first LOW edge lifts the well through the LOW junction",
-    ("slow_cold", "first", "high"): "first HIGH edge forward-biases the HIGH junction",
-    ("slow_cold", "last",  "high"): "every HIGH edge forward-biases the HIGH junction",
-    ("typical",   "first", "low"):  "first LOW edge lifts the well through the LOW junction",
-    ("typical",   "first", "high"): "first HIGH edge forward-biases the HIGH junction",
-    ("typical",   "last",  "high"): "every HIGH edge forward-biases the HIGH junction",
+    ("slow_cold", "first", "low"):  "1,133 mV, the first LOW edge lifts the well through the LOW junction",
+    ("slow_cold", "first", "high"): "911 mV, the first HIGH edge forward-biases the HIGH junction",
+    ("slow_cold", "third", "high"): "723 mV on a HIGH edge of the third start-up period, LOW and HIGH floating",
+    ("typical",   "first", "low"):  "1,048 mV, the first LOW edge lifts the well through the LOW junction",
+    ("typical",   "first", "high"): "1,020 mV, the first HIGH edge forward-biases the HIGH junction",
+    ("typical",   "third", "high"): "1,020 mV on a HIGH edge of the third start-up period, LOW and HIGH floating",
 }
 
 NUMBER    = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
@@ -49,9 +54,20 @@ def mismatch(simulated, expected, tolerance=TOLERANCE):
     return None
 
 
-def hand_current(netlist, corner_name, well_scale=1.0):
+def diode_capacitance(diodes, voltage):
+    """Small-signal capacitance (F) of the well diodes at a reverse voltage, typical parameters."""
+    total = 0.0
+    for diode in diodes:
+        cj, mj, pb, cjsw, mjsw, php = WELL_MODEL[diode.model]
+        total += cj * diode.area / (1 + voltage / pb) ** mj
+        total += cjsw * diode.perimeter / (1 + voltage / php) ** mjsw
+    return total
+
+
+def hand_current(netlist, layout, corner_name, well_scale=1.0):
     """Well charging current (uA) while the first LOW edge drags the well along."""
-    well = junction.CWELL
+    # The edge lifts the well from 0 V to about 0.7 V, so the diodes are taken at the middle.
+    well = diode_capacitance(wells.measure(layout, kits.load(KIT)), WELL_BIAS)
     for first, second, value in CAPACITOR.findall(netlist.read_text()):
         ends = {first.lower(), second.lower()}
         if junction.WELL in ends and "low" not in ends:
@@ -68,7 +84,7 @@ def hand_current(netlist, corner_name, well_scale=1.0):
 # ---------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def extracted():
+def extracted(tmp_path_factory):
     start = time.time()
     command(sys.executable, "-m", "hodder_lift", "build", "--kit", KIT, "--out", f"build/{KIT}")
     command("signoff", "extract", SIGNOFF, junction.STAGE)
@@ -77,12 +93,24 @@ def extracted():
     path = ROOT / "build" / "extracted" / f"{junction.STAGE}.spice"
     assert path.is_file(), f"{path} was not written"
     assert path.stat().st_mtime >= start - 1, f"{path} is older than this run"
-    return path
+
+    # Every later extraction rewrites build/extracted, so the tests read a copy.
+    copy = tmp_path_factory.mktemp("extracted") / path.name
+    shutil.copyfile(path, copy)
+    return copy
 
 
 @pytest.fixture(scope="module")
-def figures(extracted):
-    return {corner: junction.probe(extracted, corner) for corner in junction.CORNERS}
+def layout(extracted):
+    path = ROOT / "build" / KIT / f"{junction.STAGE}.gds"
+    copy = extracted.parent / path.name
+    shutil.copyfile(path, copy)
+    return copy
+
+
+@pytest.fixture(scope="module")
+def figures(extracted, layout):
+    return {corner: junction.probe(extracted, layout, corner) for corner in junction.CORNERS}
 
 
 # ---------------------------------------------------------------------------
@@ -118,20 +146,30 @@ def test_limit_edge(value, passed):
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("corner", junction.CORNERS)
-def test_current_matches_hand(figures, extracted, corner):
+def test_current_matches_hand(figures, extracted, layout, corner):
     simulated = figures[corner]["ifwd_ua"]["first"]
-    assert mismatch(simulated, hand_current(extracted, corner)) is None
+    assert mismatch(simulated, hand_current(extracted, layout, corner)) is None
 
 
 @pytest.mark.parametrize("corner", junction.CORNERS)
 @pytest.mark.parametrize("well_scale", [0.5, 2.0])
-def test_factor_of_two_is_caught(figures, extracted, corner, well_scale):
+def test_factor_of_two_is_caught(figures, extracted, layout, corner, well_scale):
     simulated = figures[corner]["ifwd_ua"]["first"]
-    assert mismatch(simulated, hand_current(extracted, corner, well_scale)) is not None
+    assert mismatch(simulated, hand_current(extracted, layout, corner, well_scale)) is not None
 
 
-# The gate starts level with the well and the parked boost holds it while the
-# well only rises, so it is never forward; a swapped sense reads about 1 V here.
+@pytest.mark.parametrize("simulated, expected, caught", [
+    (100.1, 80.0, True),
+    (59.9,  80.0, True),
+    (100.0, 80.0, False),
+    (60.0,  80.0, False),
+])
+def test_mismatch_limit(simulated, expected, caught):
+    assert (mismatch(simulated, expected) is not None) == caught
+
+
+# The gate node rises with the well in the first period but never above it, so
+# its forward bias stays near zero. A swapped sense reads about 1 V here.
 @pytest.mark.parametrize("corner", junction.CORNERS)
 def test_node_below_well_is_not_forward(figures, corner):
     assert figures[corner]["vfwd_mv"]["first"]["gate"] < 50
@@ -178,10 +216,10 @@ def test_unreadable_instance_fails(extracted, new, message):
         junction.junctions(TRANSFER.sub(new, text), extracted)
 
 
-def test_missing_current_fails(extracted, monkeypatch):
+def test_missing_current_fails(extracted, layout, monkeypatch):
     monkeypatch.setattr(junction, "vector", lambda instance, side: f"@m.x1.{instance}.mmissing[{side}]")
     with pytest.raises(ngspice.SimulationError, match="reported"):
-        junction.probe(extracted, "slow_cold")
+        junction.probe(extracted, layout, "slow_cold")
 
 
 # ---------------------------------------------------------------------------
@@ -197,32 +235,32 @@ def fake_ngspice(folder, body):
 RESULTS = "".join(f"echo '{name} = 0.25'\n" for name in junction.measures())
 
 
-def test_fake_ngspice_runs(extracted, tmp_path, monkeypatch):
+def test_fake_ngspice_runs(extracted, layout, tmp_path, monkeypatch):
     fake_ngspice(tmp_path, RESULTS)
     monkeypatch.setenv("PATH", str(tmp_path))
-    result = junction.probe(extracted, "slow_cold")
-    assert result["vfwd_mv"]["last"]["high"] == pytest.approx(250.0)
+    result = junction.probe(extracted, layout, "slow_cold")
+    assert result["vfwd_mv"]["third"]["high"] == pytest.approx(250.0)
     assert result["ifwd_ua"]["first"] == pytest.approx(250000.0)
 
 
-def test_missing_ngspice_fails(extracted, tmp_path, monkeypatch):
+def test_missing_ngspice_fails(extracted, layout, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ngspice.SimulationError, match="not found"):
-        junction.probe(extracted, "slow_cold")
+        junction.probe(extracted, layout, "slow_cold")
 
 
 @pytest.mark.parametrize("body, message", [
-    (RESULTS.replace("echo 'ifwd_last = 0.25'\n", ""),                  "no result line"),
-    (RESULTS.replace("vfwd_first_low = 0.25", "vfwd_first_low = 0.2x5"), "cannot read"),
-    (RESULTS.replace("vfwd_last_gate = 0.25", "vfwd_last_gate = nan"),   "cannot read"),
-    (RESULTS.replace("vfwd_last_high = 0.25", "vfwd_last_high ="),       "cannot read"),
-    (RESULTS + "echo 'vfwd_first_high = 0.3'\n",                          "result lines"),
-    (RESULTS + "echo ' meas tran ifwd_last max junction failed!'\n"
-               "echo 'Error: measure ifwd_last failed' >&2\n",             "reported"),
-    (RESULTS + "exit 1\n",                                                "exited with code 1"),
+    (RESULTS.replace("echo 'ifwd_third = 0.25'\n", ""),                    "no result line"),
+    (RESULTS.replace("vfwd_first_low = 0.25", "vfwd_first_low = 0.2x5"),   "cannot read"),
+    (RESULTS.replace("vfwd_third_gate = 0.25", "vfwd_third_gate = nan"),   "cannot read"),
+    (RESULTS.replace("vfwd_third_high = 0.25", "vfwd_third_high ="),       "cannot read"),
+    (RESULTS + "echo 'vfwd_first_high = 0.3'\n",                            "result lines"),
+    (RESULTS + "echo ' meas tran ifwd_third max junction failed!'\n"
+               "echo 'Error: measure ifwd_third failed' >&2\n",             "reported"),
+    (RESULTS + "exit 1\n",                                                  "exited with code 1"),
 ])
-def test_bad_measure_fails(extracted, tmp_path, monkeypatch, body, message):
+def test_bad_measure_fails(extracted, layout, tmp_path, monkeypatch, body, message):
     fake_ngspice(tmp_path, body)
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ngspice.SimulationError, match=message):
-        junction.probe(extracted, "slow_cold")
+        junction.probe(extracted, layout, "slow_cold")

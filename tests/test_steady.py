@@ -337,3 +337,29 @@ def test_command_prints_every_figure(built):
     for name in ("vfwd_mv", "qfwd_fc", "qrev_fc", "qtransfer_fc", "iout_ua"):
         assert f"{name} = " in result.stdout
     assert ("over the 400 mV limit" in result.stdout) == (result.returncode == 1)
+
+
+# ---------------------------------------------------------------------------
+# Well diodes
+# ---------------------------------------------------------------------------
+
+def test_well_diode_paths():
+    cards = ("Xdnwell VSS body sky130_fd_pr__model__parasitic__diode_ps2dn area=1 perim=1\n"
+             "Xnwell VSS body sky130_fd_pr__model__parasitic__diode_pd2nw area=1 perim=1\n")
+    assert steady.diodes(cards) == ["@d.x1.xdnwell.dsky130_fd_pr__model__parasitic__diode_ps2dn",
+                                    "@d.x1.xnwell.dsky130_fd_pr__model__parasitic__diode_pd2nw"]
+
+
+@pytest.mark.parametrize("cards, message", [
+    ("", "no well diode"),
+    ("Xdnwell body VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=1 perim=1\n", "from body to VSS"),
+])
+def test_bad_well_diodes_fail(cards, message):
+    with pytest.raises(ngspice.SimulationError, match=message):
+        steady.diodes(cards)
+
+
+@pytest.mark.parametrize("name", steady.STAGES)
+def test_wells_stay_reverse_biased(figures, name):
+    for corner in steady.CORNERS:
+        assert figures[(name, corner)]["vfwd_mv"][steady.WELL] < 0

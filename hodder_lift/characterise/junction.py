@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from hodder_lift import kits
-from hodder_lift.characterise import ngspice
+from hodder_lift.characterise import ngspice, wells
 from hodder_lift.characterise.boost import read_stage
 
 KIT     = "sky130A"
@@ -20,17 +20,17 @@ DEVICE  = "sky130_fd_pr__pfet_g5v0d10v5"
 WELL = "body"
 GATE = "gate"
 
-# clock, pump capacitors and well load
+# clock and pump capacitors
 PERIOD  = 100e-9
 LEAD    = 5e-9
 EDGE    = 1e-9
 PUMP    = 0.6e-12
-CWELL   = 30e-15
 PERIODS = 3
 STEP    = 10e-12
 
-# first period for start-up, last for steady pumping
-WINDOWS = {"first": 0, "last": PERIODS - 1}
+# LOW and HIGH float on the pump capacitors with no source or load, so each
+# window is a period of the start-up from all nodes at 0 V, not steady pumping.
+WINDOWS = {"first": 0, "third": 2}
 NODES   = ("low", "high", "gate")
 
 INSTANCE = re.compile(r"^[ \t]*(X\S*)[ \t]+(.*)$", re.IGNORECASE | re.MULTILINE)
@@ -100,7 +100,6 @@ def deck(name, header, supply, probes):
         '.include "cell.spice"',
         "",
         f"X1 LOW HIGH BOOST VSS {name}",
-        f"CWELL x1.{WELL} 0 {CWELL:g}",
         "VSS VSS 0 0",
         "",
         "* two phase clocks through the pump capacitors, boost parked low",
@@ -135,12 +134,16 @@ def deck(name, header, supply, probes):
 # Probe
 # ---------------------------------------------------------------------------
 
-def probe(netlist, corner_name="slow_cold", kit_name=KIT):
+def probe(netlist, gds, corner_name="slow_cold", kit_name=KIT):
     """Peak forward bias (mV) and junction current (uA) of each window."""
     text, name = read_stage(netlist)
     probes     = junctions(text, netlist)
 
-    kit    = kits.load(kit_name)
+    kit = kits.load(kit_name)
+    try:
+        text = wells.added(text, gds, kit, netlist)
+    except wells.WellError as error:
+        raise ngspice.SimulationError(str(error)) from None
     corner = ngspice.CORNERS[corner_name]
     values = ngspice.run(deck(name, ngspice.header(kit, corner), corner.supply, probes),
                          measures(), files={"cell.spice": text})
@@ -169,13 +172,15 @@ def main(argv=None):
                                      description="start-up well junction bias of the extracted P stage")
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"), metavar="DIR",
                         help="folder of the extracted stage netlists (default build/extracted)")
+    parser.add_argument("--gds", type=Path, default=Path(f"build/{KIT}"), metavar="DIR",
+                        help=f"folder of the built layouts (default build/{KIT})")
     parser.add_argument("--corner", choices=CORNERS, action="append",
                         help="model corner, repeatable (default slow_cold and typical)")
     options = parser.parse_args(argv)
 
     for corner in options.corner or CORNERS:
         try:
-            figures = probe(options.extracted / f"{STAGE}.spice", corner)
+            figures = probe(options.extracted / f"{STAGE}.spice", options.gds / f"{STAGE}.gds", corner)
         except ngspice.SimulationError as error:
             print(f"junction: error: {error}", file=sys.stderr)
             return 1

@@ -22,6 +22,9 @@ BODY = "body"
 GATE = "gate"
 NODES = ("low", "high", "gate")
 
+# junction of the wells to the substrate
+WELL = "well"
+
 # node of the branch that LOW sits on, counted from the supply
 POSITION = {"n": 1, "p": 2}
 
@@ -49,6 +52,7 @@ SETTLED_SHARE  = 0.02
 INSTANCE = re.compile(r"^[ \t]*(X\S*)[ \t]+(.*)$", re.IGNORECASE | re.MULTILINE)
 NAME     = re.compile(r"^X[A-Za-z0-9_]+$", re.IGNORECASE)
 ENDS     = re.compile(r"^[ \t]*\.ends\b.*$", re.IGNORECASE | re.MULTILINE)
+CARD     = re.compile(r"^[ \t]*(X\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -113,6 +117,19 @@ def transfer(found, path):
                                       f"gated by {GATE}, found {len(hits)}")
     name, drain = hits[0]
     return name, "drain" if drain == "low" else "source"
+
+
+def diodes(cards):
+    """Device path of every well diode card, checked for substrate anode and body cathode."""
+    found = []
+    for name, anode, cathode, model in CARD.findall(cards):
+        if anode.upper() != "VSS" or cathode.lower() != BODY:
+            raise ngspice.SimulationError(f"well diode {name} runs from {anode} to {cathode}, "
+                                          f"not from VSS to {BODY}")
+        found.append(f"@d.x1.{name.lower()}.d{model.lower()}")
+    if not found:
+        raise ngspice.SimulationError("no well diode to add on the body")
+    return found
 
 
 def probed(text, path, polarity, extra=""):
@@ -193,7 +210,7 @@ def window(index, period):
 
 def measures():
     names = []
-    for node in NODES:
+    for node in NODES + (WELL,):
         names += [f"vfwd_{node}", f"qfwd_{node}"]
     names += ["qrev", "qtransfer", "qin", "qout", "qout_before"]
     for node in ("low", "high", GATE, BODY):
@@ -201,7 +218,7 @@ def measures():
     return tuple(names)
 
 
-def deck(name, polarity, header, level, probes, model, steps=STEPS):
+def deck(name, polarity, header, level, probes, model, wells_found, steps=STEPS):
     low_clock, high_clock, boost_clock, window_clock = clocks(polarity, level)
     T    = level.period
     stop = PERIODS * T
@@ -213,6 +230,12 @@ def deck(name, polarity, header, level, probes, model, steps=STEPS):
     body = node[BODY]
     currents = {net: [f"@m.x1.{instance}.m{model}[{side}]" for instance, side, n in probes if n == net]
                 for net in NODES}
+    node[WELL] = "v(vss)"
+
+    # The diode's id holds its charging current too, so capcur is taken off to leave the junction current.
+    currents[WELL] = [f"{diode}[id] - {diode}[capcur]" for diode in wells_found]
+    saved = [probe for net in NODES for probe in currents[net]]
+    saved += [f"{diode}[{part}]" for diode in wells_found for part in ("id", "capcur")]
 
     lines = [
         f"* steady-state junction bias of {name}",
@@ -242,13 +265,15 @@ def deck(name, polarity, header, level, probes, model, steps=STEPS):
         ".ic " + " ".join(f"{node[net]}={value:.6g}" for net, value in start.items()),
         "",
         ".control",
-        "save low high x1.gate x1.body i(vin) i(vout) i(v.x1.vtransfer) "
-        + " ".join(probe for net in NODES for probe in currents[net]),
+        "save vss low high x1.gate x1.body i(vin) i(vout) i(v.x1.vtransfer) "
+        + " ".join(saved),
         f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic"]
 
-    # forward bias and forward junction current of each node
-    for net in NODES:
+    # forward bias and forward junction current of each node, and of the wells to the substrate
+    for net in NODES + (WELL,):
         forward = f"{body} - {node[net]}" if polarity == "n" else f"{node[net]} - {body}"
+        if net == WELL:
+            forward = f"{node[WELL]} - {body}"
         lines.append(f"let forward_{net} = {forward}")
         clipped = [f"(({probe}) + abs({probe}))/2" for probe in currents[net]]
         lines.append(f"let junction_{net} = " + " + ".join(clipped))
@@ -312,7 +337,8 @@ def bench(netlist, gds, polarity, corner_name, design_path=None, kit_name=KIT, s
     stage, found = probed(text, netlist, polarity, extra)
     probes = junctions(found)
 
-    text = deck(name, polarity, ngspice.header(kit, corner), level, probes, DEVICES[polarity], steps)
+    text = deck(name, polarity, ngspice.header(kit, corner), level, probes, DEVICES[polarity],
+                diodes(extra), steps)
     return text, {"cell.spice": stage}, level
 
 
@@ -323,8 +349,8 @@ def characterise(netlist, gds, polarity, corner_name, design_path=None, kit_name
     drifts = settled(values)
 
     return {
-        "vfwd_mv":      {net: values[f"vfwd_{net}"] * 1e3 for net in NODES},
-        "qfwd_fc":      {net: values[f"qfwd_{net}"] * 1e15 for net in NODES},
+        "vfwd_mv":      {net: values[f"vfwd_{net}"] * 1e3 for net in NODES + (WELL,)},
+        "qfwd_fc":      {net: values[f"qfwd_{net}"] * 1e15 for net in NODES + (WELL,)},
         "qrev_fc":      values["qrev"] * 1e15,
         "qtransfer_fc": values["qtransfer"] * 1e15,
         "qin_fc":       values["qin"] * 1e15,
@@ -370,7 +396,7 @@ def main(argv=None):
                 return 2
 
             where = f"{name} at {corner}, last of {PERIODS} periods"
-            for net in NODES:
+            for net in NODES + (WELL,):
                 print(f"vfwd_mv = {figures['vfwd_mv'][net]:.1f} ({where}, {net})")
                 print(f"qfwd_fc = {figures['qfwd_fc'][net]:.4g} ({where}, {net})")
             print(f"qrev_fc = {figures['qrev_fc']:.4g} ({where}, transfer device)")

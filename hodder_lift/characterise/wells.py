@@ -4,6 +4,7 @@
 
 import argparse
 import math
+import re
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -13,6 +14,8 @@ import klayout.db as db
 from hodder_lift import kits
 
 Diode = namedtuple("Diode", "name model area perimeter")
+
+ENDS = re.compile(r"^[ \t]*\.ends\b.*$", re.IGNORECASE | re.MULTILINE)
 
 # GDS HEADER record: length 6, type 0x00, data type 0x02
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -169,6 +172,15 @@ def cards(diodes, anode="VSS", cathode="body"):
                      f"{area_key}={diode.area * area_scale:.6f} "
                      f"{perimeter_key}={diode.perimeter * perimeter_scale:.6f}")
     return "\n".join(lines) + "\n"
+
+
+def added(text, gds_path, kit, source="the netlist"):
+    """Stage netlist with the well diodes of its GDS placed before its one .ends."""
+    ends = list(ENDS.finditer(text))
+    if len(ends) != 1:
+        raise WellError(f"{source}: expected one .ends, found {len(ends)}")
+    cut = ends[0].start()
+    return text[:cut] + cards(measure(gds_path, kit)) + text[cut:]
 
 
 # ---------------------------------------------------------------------------
