@@ -175,8 +175,8 @@ Case S4 was run with the start-up probe
 pump_stage_p (``signoff extract signoff/hvgen_sky130.toml pump_stage_p``). The
 testbench drives LOW and HIGH of one extracted P-stage, each through 0.6 pF,
 from two antiphase clocks of VDD swing at 10 MHz with 1 ns edges. The boost
-clock is held low, a well capacitance of 30 fF is added, and every node and the
-well start at 0 V. LOW and HIGH have no source and no load, so the three
+clock is held low, the kit's well junction diodes measured from the built GDS
+are added from the body to VSS, and every node and the well start at 0 V. LOW and HIGH have no source and no load, so the three
 simulated periods are a start-up and never steady pumping.
 
 The table below gives the peak forward bias of each p+ node over the well and
@@ -197,40 +197,40 @@ signoff/pending as a row hodder:junction:CORNER/PERIOD/NODE.
      - junction current
    * - slow_cold
      - first
-     - 1,113
-     - 792
-     - 0
-     - 70 uA
+     - 1,133
+     - 911
+     - 1
+     - 120 uA
    * - slow_cold
      - third
-     - 111
-     - 703
-     - 34
-     - 33 pA
+     - 49
+     - 723
+     - 87
+     - 70 pA
    * - typical
      - first
-     - 1,028
-     - 998
+     - 1,048
+     - 1,020
      - 0
-     - 79 uA
+     - 124 uA
    * - typical
      - third
-     - 261
-     - 1,000
-     - 73
-     - 42 uA
+     - 191
+     - 1,020
+     - 13
+     - 70 uA
 
 In the first period the LOW edge lifts the well through the LOW junction. The
-junction current is within 8 % of the hand value of tests/test_junction.py,
-which is the extracted well wiring capacitance plus the added 30 fF times the
-edge rate, so nearly all of the well's charging current passes through the
-junction in this run. The cold junction reaches about 1.1 V, not the 0.7 V
+junction current is within 5 % of the hand value of tests/test_junction.py,
+which is the extracted well capacitance plus the well diodes at 0.35 V of
+reverse bias times the edge rate, so nearly all of the well's charging current
+passes through the junction in this run. The cold junction reaches about 1.1 V, not the 0.7 V
 that case S4 assumed (finding F2). Latch-up was not simulated, since the
 extracted netlists hold no parasitic bipolar path.
 
 In the third period the HIGH junction is still forward-biased at both
-corners. These figures describe the start-up only. The levels of LOW and HIGH are set by the charge that the first periods
-left on their capacitors, so the run neither shows nor rules out a forward bias
+corners. These figures describe the start-up only. The levels of LOW and HIGH
+are set by the charge that the first periods left on their capacitors, so the run neither shows nor rules out a forward bias
 on the HIGH edges of steady pumping, and it does not show whether the body
 devices are wide enough for the well. The steady-state junction bench of
 finding F1 drives the stage nodes for that purpose.
@@ -254,9 +254,10 @@ drawn. The table below gives each finding in the form of section 1.
      - covered by
    * - F1
      - The body devices are drawn at the minimum width of 0.42 um, since a
-       tenth of the transfer device is narrower, and may be too weak to carry
+       tenth of the transfer device is narrower, and are too weak to carry
        the well's displacement current in steady pumping. The start-up probe
-       cannot show this (section 2.1). Magic extracts well and deep n-well
+       could not show this (section 2.1), and the steady-state bench of
+       section 3.1 shows body junctions up to 1,065 mV forward. Magic extracts well and deep n-well
        capacitance as an area term only, and the kit's junction diode models
        on the drawn areas and perimeters give two to four times more, so the
        well charge is larger than the extraction shows.
@@ -327,6 +328,96 @@ drawn. The table below gives each finding in the form of section 1.
        the deep n-well.
      - tests/test_ports.py; the hv_pump layout through sign-off,
        hodder:cell:hv_pump
+
+3.1 Steady-state junction bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Findings F1, T6 and T7 were run with the steady-state bench
+``python3 -m hodder_lift.characterise.steady`` on the Magic extractions of
+both stages, with the well junction diodes of the built GDS on the body. One
+stage runs between an ideal switch that fills LOW from a fixed source in the
+half period in which the stage before would fill it, and an ideal switch that
+empties HIGH into a fixed load level in the half period in which the stage
+after would empty it. The source and load levels follow from a gain of
+0.8 V a stage at tt (target of 5 V, four stages), with the N-stage as the first
+stage of its branch and the P-stage as the second. The pump capacitors of
+0.6 pF are driven by four-phase clocks of VDD swing with 1 ns edges at 10 MHz,
+and Cg by the boost clock of 2 VDD. The last of eight periods is reported, and
+the bench fails unless that period repeats the one before.
+
+The table below gives the peak forward bias of each junction of the body and
+the reverse charge of the transfer device in that period. The 11 forward
+biases above 400 mV are listed misses of tests/test_steady.py, each a row
+hodder:steady:STAGE/CORNER/NODE of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 16 16
+
+   * - stage
+     - corner
+     - LOW (mV)
+     - HIGH (mV)
+     - gate (mV)
+     - reverse charge
+     - delivered current
+   * - N
+     - typical
+     - 705
+     - 740
+     - 124
+     - 6.8 fC
+     - 5.3 uA
+   * - N
+     - slow_cold
+     - 741
+     - 483
+     - 275
+     - 1.5 fC
+     - 4.0 uA
+   * - N
+     - fast_hot
+     - 569
+     - 612
+     - 23
+     - 28.7 fC
+     - 6.6 uA
+   * - P
+     - typical
+     - 532
+     - 1,003
+     - 226
+     - 18.6 fC
+     - 5.4 uA
+   * - P
+     - slow_cold
+     - 230
+     - 1,065
+     - 311
+     - 8.7 fC
+     - 4.1 uA
+   * - P
+     - fast_hot
+     - 835
+     - 843
+     - 130
+     - 40.6 fC
+     - 6.5 uA
+
+On the N-stage the body lags LOW at the end of LOW's falling clock edge,
+because NB cannot discharge the wells within the 1 ns edge, and it stands
+above HIGH at the end of HIGH's falling edge, because the body followed LOW up
+in the overlap of the two clocks and NB2 opens only with the boost. On the
+P-stage the body lags HIGH at the end of HIGH's rising edge, and LOW at the
+end of LOW's rising edge until the boost opens PB. This decides F1: body
+devices of the minimum width do not hold the junctions within the limit
+against the well diodes with 1 ns edges. The gate node stays under the limit
+at every corner, so the rise of the body over GATE that T7 names was not seen
+in this bench. The reverse charge of the transfer device is 0.4 % to 6 % of the
+charge that it moves forward, largest at fast_hot (T6). The wells stay
+reverse-biased to the substrate. The delivered current is within 12 % of the
+hand value C (VDD minus the gain) / T at tt, and the printed figures match a
+second run at half the time step in tests/test_steady.py.
 
 4 Third review
 --------------
