@@ -2,13 +2,15 @@
 # test_boost_ratio.py: simulated stage boost ratio against the sizing
 # ---------------------------------------------------------------------------
 
+import dataclasses
+import shutil
 import subprocess
 import sys
 import time
 
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 from hodder_lift import design, kits, sizing
 from hodder_lift.characterise import boost, ngspice
 
@@ -22,6 +24,10 @@ POLARITY  = {polarity: name for name, polarity in boost.STAGES.items()}
 def command(*arguments):
     result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, f"{' '.join(arguments)} failed:\n{result.stdout}{result.stderr}"
+
+
+def meets_floor(value, floor=FLOOR):
+    return value >= floor
 
 
 def hand_ratio(stage, kit, boost_scale=1.0, load_scale=1.0):
@@ -43,7 +49,7 @@ def mismatch(simulated, expected, tolerance=TOLERANCE):
 # ---------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def extracted():
+def extracted(tmp_path_factory):
     start = time.time()
     command(sys.executable, "-m", "hodder_lift", "build", "--kit", KIT, "--out", f"build/{KIT}")
     command("signoff", "extract", SIGNOFF, *boost.STAGES)
@@ -54,7 +60,12 @@ def extracted():
         path = folder / f"{name}.spice"
         assert path.is_file(), f"{path} was not written"
         assert path.stat().st_mtime >= start - 1, f"{path} is older than this run"
-    return folder
+
+    # Every later extraction rewrites build/extracted, so the tests read a copy.
+    copy = tmp_path_factory.mktemp("extracted")
+    for name in boost.STAGES:
+        shutil.copyfile(folder / f"{name}.spice", copy / f"{name}.spice")
+    return copy
 
 
 @pytest.fixture(scope="module")
@@ -76,7 +87,12 @@ def stages():
 
 @pytest.mark.parametrize("polarity", ["n", "p"])
 def test_ratio_floor(ratios, polarity):
-    assert ratios[polarity] >= FLOOR, f"{POLARITY[polarity]}: {ratios[polarity]:.4f}"
+    assert meets_floor(ratios[polarity]), f"{POLARITY[polarity]}: {ratios[polarity]:.4f} under {FLOOR}"
+
+
+@pytest.mark.parametrize("value, passed", [(0.7999, False), (0.80, True), (0.8001, True)])
+def test_floor_edge(value, passed):
+    assert meets_floor(value) == passed
 
 
 @pytest.mark.parametrize("polarity", ["n", "p"])
@@ -90,6 +106,45 @@ def test_ratio_matches_sizing(ratios, stages, polarity):
 def test_factor_of_two_is_caught(ratios, stages, polarity, boost_scale, load_scale):
     expected = hand_ratio(stages[polarity], kits.load(KIT), boost_scale, load_scale)
     assert mismatch(ratios[polarity], expected) is not None
+
+
+# ---------------------------------------------------------------------------
+# MiM corner sense
+# ---------------------------------------------------------------------------
+
+def with_mim(corner, name, swap):
+    """The corner with its MiM parameter swap replaced, or dropped when swap is None."""
+    swaps = [entry for entry in corner.swaps if entry[0] != "parameters_cap_nom"]
+    assert len(swaps) == len(corner.swaps) - 1, f"{corner.name} has no MiM parameter swap"
+    if swap:
+        swaps.append(("parameters_cap_nom", swap))
+    return dataclasses.replace(corner, name=name, swaps=tuple(swaps))
+
+
+def lowered(low, nominal):
+    return low < nominal
+
+
+def corner_ratio(extracted, polarity, corner, monkeypatch):
+    monkeypatch.setitem(ngspice.CORNERS, corner.name, corner)
+    return boost.ratio(extracted / f"{POLARITY[polarity]}.spice", polarity, corner.name)
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_low_mim_lowers_ratio(extracted, ratios, polarity, monkeypatch):
+    nominal = with_mim(ngspice.CORNERS["slow_cold"], "slow_cold_mim_nominal", None)
+    value   = corner_ratio(extracted, polarity, nominal, monkeypatch)
+    assert lowered(ratios[polarity], value), f"slow_cold {ratios[polarity]:.4f}, with the MiM at nominal {value:.4f}"
+
+
+# The same comparison with the slow_cold MiM moved to its high corner in the
+# table, which must turn it round.
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_high_mim_is_caught(extracted, polarity, monkeypatch):
+    slow_cold = ngspice.CORNERS["slow_cold"]
+    nominal   = corner_ratio(extracted, polarity, with_mim(slow_cold, "slow_cold_mim_nominal", None), monkeypatch)
+    high      = corner_ratio(extracted, polarity, with_mim(slow_cold, "slow_cold", "parameters_cap_high"), monkeypatch)
+    assert not lowered(high, nominal), f"MiM high {high:.4f}, nominal {nominal:.4f}"
 
 
 # ---------------------------------------------------------------------------
@@ -129,8 +184,11 @@ def fake_ngspice(folder, body):
     script.chmod(0o755)
 
 
-RESULTS = "".join(f"echo '{name} = {value}'\n" for name, value in
-                  zip(boost.MEASURES, (2.0, 4.8, 0.0, 3.24)))
+def results(*values):
+    return "".join(f"echo '{name} = {value!r}'\n" for name, value in zip(boost.MEASURES, values))
+
+
+RESULTS = results(2.0, 4.8, 0.0, 3.24)
 
 
 def test_fake_ngspice_runs(extracted, tmp_path, monkeypatch):
@@ -155,6 +213,91 @@ def test_ngspice_failure_fails(extracted, tmp_path, monkeypatch, body, message):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ngspice.SimulationError, match=message):
         boost.ratio(extracted / "pump_stage_n.spice", "n")
+
+
+# ---------------------------------------------------------------------------
+# Edge checks
+# ---------------------------------------------------------------------------
+
+# boost edge of slow_cold and its 1 % limit
+SWING = 2 * ngspice.CORNERS["slow_cold"].supply
+
+
+@pytest.fixture
+def stage(tmp_path):
+    path = tmp_path / "stage.spice"
+    path.write_text((CASES / "boost_stage.spice").read_text())
+    return path
+
+
+def fake_ratio(stage, folder, monkeypatch, polarity, values):
+    tools = folder / "tools"
+    tools.mkdir()
+    fake_ngspice(tools, results(*values))
+    monkeypatch.setenv("PATH", str(tools))
+    return boost.ratio(stage, polarity)
+
+
+@pytest.mark.parametrize("polarity, values", [
+    ("n", (2.0, 4.8,   0.0,           1.009 * SWING)),
+    ("n", (2.0, 4.8,   0.0,           0.991 * SWING)),
+    ("n", (2.0, 2.001, 0.0,           SWING)),
+    ("p", (4.0, 1.2,   SWING,         0.0)),
+    ("p", (4.0, 1.2,   1.009 * SWING, 0.0)),
+])
+def test_edge_within_limits_passes(stage, tmp_path, monkeypatch, polarity, values):
+    gate, edge = values[1] - values[0], values[3] - values[2]
+    assert fake_ratio(stage, tmp_path, monkeypatch, polarity, values) == pytest.approx(abs(gate / edge))
+
+
+@pytest.mark.parametrize("polarity, values, message", [
+    ("n", (2.0, 4.8, 0.0,           -SWING),        "boost moved"),
+    ("n", (2.0, 4.8, 0.0,           1.011 * SWING), "boost moved"),
+    ("n", (2.0, 4.8, 0.0,           0.989 * SWING), "boost moved"),
+    ("p", (4.0, 1.2, 0.0,           SWING),         "boost moved"),
+    ("p", (4.0, 1.2, 1.011 * SWING, 0.0),           "boost moved"),
+    ("n", (2.0, 1.9, 0.0,           SWING),         "gate moved"),
+    ("n", (2.0, 2.0, 0.0,           SWING),         "gate moved"),
+    ("p", (4.0, 4.1, SWING,         0.0),           "gate moved"),
+])
+def test_wrong_edge_fails(stage, tmp_path, monkeypatch, polarity, values, message):
+    with pytest.raises(ngspice.SimulationError, match=message):
+        fake_ratio(stage, tmp_path, monkeypatch, polarity, values)
+
+
+# ---------------------------------------------------------------------------
+# Stage netlist
+# ---------------------------------------------------------------------------
+
+def test_lower_case_ports_pass(stage, tmp_path, monkeypatch):
+    stage.write_text(stage.read_text().replace("LOW HIGH BOOST VSS", "low high boost vss"))
+    assert fake_ratio(stage, tmp_path, monkeypatch, "n", (2.0, 4.8, 0.0, SWING)) == pytest.approx(2.8 / SWING)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("LOW HIGH BOOST VSS",  "LOW HIGH VSS BOOST",                          "ports of pump_stage_n"),
+    ("LOW HIGH BOOST VSS",  "LOW HIGH BOOST",                              "ports of pump_stage_n"),
+    ("LOW HIGH BOOST VSS",  "LOW HIGH BOOST VSS BODY",                     "ports of pump_stage_n"),
+    (".ends pump_stage_n",  ".ends pump_stage_n\n.subckt spare A B\n.ends", "expected one .subckt, found 2"),
+    (".subckt pump_stage_n", "* pump_stage_n",                             "expected one .subckt, found 0"),
+])
+def test_bad_stage_fails(stage, tmp_path, monkeypatch, old, new, message):
+    text = stage.read_text()
+    assert old in text
+    stage.write_text(text.replace(old, new))
+    with pytest.raises(ngspice.SimulationError, match=message):
+        fake_ratio(stage, tmp_path, monkeypatch, "n", (2.0, 4.8, 0.0, SWING))
+
+
+@pytest.mark.parametrize("fault", ["missing", "folder", "bytes"])
+def test_unreadable_stage_fails(tmp_path, monkeypatch, fault):
+    path = tmp_path / "stage.spice"
+    if fault == "folder":
+        path.mkdir()
+    if fault == "bytes":
+        path.write_bytes(b"\xff\xfe" + (CASES / "boost_stage.spice").read_bytes())
+    with pytest.raises(ngspice.SimulationError, match="cannot read the netlist"):
+        fake_ratio(path, tmp_path, monkeypatch, "n", (2.0, 4.8, 0.0, SWING))
 
 
 # ---------------------------------------------------------------------------

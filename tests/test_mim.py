@@ -1,12 +1,14 @@
 # ---------------------------------------------------------------------------
-# test_mim.py: drawn, netlisted and simulated MiM tile capacitance
+# test_mim.py: drawn, netlisted and extracted MiM tile capacitance
 # ---------------------------------------------------------------------------
 
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import klayout.db
@@ -19,7 +21,9 @@ from hodder_lift.layout.draw import Drawing
 from hodder_lift.layout.mim import mim
 
 KIT       = "sky130A"
+SIGNOFF   = "signoff/hvgen_sky130.toml"
 CELL      = "pump_cap"
+DEVICE    = "sky130_fd_pr__cap_mim_m3_1"
 TOLERANCE = 0.02
 
 # charge current and the window it flows over
@@ -29,8 +33,18 @@ WINDOW  = 100e-9
 STEP    = 0.1e-9
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
-CARD   = re.compile(rf"^X\S+\s+TOP\s+BOTTOM\s+sky130_fd_pr__cap_mim_m3_1\s+W=({NUMBER})\s+L=({NUMBER})\s*$",
+CARD   = re.compile(rf"^X\S+\s+TOP\s+BOTTOM\s+{DEVICE}\s+W=({NUMBER})\s+L=({NUMBER})\s*$",
                     re.IGNORECASE | re.MULTILINE)
+
+# Magic writes its device parameters in lower case and in its own order.
+DEVICE_CARD = re.compile(rf"^X\S+\s+(\S+)\s+(\S+)\s+{DEVICE}\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+PARAMETER   = re.compile(rf"(\w+)=({NUMBER})(?=\s|$)")
+WIRING      = re.compile(rf"C\S*\s+(\S+)\s+(\S+)\s+({NUMBER})", re.IGNORECASE)
+
+
+def command(*arguments):
+    result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, f"{' '.join(arguments)} failed:\n{result.stdout}{result.stderr}"
 
 
 def mismatch(measured, expected, tolerance=TOLERANCE):
@@ -106,10 +120,24 @@ def kit():
 
 @pytest.fixture(scope="module")
 def built():
-    result = subprocess.run([sys.executable, "-m", "hodder_lift", "build", "--kit", KIT, "--out", f"build/{KIT}"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stderr
+    command(sys.executable, "-m", "hodder_lift", "build", "--kit", KIT, "--out", f"build/{KIT}")
     return ROOT / "build" / KIT
+
+
+@pytest.fixture(scope="module")
+def extracted(built, tmp_path_factory):
+    start = time.time()
+    command("signoff", "extract", SIGNOFF, CELL)
+
+    # A netlist left over from an earlier run is not a result.
+    path = ROOT / "build" / "extracted" / f"{CELL}.spice"
+    assert path.is_file(), f"{path} was not written"
+    assert path.stat().st_mtime >= start - 1, f"{path} is older than this run"
+
+    # Every later extraction rewrites build/extracted, so the tests read a copy.
+    copy = tmp_path_factory.mktemp("extracted") / path.name
+    shutil.copyfile(path, copy)
+    return copy
 
 
 @pytest.fixture(scope="module")
@@ -140,7 +168,76 @@ def test_drawn_matches_netlist(built, drawn, kit):
 
 
 # ---------------------------------------------------------------------------
-# Simulated against drawn
+# Extraction
+# ---------------------------------------------------------------------------
+
+def extracted_device(text, source):
+    """Width and length (um) of the extraction's one MiM between TOP and BOTTOM."""
+    cards = DEVICE_CARD.findall(text)
+    if len(cards) != 1:
+        raise ValueError(f"{source}: expected one {DEVICE}, found {len(cards)}")
+    top, bottom, rest = cards[0]
+    if (top.upper(), bottom.upper()) != ("TOP", "BOTTOM"):
+        raise ValueError(f"{source}: the MiM joins {top} and {bottom}")
+
+    values = {key.lower(): float(value) for key, value in PARAMETER.findall(rest)}
+    if "w" not in values or "l" not in values:
+        raise ValueError(f"{source}: cannot read W and L from {rest.strip()!r}")
+    return values["w"], values["l"]
+
+
+def extracted_capacitance(path, kit):
+    """The MiM from the kit's figures plus every wiring capacitor on TOP."""
+    text = path.read_text()
+    width, length = extracted_device(text, path)
+
+    # BOTTOM and the substrate both sit at ground on the bench, so every
+    # wiring capacitor on TOP is charged with the MiM.
+    wiring = 0.0
+    for line in text.splitlines():
+        if not line.upper().startswith("C"):
+            continue
+        card = WIRING.fullmatch(line.strip())
+        if not card:
+            raise ValueError(f"{path}: cannot read the capacitor {line.strip()!r}")
+        if "TOP" in (card.group(1).upper(), card.group(2).upper()):
+            wiring += float(card.group(3))
+    return capacitance(mim_figures(kit), width * length, 2 * (width + length)) + wiring
+
+
+def test_extracted_device_matches_drawn(extracted, drawn, kit):
+    width, length = extracted_device(extracted.read_text(), extracted)
+    assert mismatch(capacitance(mim_figures(kit), width * length, 2 * (width + length)), drawn) is None
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (f" {DEVICE} ",  " sky130_fd_pr__cap_mim_m4_2 ",            "found 0"),
+    ("\nX0 ",        f"\nX9 TOP BOTTOM {DEVICE} w=1 l=1\nX0 ", "found 2"),
+    (" w=",          " width=",                                 "cannot read W and L"),
+    (" TOP BOTTOM ", " TOP VSS ",                               "joins TOP and VSS"),
+])
+def test_unreadable_device_fails(extracted, old, new, message):
+    text = extracted.read_text()
+    assert old in text
+    with pytest.raises(ValueError, match=message):
+        extracted_device(text.replace(old, new), extracted)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("e-15\n", "f\n"),
+    ("\nCw0 ",  "\nCw9 TOP\nCw0 "),
+])
+def test_unreadable_wiring_fails(extracted, tmp_path, kit, old, new):
+    text = extracted.read_text()
+    assert old in text
+    path = tmp_path / f"{CELL}.spice"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(ValueError, match="cannot read the capacitor"):
+        extracted_capacitance(path, kit)
+
+
+# ---------------------------------------------------------------------------
+# Simulated extraction
 # ---------------------------------------------------------------------------
 
 def simulated_capacitance(netlist, kit):
@@ -168,8 +265,22 @@ def simulated_capacitance(netlist, kit):
     return CURRENT * WINDOW / rise
 
 
-def test_simulated_matches_drawn(built, drawn, kit):
-    assert mismatch(simulated_capacitance(built / f"{CELL}.spice", kit), drawn) is None
+@pytest.fixture(scope="module")
+def simulated(extracted, kit):
+    return simulated_capacitance(extracted, kit)
+
+
+def test_simulated_matches_extraction(simulated, extracted, kit):
+    assert mismatch(simulated, extracted_capacitance(extracted, kit)) is None
+
+
+MISS = ("listed miss hodder:mim:extracted: the extraction charges to 210.0 fF against 200.0 fF drawn, 5.0 % apart, "
+        "as Magic adds 8.6 fF from TOP to BOTTOM and 1.4 fF from TOP to the substrate")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISS)
+def test_simulated_matches_drawn(simulated, drawn):
+    assert mismatch(simulated, drawn) is None
 
 
 # ---------------------------------------------------------------------------

@@ -49,6 +49,8 @@ def read_stage(netlist):
         text = netlist.read_text()
     except OSError as error:
         raise ngspice.SimulationError(f"{netlist}: cannot read the netlist ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise ngspice.SimulationError(f"{netlist}: cannot read the netlist (byte {error.start} is not text)") from None
     return text, subcircuit(text, netlist)
 
 

@@ -120,8 +120,11 @@ def excerpt(text, lines=12):
     return "\n".join(kept[-lines:])
 
 
-def run(deck, measures, files=None, timeout=TIMEOUT):
+def run(deck, measures, files=None, timeout=None):
     """Values of the named measures from one batch run of deck."""
+    # TIMEOUT is read at each call so that a caller or a test can lower it.
+    if timeout is None:
+        timeout = TIMEOUT
     executable = shutil.which("ngspice")
     if executable is None:
         raise SimulationError("ngspice not found on PATH")
