@@ -65,12 +65,13 @@ def extracted(tmp_path_factory):
     copy = tmp_path_factory.mktemp("extracted")
     for name in boost.STAGES:
         shutil.copyfile(folder / f"{name}.spice", copy / f"{name}.spice")
+        shutil.copyfile(ROOT / "build" / KIT / f"{name}.gds", copy / f"{name}.gds")
     return copy
 
 
 @pytest.fixture(scope="module")
 def ratios(extracted):
-    return {polarity: boost.ratio(extracted / f"{name}.spice", polarity)
+    return {polarity: boost.ratio(extracted / f"{name}.spice", extracted / f"{name}.gds", polarity)
             for name, polarity in boost.STAGES.items()}
 
 
@@ -127,7 +128,8 @@ def lowered(low, nominal):
 
 def corner_ratio(extracted, polarity, corner, monkeypatch):
     monkeypatch.setitem(ngspice.CORNERS, corner.name, corner)
-    return boost.ratio(extracted / f"{POLARITY[polarity]}.spice", polarity, corner.name)
+    return boost.ratio(extracted / f"{POLARITY[polarity]}.spice", extracted / f"{POLARITY[polarity]}.gds",
+                       polarity, corner.name)
 
 
 @pytest.mark.parametrize("polarity", ["n", "p"])
@@ -194,13 +196,13 @@ RESULTS = results(2.0, 4.8, 0.0, 3.24)
 def test_fake_ngspice_runs(extracted, tmp_path, monkeypatch):
     fake_ngspice(tmp_path, RESULTS)
     monkeypatch.setenv("PATH", str(tmp_path))
-    assert boost.ratio(extracted / "pump_stage_n.spice", "n") == pytest.approx(2.8 / 3.24)
+    assert boost.ratio(extracted / "pump_stage_n.spice", extracted / "pump_stage_n.gds", "n") == pytest.approx(2.8 / 3.24)
 
 
 def test_missing_ngspice_fails(extracted, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ngspice.SimulationError, match="not found"):
-        boost.ratio(extracted / "pump_stage_n.spice", "n")
+        boost.ratio(extracted / "pump_stage_n.spice", extracted / "pump_stage_n.gds", "n")
 
 
 @pytest.mark.parametrize("body, message", [
@@ -212,7 +214,7 @@ def test_ngspice_failure_fails(extracted, tmp_path, monkeypatch, body, message):
     fake_ngspice(tmp_path, body)
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ngspice.SimulationError, match=message):
-        boost.ratio(extracted / "pump_stage_n.spice", "n")
+        boost.ratio(extracted / "pump_stage_n.spice", extracted / "pump_stage_n.gds", "n")
 
 
 # ---------------------------------------------------------------------------
@@ -224,9 +226,10 @@ SWING = 2 * ngspice.CORNERS["slow_cold"].supply
 
 
 @pytest.fixture
-def stage(tmp_path):
+def stage(tmp_path, extracted):
     path = tmp_path / "stage.spice"
     path.write_text((CASES / "boost_stage.spice").read_text())
+    shutil.copyfile(extracted / "pump_stage_n.gds", tmp_path / "stage.gds")
     return path
 
 
@@ -235,7 +238,7 @@ def fake_ratio(stage, folder, monkeypatch, polarity, values):
     tools.mkdir()
     fake_ngspice(tools, results(*values))
     monkeypatch.setenv("PATH", str(tools))
-    return boost.ratio(stage, polarity)
+    return boost.ratio(stage, stage.with_suffix(".gds"), polarity)
 
 
 @pytest.mark.parametrize("polarity, values", [

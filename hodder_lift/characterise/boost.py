@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from hodder_lift import kits
-from hodder_lift.characterise import ngspice
+from hodder_lift.characterise import ngspice, wells
 from hodder_lift.layout.stage import PORTS
 
 KIT    = "sky130A"
@@ -86,13 +86,17 @@ def deck(name, polarity, header, supply):
 # Ratio
 # ---------------------------------------------------------------------------
 
-def ratio(netlist, polarity, corner_name="slow_cold", kit_name=KIT):
+def ratio(netlist, gds, polarity, corner_name="slow_cold", kit_name=KIT):
     """|delta V(gate)| / |delta V(BOOST)| of one stage netlist over a 2 VDD boost edge."""
     if polarity not in RAIL:
         raise ValueError(f"polarity {polarity!r} must be n or p")
     text, name = read_stage(netlist)
 
-    kit    = kits.load(kit_name)
+    kit = kits.load(kit_name)
+    try:
+        text = wells.added(text, gds, kit, netlist)
+    except wells.WellError as error:
+        raise ngspice.SimulationError(str(error)) from None
     corner = ngspice.CORNERS[corner_name]
     values = ngspice.run(deck(name, polarity, ngspice.header(kit, corner), corner.supply),
                          MEASURES, files={"cell.spice": text})
@@ -117,11 +121,13 @@ def main(argv=None):
                                      description="boost ratio of each extracted pump stage at slow_cold")
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"), metavar="DIR",
                         help="folder of the extracted stage netlists (default build/extracted)")
+    parser.add_argument("--gds", type=Path, default=Path(f"build/{KIT}"), metavar="DIR",
+                        help=f"folder of the built layouts (default build/{KIT})")
     options = parser.parse_args(argv)
 
     for name, polarity in STAGES.items():
         try:
-            value = ratio(options.extracted / f"{name}.spice", polarity)
+            value = ratio(options.extracted / f"{name}.spice", options.gds / f"{name}.gds", polarity)
         except ngspice.SimulationError as error:
             print(f"boost: error: {error}", file=sys.stderr)
             return 1
