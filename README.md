@@ -21,14 +21,14 @@ A kit other than the default is built with `make KIT=ihp-sg13g2`. The make targe
 
 | target | action |
 |---|---|
-| `make` | builds every cell of KIT (default sky130A) into build/KIT/ and checks the file sizes |
+| `make` | builds every cell of KIT (default sky130A) into build/KIT/, checks the file sizes and, on sky130A, the HV spacings |
 | `make test` | runs the tests with pytest |
-| `make signoff KIT=...` | runs sign-off on the configuration of KIT |
+| `make signoff KIT=...` | runs sign-off on the configuration of KIT, and stops with an error before the build while that file is missing, as signoff/hvgen_sg13g2.toml is until the SG13G2 layouts are drawn |
 | `make clean` | removes build/ |
 
 make runs the command `python3 -m hodder_lift build --kit KIT --out DIR`. Its option `--design FILE` selects another design file, and each `--set key=value` overrides one design value.
 
-The accepted kits are sky130A and ihp-sg13g2. Any other name, or a design file that cannot be read, is rejected with an error, and nothing is written. Every output is generated in memory before the first file is written, so a failing generator leaves no partial output. Each cell gives the files below.
+The accepted kits are sky130A and ihp-sg13g2. The build stops with a one-line error and a non-zero exit code, and writes nothing, when the kit is unknown, when the design file cannot be read or is not valid TOML in UTF-8, when a value breaks the rules of section 4, when a generator fails, or when the output folder cannot take the files. Every output is generated in memory, and the output folder and every file name in it are checked before the first file is written. A folder standing where a cell file must go therefore stops the build with no partial output, and files left by an earlier run stay as they were. A write that fails after these checks, for example on a full disk, can still leave part of the output. Each cell gives the files below.
 
 | file | contents |
 |---|---|
@@ -36,6 +36,8 @@ The accepted kits are sky130A and ihp-sg13g2. Any other name, or a design file t
 | `<cell>.gds` | one top cell named as the cell, written only on kits whose layouts are drawn |
 
 Layouts are not drawn yet on ihp-sg13g2, so only netlists are written for that kit and the build prints a note. Every generated file must be no larger than 50 KB (51,200 bytes). The check is run by make, and can be run on any folder with `python3 -m hodder_lift.checks.filesize DIR`. A missing or empty folder fails the check.
+
+On sky130A, make also runs the HV spacing check `python3 -m hodder_lift.checks.hv_spacing DIR` on every layout. It applies the kit rules hvdifftap.18, hvdifftap.20 and hvdifftap.24, which keep the HV n-well 0.43 um from diffusion and taps outside it and keep HV n+ diffusion 0.43 um from any n-well, because signoff's SKY130 decks do not hold these rules. A GDS that is missing or cannot be read fails the check, and so does a folder in which no layout holds an HV n-well or HV n+ diffusion.
 
 ## 3 Cells
 
@@ -47,39 +49,60 @@ The library draws the cells below on SKY130. Device sizes follow from the block 
 | `pump_stage_p` | LOW HIGH BOOST VSS | P-stage: P1, P2, PB and PB2 (pfet_g5v0d10v5), W about 2.5 times the N-stage's, and Cg |
 | `pump_cap` | TOP BOTTOM | one cap_mim_m3_1 tile; whole tiles build a branch capacitor and the reservoir |
 
-The N-stage sits in its own p-well inside its own deep n-well. A p-tap ring inside the deep n-well and an n-tap ring on the n-well over its edge both tie the wells to the stage body, and a p-tap ring to VSS surrounds the whole stage. The P-stage sits in its own n-well over a deep n-well island, with an n-tap ring to its body and a p-tap ring to VSS. Cg is a MiM capacitor whose top plate is the gate node, and it is sized for a boost ratio of 0.85 with the MiM at its low corner. The ports LOW and HIGH are labelled on metal 2, BOOST on metal 3 (the bottom plate of Cg), VSS on metal 1 and the tile's TOP and BOTTOM on metal 4 and metal 3.
+The N-stage sits in its own p-well inside its own deep n-well. A p-tap ring inside the deep n-well and an n-tap ring on the n-well over its edge both tie the wells to the stage body, and a p-tap ring to VSS surrounds the whole stage. The P-stage sits in its own n-well over a deep n-well island, with an n-tap ring to its body and a p-tap ring to VSS. The taps keep the kit's HV spacing of 0.43 um from the HV n-well. Cg is a MiM capacitor whose top plate is the gate node, and it is sized for a boost ratio of 0.85 with the MiM at its low corner. It is placed above the rings, so that no pump-node wiring runs under its plate.
+
+Each stage has a boundary box on layer 235/4. It holds half the deep n-well spacing of 6.3 um (3.15 um) around the deep n-well, so two stages placed boundary to boundary keep the full spacing and no further halo is needed in hv_pump. The pins of the stages lie on the boundary as listed below, and the tile's TOP and BOTTOM are labelled on metal 4 and metal 3.
+
+| port | layer | edge |
+|---|---|---|
+| LOW | metal 2 | left, at the same height as HIGH |
+| HIGH | metal 2 | right |
+| BOOST | metal 3 | top, from the bottom plate of Cg |
+| VSS | metal 1 | bottom, from the outer p-tap ring |
 
 The stages and the tile are characterised on their Magic extraction (`signoff extract signoff/hvgen_sky130.toml CELL`), and the tests run each characterisation. The commands below print the figures.
 
 | command | figure |
 |---|---|
 | `python3 -m hodder_lift.characterise.boost` | boost ratio of each stage at slow_cold, with the MiM at its low corner |
-| `python3 -m hodder_lift.characterise.junction` | peak forward voltage and current of the P-stage junctions in the first and third period from an all-zero start |
+| `python3 -m hodder_lift.characterise.junction` | peak forward voltage and current of the P-stage junctions in the first and third period of a start-up from all nodes at 0 V |
+| `python3 -m hodder_lift.characterise.steady` | peak forward voltage and forward charge a period of every body junction of both stages in steady pumping, reverse charge of the transfer device and delivered current, at typical, slow_cold and fast_hot |
+| `python3 -m hodder_lift.characterise.wells FILE` | area and perimeter of the well junction diodes of a built stage |
 
-The MiM tile is compared in tests/test_mim.py with the kit's area and edge figures of cap_mim_m3_1 and with an ngspice run. The junction figures miss the project's limit of 400 mV, and these misses are listed in signoff/pending and explained in doc/design_review.rst.
+The tests in tests/test_mim.py compare the drawn capm plate of the MiM tile with the kit's area and edge figures of cap_mim_m3_1. They also charge the tile's Magic extraction from a constant current in ngspice at tt with BOTTOM at ground, so the simulated figure holds the extracted MiM and every extracted wiring capacitance on TOP. The extraction simulates at 210 fF against the drawn 200 fF, which is outside the 2 % tolerance of the test. Magic adds 8.6 fF from TOP to BOTTOM beside the device, and this miss is listed in the test file and in signoff/pending.
+
+Magic extracts the well and deep n-well capacitance to the substrate as an area term only, so every bench that simulates a stage adds the kit's junction diodes from BODY to VSS (sky130_fd_pr__model__parasitic__diode_ps2dn for the deep n-well and sky130_fd_pr__model__parasitic__diode_pd2nw for the n-well outside it). Their areas and perimeters are measured from the built GDS by hodder_lift/characterise/wells.py. Magic's area term is kept beside them, which counts the area part twice and errs on the side of a slower body. The diodes add 58 fF to 85 fF on the N-stage and 46 fF to 67 fF on the P-stage between 5 V and 0 V of reverse bias, against Magic's 26 fF and 18 fF.
+
+The junction probe leaves LOW and HIGH on their pump capacitors with no source or load, so it shows the start-up and not steady pumping. Six of its figures miss the project's limit of 400 mV.
+
+The steady-state bench places one extracted stage between a source and a load. An ideal switch joins LOW to a fixed source in the half period in which the stage before would fill it, and another joins HIGH to a fixed load level in the half period in which the stage after would empty it. The levels follow from the target output, with a gain of (target output minus supply) / stages for each stage. The N-stage is taken as the first stage (LOW filled to VDD) and the P-stage as the second. The pump capacitors are the branch capacitor of 0.6 pF, driven by four-phase clocks of VDD swing with 1 ns edges at 10 MHz, and Cg is driven by the boost clock of 2 VDD. The bench starts from node voltages near the periodic state, runs eight periods and reports the last one, and it fails when any node moves by more than 10 mV over that period or the delivered charge changes by more than 2 % from the period before. Eleven of its 18 forward voltages miss the limit of 400 mV (the N-stage at LOW and HIGH at every corner, and the P-stage at HIGH at every corner and at LOW at typical and fast_hot).
+
+The misses of both benches are listed in signoff/pending and in the tests, and they are explained in sections 2 and 3 of the design review.
 
 ## 4 Design files
 
-The block parameters of each kit are held in designs/sky130A.toml and designs/ihp-sg13g2.toml. A file names its kit at the top level, and the parameters below go in its `[block]` table.
+The block parameters of each kit are held in designs/sky130A.toml and designs/ihp-sg13g2.toml. A file names its kit at the top level, and the parameters below go in its `[block]` table. Each value must lie within the range given, both ends included.
 
-| key | unit | meaning |
-|---|---|---|
-| `supply` | V | logic supply |
-| `target_output` | V | regulated output voltage |
-| `stages` | count | pump stages |
-| `pump_capacitance` | F | pump capacitance per stage, both branches together |
-| `clock_frequency` | Hz | pump clock frequency |
-| `slices` | count | pump slices |
-| `load_current` | A | load current of the testbench |
-| `load_capacitance` | F | load capacitor of the testbench |
-| `reservoir` | F | on-block output reservoir |
-| `trim_width` | count | bits of the set-point trim code |
+| key | unit | range | meaning |
+|---|---|---|---|
+| `supply` | V | 1.0 V to 2.0 V | logic supply |
+| `target_output` | V | 2.0 V to 10 V | regulated output voltage |
+| `stages` | count | 1 to 16 | pump stages |
+| `pump_capacitance` | F | 0.1 pF to 100 pF | pump capacitance per stage, both branches together |
+| `clock_frequency` | Hz | 1 MHz to 100 MHz | pump clock frequency |
+| `slices` | count | 1 to 8 | pump slices |
+| `load_current` | A | 100 nA to 1 mA | load current of the testbench |
+| `load_capacitance` | F | 1 pF to 1 nF | load capacitor of the testbench |
+| `reservoir` | F | 1 pF to 1 nF | on-block output reservoir |
+| `trim_width` | count | 1 to 8 | bits of the set-point trim code |
 
-A physical value is a text holding a number and the key's unit, with an optional SI prefix (f, p, n, u, m, k, M or G), for example `"2.4 pF"`. A count is a TOML integer. Every value must be positive. A missing key, an unknown key, a value without its unit or with the wrong unit, and a file made for another kit are rejected with an error that names the key. Overrides given with `--set key=value` follow the same rules.
+A physical value is a text holding a number and the key's unit, with an optional SI prefix (f, p, n, u, m, k, M or G), for example `"2.4 pF"`. A count is a TOML integer. A missing key, an unknown key, a value without its unit or with the wrong unit, a value outside its range, and a file made for another kit are rejected with an error that names the key. The error for a value outside its range also gives the range. Overrides given with `--set key=value` follow the same rules, and the target output must be above the supply once they are applied.
+
+A branch capacitor holds the pump capacitance divided by twice the number of slices. It and the reservoir are built from whole MiM tiles of one size, which must divide both values in whole femtofarads and lie between 20 fF and 250 fF. Values that find no such tile are rejected with an error that names pump_capacitance, slices and reservoir. The ihp-sg13g2 design with 8 slices is one such case, as its branch capacitor of 262.5 fF shares no tile with the reservoir of 40 pF.
 
 ## 5 Sign-off
 
-Sign-off is run by `signoff run` on signoff/hvgen_sky130.toml for sky130A and on signoff/hvgen_sg13g2.toml for ihp-sg13g2. A run is signed off only when its last line is `SIGNOFF PASS`. Specification items that are not met yet are listed in signoff/pending, each with its reason.
+Sign-off is run by `signoff run` on signoff/hvgen_sky130.toml for sky130A. The configuration signoff/hvgen_sg13g2.toml of ihp-sg13g2 is written with the SG13G2 layouts, and until then `make signoff KIT=ihp-sg13g2` stops with a message. A run is signed off only when its last line is `SIGNOFF PASS`. Specification items that are not met yet are listed in signoff/pending, each with its reason.
 
 ## 6 Continuous integration
 
