@@ -4,26 +4,17 @@
 
 import dataclasses
 import shutil
-import subprocess
-import sys
-import time
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES
 from hodder_lift import design, kits, sizing
 from hodder_lift.characterise import boost, ngspice
 
 KIT       = "sky130A"
-SIGNOFF   = "signoff/hvgen_sky130.toml"
 FLOOR     = 0.80
 TOLERANCE = 0.10
 POLARITY  = {polarity: name for name, polarity in boost.STAGES.items()}
-
-
-def command(*arguments):
-    result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, f"{' '.join(arguments)} failed:\n{result.stdout}{result.stderr}"
 
 
 def meets_floor(value, floor=FLOOR):
@@ -47,27 +38,6 @@ def mismatch(simulated, expected, tolerance=TOLERANCE):
 # ---------------------------------------------------------------------------
 # Fixtures
 # ---------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    start = time.time()
-    command(sys.executable, "-m", "hodder_lift", "build", "--kit", KIT, "--out", f"build/{KIT}")
-    command("signoff", "extract", SIGNOFF, *boost.STAGES)
-
-    # A netlist left over from an earlier run is not a result.
-    folder = ROOT / "build" / "extracted"
-    for name in boost.STAGES:
-        path = folder / f"{name}.spice"
-        assert path.is_file(), f"{path} was not written"
-        assert path.stat().st_mtime >= start - 1, f"{path} is older than this run"
-
-    # Every later extraction rewrites build/extracted, so the tests read a copy.
-    copy = tmp_path_factory.mktemp("extracted")
-    for name in boost.STAGES:
-        shutil.copyfile(folder / f"{name}.spice", copy / f"{name}.spice")
-        shutil.copyfile(ROOT / "build" / KIT / f"{name}.gds", copy / f"{name}.gds")
-    return copy
-
 
 @pytest.fixture(scope="module")
 def ratios(extracted):

@@ -234,15 +234,6 @@ def test_old_stage_spacings_are_seen(tmp_path):
 # Built cells
 # ---------------------------------------------------------------------------
 
-@pytest.fixture(scope="session")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("hv_build") / "sky130A"
-    result = subprocess.run([sys.executable, "-m", "hodder_lift", "build", "--kit", "sky130A", "--out", str(out)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stderr
-    return out
-
-
 def test_built_stages_pass(built, capsys):
     results = {result.cell: result for result in hv_spacing.check([built], KIT)}
     assert sorted(results) == ["pump_cap", "pump_stage_n", "pump_stage_p"]
@@ -372,7 +363,7 @@ def test_missing_kit_rule_fails(tmp_path, capsys, monkeypatch, rule):
     assert_fails(capsys, [path], f"rule '{rule}' is missing")
 
 
-@pytest.mark.parametrize("kit, message", [("ihp-sg13g2", "layer 'nwell' is missing"), ("sky130B", "unknown kit")])
+@pytest.mark.parametrize("kit, message", [("ihp-sg13g2", "layer 'nwell' is missing"), ("nokit", "unknown kit")])
 def test_other_kits_fail(tmp_path, capsys, kit, message):
     path = draw(tmp_path / "case.gds", case_shapes("hvdifftap.20", UNDER))
     assert_fails(capsys, ["--kit", kit, path], message)

@@ -3,14 +3,9 @@
 # ---------------------------------------------------------------------------
 
 import re
-import shutil
-import subprocess
-import sys
-import time
 
 import pytest
 
-from conftest import ROOT
 from hodder_lift import kits
 from hodder_lift.characterise import junction, ngspice, wells
 from test_wells import MODEL as WELL_MODEL
@@ -18,7 +13,6 @@ from test_wells import MODEL as WELL_MODEL
 LIMIT_MV = 400
 
 KIT       = "sky130A"
-SIGNOFF   = "signoff/hvgen_sky130.toml"
 TOLERANCE = 0.25
 WELL_BIAS = 0.35
 
@@ -35,11 +29,6 @@ MISSES = {
 
 NUMBER    = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 CAPACITOR = re.compile(rf"^C\S*\s+(\S+)\s+(\S+)\s+({NUMBER})\s*$", re.IGNORECASE | re.MULTILINE)
-
-
-def command(*arguments):
-    result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, f"{' '.join(arguments)} failed:\n{result.stdout}{result.stderr}"
 
 
 def meets(value_mv, limit=LIMIT_MV):
@@ -84,33 +73,18 @@ def hand_current(netlist, layout, corner_name, well_scale=1.0):
 # ---------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    start = time.time()
-    command(sys.executable, "-m", "hodder_lift", "build", "--kit", KIT, "--out", f"build/{KIT}")
-    command("signoff", "extract", SIGNOFF, junction.STAGE)
-
-    # A netlist left over from an earlier run is not a result.
-    path = ROOT / "build" / "extracted" / f"{junction.STAGE}.spice"
-    assert path.is_file(), f"{path} was not written"
-    assert path.stat().st_mtime >= start - 1, f"{path} is older than this run"
-
-    # Every later extraction rewrites build/extracted, so the tests read a copy.
-    copy = tmp_path_factory.mktemp("extracted") / path.name
-    shutil.copyfile(path, copy)
-    return copy
+def netlist(extracted):
+    return extracted / f"{junction.STAGE}.spice"
 
 
 @pytest.fixture(scope="module")
 def layout(extracted):
-    path = ROOT / "build" / KIT / f"{junction.STAGE}.gds"
-    copy = extracted.parent / path.name
-    shutil.copyfile(path, copy)
-    return copy
+    return extracted / f"{junction.STAGE}.gds"
 
 
 @pytest.fixture(scope="module")
-def figures(extracted, layout):
-    return {corner: junction.probe(extracted, layout, corner) for corner in junction.CORNERS}
+def figures(netlist, layout):
+    return {corner: junction.probe(netlist, layout, corner) for corner in junction.CORNERS}
 
 
 # ---------------------------------------------------------------------------
@@ -146,16 +120,16 @@ def test_limit_edge(value, passed):
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("corner", junction.CORNERS)
-def test_current_matches_hand(figures, extracted, layout, corner):
+def test_current_matches_hand(figures, netlist, layout, corner):
     simulated = figures[corner]["ifwd_ua"]["first"]
-    assert mismatch(simulated, hand_current(extracted, layout, corner)) is None
+    assert mismatch(simulated, hand_current(netlist, layout, corner)) is None
 
 
 @pytest.mark.parametrize("corner", junction.CORNERS)
 @pytest.mark.parametrize("well_scale", [0.5, 2.0])
-def test_factor_of_two_is_caught(figures, extracted, layout, corner, well_scale):
+def test_factor_of_two_is_caught(figures, netlist, layout, corner, well_scale):
     simulated = figures[corner]["ifwd_ua"]["first"]
-    assert mismatch(simulated, hand_current(extracted, layout, corner, well_scale)) is not None
+    assert mismatch(simulated, hand_current(netlist, layout, corner, well_scale)) is not None
 
 
 @pytest.mark.parametrize("simulated, expected, caught", [
@@ -196,8 +170,8 @@ def test_worst_of_nothing_fails():
 # Netlist reading
 # ---------------------------------------------------------------------------
 
-def test_junctions_read(extracted):
-    found = junction.junctions(extracted.read_text(), extracted)
+def test_junctions_read(netlist):
+    found = junction.junctions(netlist.read_text(), netlist)
     nets  = {net for _, _, net in found}
     assert nets == {"low", "high", "gate"}
 
@@ -209,17 +183,17 @@ TRANSFER = re.compile(r"^(X\d+) (HIGH gate LOW|LOW gate HIGH) body ", re.MULTILI
     (r"\1/a \2 body ", "cannot probe"),
     (r"\1 \2 VSS ",    "bulk on vss"),
 ])
-def test_unreadable_instance_fails(extracted, new, message):
-    text = extracted.read_text()
+def test_unreadable_instance_fails(netlist, new, message):
+    text = netlist.read_text()
     assert len(TRANSFER.findall(text)) == 1
     with pytest.raises(ngspice.SimulationError, match=message):
-        junction.junctions(TRANSFER.sub(new, text), extracted)
+        junction.junctions(TRANSFER.sub(new, text), netlist)
 
 
-def test_missing_current_fails(extracted, layout, monkeypatch):
+def test_missing_current_fails(netlist, layout, monkeypatch):
     monkeypatch.setattr(junction, "vector", lambda instance, side: f"@m.x1.{instance}.mmissing[{side}]")
     with pytest.raises(ngspice.SimulationError, match="reported"):
-        junction.probe(extracted, layout, "slow_cold")
+        junction.probe(netlist, layout, "slow_cold")
 
 
 # ---------------------------------------------------------------------------
@@ -235,18 +209,18 @@ def fake_ngspice(folder, body):
 RESULTS = "".join(f"echo '{name} = 0.25'\n" for name in junction.measures())
 
 
-def test_fake_ngspice_runs(extracted, layout, tmp_path, monkeypatch):
+def test_fake_ngspice_runs(netlist, layout, tmp_path, monkeypatch):
     fake_ngspice(tmp_path, RESULTS)
     monkeypatch.setenv("PATH", str(tmp_path))
-    result = junction.probe(extracted, layout, "slow_cold")
+    result = junction.probe(netlist, layout, "slow_cold")
     assert result["vfwd_mv"]["third"]["high"] == pytest.approx(250.0)
     assert result["ifwd_ua"]["first"] == pytest.approx(250000.0)
 
 
-def test_missing_ngspice_fails(extracted, layout, tmp_path, monkeypatch):
+def test_missing_ngspice_fails(netlist, layout, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ngspice.SimulationError, match="not found"):
-        junction.probe(extracted, layout, "slow_cold")
+        junction.probe(netlist, layout, "slow_cold")
 
 
 @pytest.mark.parametrize("body, message", [
@@ -259,8 +233,8 @@ def test_missing_ngspice_fails(extracted, layout, tmp_path, monkeypatch):
                "echo 'Error: measure ifwd_third failed' >&2\n",             "reported"),
     (RESULTS + "exit 1\n",                                                  "exited with code 1"),
 ])
-def test_bad_measure_fails(extracted, layout, tmp_path, monkeypatch, body, message):
+def test_bad_measure_fails(netlist, layout, tmp_path, monkeypatch, body, message):
     fake_ngspice(tmp_path, body)
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ngspice.SimulationError, match=message):
-        junction.probe(extracted, layout, "slow_cold")
+        junction.probe(netlist, layout, "slow_cold")

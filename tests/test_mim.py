@@ -5,23 +5,17 @@
 import math
 import os
 import re
-import shutil
-import subprocess
-import sys
-import time
 from pathlib import Path
 
 import klayout.db
 import pytest
 
-from conftest import ROOT
 from hodder_lift import design, kits, sizing
 from hodder_lift.characterise import ngspice
 from hodder_lift.layout.draw import Drawing
 from hodder_lift.layout.mim import mim
 
 KIT       = "sky130A"
-SIGNOFF   = "signoff/hvgen_sky130.toml"
 CELL      = "pump_cap"
 DEVICE    = "sky130_fd_pr__cap_mim_m3_1"
 TOLERANCE = 0.02
@@ -40,11 +34,6 @@ CARD   = re.compile(rf"^X\S+\s+TOP\s+BOTTOM\s+{DEVICE}\s+W=({NUMBER})\s+L=({NUMB
 DEVICE_CARD = re.compile(rf"^X\S+\s+(\S+)\s+(\S+)\s+{DEVICE}\s+(.*)$", re.IGNORECASE | re.MULTILINE)
 PARAMETER   = re.compile(rf"(\w+)=({NUMBER})(?=\s|$)")
 WIRING      = re.compile(rf"C\S*\s+(\S+)\s+(\S+)\s+({NUMBER})", re.IGNORECASE)
-
-
-def command(*arguments):
-    result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, f"{' '.join(arguments)} failed:\n{result.stdout}{result.stderr}"
 
 
 def mismatch(measured, expected, tolerance=TOLERANCE):
@@ -119,25 +108,8 @@ def kit():
 
 
 @pytest.fixture(scope="module")
-def built():
-    command(sys.executable, "-m", "hodder_lift", "build", "--kit", KIT, "--out", f"build/{KIT}")
-    return ROOT / "build" / KIT
-
-
-@pytest.fixture(scope="module")
-def extracted(built, tmp_path_factory):
-    start = time.time()
-    command("signoff", "extract", SIGNOFF, CELL)
-
-    # A netlist left over from an earlier run is not a result.
-    path = ROOT / "build" / "extracted" / f"{CELL}.spice"
-    assert path.is_file(), f"{path} was not written"
-    assert path.stat().st_mtime >= start - 1, f"{path} is older than this run"
-
-    # Every later extraction rewrites build/extracted, so the tests read a copy.
-    copy = tmp_path_factory.mktemp("extracted") / path.name
-    shutil.copyfile(path, copy)
-    return copy
+def netlist(extracted):
+    return extracted / f"{CELL}.spice"
 
 
 @pytest.fixture(scope="module")
@@ -205,8 +177,8 @@ def extracted_capacitance(path, kit):
     return capacitance(mim_figures(kit), width * length, 2 * (width + length)) + wiring
 
 
-def test_extracted_device_matches_drawn(extracted, drawn, kit):
-    width, length = extracted_device(extracted.read_text(), extracted)
+def test_extracted_device_matches_drawn(netlist, drawn, kit):
+    width, length = extracted_device(netlist.read_text(), netlist)
     assert mismatch(capacitance(mim_figures(kit), width * length, 2 * (width + length)), drawn) is None
 
 
@@ -216,19 +188,19 @@ def test_extracted_device_matches_drawn(extracted, drawn, kit):
     (" w=",          " width=",                                 "cannot read W and L"),
     (" TOP BOTTOM ", " TOP VSS ",                               "joins TOP and VSS"),
 ])
-def test_unreadable_device_fails(extracted, old, new, message):
-    text = extracted.read_text()
+def test_unreadable_device_fails(netlist, old, new, message):
+    text = netlist.read_text()
     assert old in text
     with pytest.raises(ValueError, match=message):
-        extracted_device(text.replace(old, new), extracted)
+        extracted_device(text.replace(old, new), netlist)
 
 
 @pytest.mark.parametrize("old, new", [
     ("e-15\n", "f\n"),
     ("\nCw0 ",  "\nCw9 TOP\nCw0 "),
 ])
-def test_unreadable_wiring_fails(extracted, tmp_path, kit, old, new):
-    text = extracted.read_text()
+def test_unreadable_wiring_fails(netlist, tmp_path, kit, old, new):
+    text = netlist.read_text()
     assert old in text
     path = tmp_path / f"{CELL}.spice"
     path.write_text(text.replace(old, new, 1))
@@ -266,12 +238,12 @@ def simulated_capacitance(netlist, kit):
 
 
 @pytest.fixture(scope="module")
-def simulated(extracted, kit):
-    return simulated_capacitance(extracted, kit)
+def simulated(netlist, kit):
+    return simulated_capacitance(netlist, kit)
 
 
-def test_simulated_matches_extraction(simulated, extracted, kit):
-    assert mismatch(simulated, extracted_capacitance(extracted, kit)) is None
+def test_simulated_matches_extraction(simulated, netlist, kit):
+    assert mismatch(simulated, extracted_capacitance(netlist, kit)) is None
 
 
 MISS = ("listed miss hodder:mim:extracted: the extraction charges to 210.0 fF against 200.0 fF drawn, 5.0 % apart, "

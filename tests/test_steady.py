@@ -2,11 +2,8 @@
 # test_steady.py: stage junctions in steady pumping
 # ---------------------------------------------------------------------------
 
-import shutil
 import subprocess
 import sys
-import time
-from pathlib import Path
 
 import pytest
 
@@ -15,7 +12,6 @@ from hodder_lift import design
 from hodder_lift.characterise import ngspice, steady
 
 KIT     = "sky130A"
-SIGNOFF = "signoff/hvgen_sky130.toml"
 
 # Known forward bias over the limit, each a row of signoff/pending. A row comes
 # off when the design meets the limit, since the strict mark then fails.
@@ -42,37 +38,18 @@ CHARGE_MATCH  = 0.05
 CURRENT_MATCH = 0.20
 
 
-def command(*arguments):
-    result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, f"{' '.join(arguments)} failed:\n{result.stdout}{result.stderr}"
-
-
 # ---------------------------------------------------------------------------
 # Fixtures
 # ---------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    start = time.time()
-    command(sys.executable, "-m", "hodder_lift", "build", "--kit", KIT, "--out", f"build/{KIT}")
-    command("signoff", "extract", SIGNOFF, *steady.STAGES)
-
-    # A netlist left over from an earlier run is not a result. Copies keep the
-    # inputs fixed while other runs reuse build/.
-    folder = tmp_path_factory.mktemp("steady")
-    found  = {}
-    for name in steady.STAGES:
-        netlist = ROOT / "build" / "extracted" / f"{name}.spice"
-        layout  = ROOT / "build" / KIT / f"{name}.gds"
-        assert netlist.is_file(), f"{netlist} was not written"
-        assert netlist.stat().st_mtime >= start - 1, f"{netlist} is older than this run"
-        found[name] = (shutil.copy(netlist, folder), shutil.copy(layout, folder))
-    return {name: tuple(Path(path) for path in paths) for name, paths in found.items()}
+def stages(extracted):
+    return {name: (extracted / f"{name}.spice", extracted / f"{name}.gds") for name in steady.STAGES}
 
 
 @pytest.fixture(scope="module")
-def figures(built):
-    return {(name, corner): steady.characterise(*built[name], steady.STAGES[name], corner)
+def figures(stages):
+    return {(name, corner): steady.characterise(*stages[name], steady.STAGES[name], corner)
             for name in steady.STAGES for corner in steady.CORNERS}
 
 
@@ -130,12 +107,12 @@ def test_over_of_nothing_fails():
 # Checks against a second run and a hand calculation
 # ---------------------------------------------------------------------------
 
-def waveform(built, name, corner, tmp_path):
+def waveform(stages, name, corner, tmp_path):
     """Second run at a finer step, with the waveform written out."""
-    text, files, level = steady.bench(*built[name], steady.STAGES[name], corner,
+    text, files, level = steady.bench(*stages[name], steady.STAGES[name], corner,
                                       steps=steady.STEPS * STEP_FACTOR)
     model   = steady.DEVICES[steady.STAGES[name]]
-    found   = steady.devices(built[name][0].read_text(), name, steady.STAGES[name])
+    found   = steady.devices(stages[name][0].read_text(), name, steady.STAGES[name])
     probes  = steady.junctions(found)
     vectors = ["v(low)", "v(high)", "v(x1.gate)", "v(x1.body)", "i(v.x1.vtransfer)"]
     vectors += [f"@m.x1.{instance}.m{model}[{side}]" for instance, side, _ in probes]
@@ -163,9 +140,9 @@ def positive(values):
 
 
 @pytest.mark.parametrize("name", steady.STAGES)
-def test_figures_match_second_run(built, figures, name, tmp_path):
+def test_figures_match_second_run(stages, figures, name, tmp_path):
     corner = "typical"
-    time_axis, columns, probes, model = waveform(built, name, corner, tmp_path)
+    time_axis, columns, probes, model = waveform(stages, name, corner, tmp_path)
     result = figures[(name, corner)]
 
     # forward bias with its sense written out: body over n+ node, p+ node over body
@@ -305,19 +282,19 @@ def test_two_ends_fail(stage_text):
 # Inputs and simulator failures
 # ---------------------------------------------------------------------------
 
-def test_missing_netlist_fails(built, tmp_path):
-    gds = built["pump_stage_n"][1]
+def test_missing_netlist_fails(stages, tmp_path):
+    gds = stages["pump_stage_n"][1]
     with pytest.raises(ngspice.SimulationError, match="cannot read the netlist"):
         steady.characterise(tmp_path / "none.spice", gds, "n", "typical")
 
 
-def test_missing_layout_fails(built, tmp_path):
-    netlist = built["pump_stage_n"][0]
+def test_missing_layout_fails(stages, tmp_path):
+    netlist = stages["pump_stage_n"][0]
     with pytest.raises(ngspice.SimulationError, match="no such file"):
         steady.characterise(netlist, tmp_path / "none.gds", "n", "typical")
 
 
-def test_missing_measure_fails(built, tmp_path, monkeypatch):
+def test_missing_measure_fails(stages, tmp_path, monkeypatch):
     tools = tmp_path / "tools"
     tools.mkdir()
     script = tools / "ngspice"
@@ -326,10 +303,10 @@ def test_missing_measure_fails(built, tmp_path, monkeypatch):
     script.chmod(0o755)
     monkeypatch.setenv("PATH", str(tools))
     with pytest.raises(ngspice.SimulationError, match="vfwd_low: no result line"):
-        steady.characterise(*built["pump_stage_n"], "n", "typical")
+        steady.characterise(*stages["pump_stage_n"], "n", "typical")
 
 
-def test_command_prints_every_figure(built):
+def test_command_prints_every_figure(stages):
     result = subprocess.run([sys.executable, "-m", "hodder_lift.characterise.steady",
                              "--stage", "pump_stage_n", "--corner", "typical"],
                             cwd=ROOT, capture_output=True, text=True, timeout=300)

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_wells.py: well junction diodes of the built stages
+# test_wells.py: well junction diodes of the layouts stages
 # ---------------------------------------------------------------------------
 
 import math
@@ -11,7 +11,7 @@ import types
 import klayout.db as db
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import ROOT
 from hodder_lift import kits
 from hodder_lift.characterise import ngspice, wells
 
@@ -48,20 +48,13 @@ def kit():
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("wells_build")
-    result = subprocess.run([sys.executable, "-m", "hodder_lift", "build", "--kit", KIT, "--out", str(folder)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, f"build failed:\n{result.stdout}{result.stderr}"
-    paths = {stage: folder / f"{stage}.gds" for stage in STAGES}
-    for path in paths.values():
-        assert path.is_file(), f"{path} was not written"
-    return paths
+def layouts(built):
+    return {stage: built / f"{stage}.gds" for stage in STAGES}
 
 
 @pytest.fixture(scope="module")
-def measured(built, kit):
-    return {stage: wells.measure(path, kit) for stage, path in built.items()}
+def measured(layouts, kit):
+    return {stage: wells.measure(path, kit) for stage, path in layouts.items()}
 
 
 def by_model(diodes):
@@ -117,8 +110,8 @@ def hand(path, kit):
 
 
 @pytest.mark.parametrize("stage", STAGES)
-def test_hand_area_perimeter(built, measured, kit, stage):
-    expected = hand(built[stage], kit)
+def test_hand_area_perimeter(layouts, measured, kit, stage):
+    expected = hand(layouts[stage], kit)
     found    = by_model(measured[stage])
     assert set(found) == set(expected)
     for model, (area, perimeter) in expected.items():
@@ -299,13 +292,13 @@ def second_well(layout, cell):
     (second_top,           "expected one top cell, found 2"),
     (second_well,          "2 separate n-well regions"),
 ], ids=["no-dnwell", "no-nwell", "no-tap", "no-nsdm", "no-body-ring", "two-tops", "two-wells"])
-def test_incomplete_layout_fails(built, kit, tmp_path, stage, change, message):
-    path = rewrite(built[stage], tmp_path / f"{stage}.gds", change)
+def test_incomplete_layout_fails(layouts, kit, tmp_path, stage, change, message):
+    path = rewrite(layouts[stage], tmp_path / f"{stage}.gds", change)
     with pytest.raises(wells.WellError, match=message):
         wells.measure(path, kit)
 
 
-def test_nwell_within_dnwell_fails(built, kit, tmp_path):
+def test_nwell_within_dnwell_fails(layouts, kit, tmp_path):
     def shrink(layout, cell):
         kit    = kits.load(KIT)
         deep   = cell.shapes(layout.find_layer(*kit.LAYERS["dnwell"]))
@@ -313,14 +306,14 @@ def test_nwell_within_dnwell_fails(built, kit, tmp_path):
         [box]  = [shape.box for shape in deep.each()]
         [well] = list(shapes.each())
         shapes.replace(well, box)
-    path = rewrite(built["pump_stage_p"], tmp_path / "inside.gds", shrink)
+    path = rewrite(layouts["pump_stage_p"], tmp_path / "inside.gds", shrink)
     with pytest.raises(wells.WellError, match="no n-well past the deep n-well"):
         wells.measure(path, kit)
 
 
 @pytest.mark.parametrize("keep", [0.5, 0.99, 100])
-def test_truncated_gds_fails(built, kit, tmp_path, keep):
-    data = built["pump_stage_n"].read_bytes()
+def test_truncated_gds_fails(layouts, kit, tmp_path, keep):
+    data = layouts["pump_stage_n"].read_bytes()
     size = keep if keep > 1 else int(len(data) * keep)
     path = tmp_path / "truncated.gds"
     path.write_bytes(data[:size])
@@ -328,22 +321,22 @@ def test_truncated_gds_fails(built, kit, tmp_path, keep):
         wells.measure(path, kit)
 
 
-def test_missing_end_record_fails(built, kit, tmp_path):
+def test_missing_end_record_fails(layouts, kit, tmp_path):
     path = tmp_path / "no_end.gds"
-    path.write_bytes(built["pump_stage_n"].read_bytes()[:-4])
+    path.write_bytes(layouts["pump_stage_n"].read_bytes()[:-4])
     with pytest.raises(wells.WellError, match="cannot read as GDS"):
         wells.measure(path, kit)
 
 
-def test_not_gds_fails(kit):
-    path = CASES / "wells_not_gds.gds"
-    assert path.is_file()
+def test_not_gds_fails(kit, tmp_path):
+    path = tmp_path / "stage.gds"
+    path.write_text(".subckt pump_stage_n LOW HIGH BOOST VSS\n.ends pump_stage_n\n")
     with pytest.raises(wells.WellError, match="not a GDS file"):
         wells.measure(path, kit)
 
 
-def test_other_layout_format_fails(built, kit, tmp_path):
-    path = rewrite(built["pump_stage_n"], tmp_path / "stage.oas", lambda layout, cell: None)
+def test_other_layout_format_fails(layouts, kit, tmp_path):
+    path = rewrite(layouts["pump_stage_n"], tmp_path / "stage.oas", lambda layout, cell: None)
     with pytest.raises(wells.WellError, match="not a GDS file"):
         wells.measure(path, kit)
 
@@ -361,20 +354,20 @@ def test_missing_file_fails(kit, tmp_path, name):
         wells.measure(tmp_path / name, kit)
 
 
-def test_missing_kit_layer_fails(built, kit):
+def test_missing_kit_layer_fails(layouts, kit):
     layers = {name: value for name, value in kit.LAYERS.items() if name != "dnwell"}
     bare   = types.SimpleNamespace(NAME=kit.NAME, LAYERS=layers)
     with pytest.raises(wells.WellError, match="has no layer 'dnwell'"):
-        wells.measure(built["pump_stage_n"], bare)
+        wells.measure(layouts["pump_stage_n"], bare)
 
 
-def test_kit_without_models_fails(built):
+def test_kit_without_models_fails(layouts):
     with pytest.raises(wells.WellError, match="no well junction models for the kit ihp-sg13g2"):
-        wells.measure(built["pump_stage_n"], kits.load("ihp-sg13g2"))
+        wells.measure(layouts["pump_stage_n"], kits.load("ihp-sg13g2"))
 
 
-def test_cell_without_wells_fails(built, kit):
-    path = built["pump_stage_n"].with_name("pump_cap.gds")
+def test_cell_without_wells_fails(layouts, kit):
+    path = layouts["pump_stage_n"].with_name("pump_cap.gds")
     with pytest.raises(wells.WellError, match="pump_cap has no deep n-well"):
         wells.measure(path, kit)
 
@@ -388,18 +381,18 @@ def command(*arguments):
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
-def test_command_prints_each_diode(built, measured):
-    result = command(*built.values())
+def test_command_prints_each_diode(layouts, measured):
+    result = command(*layouts.values())
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert len(lines) == 4
     for line, (stage, diode) in zip(lines, [(s, d) for s in STAGES for d in measured[s]]):
-        assert line.startswith(f"{built[stage]}: {diode.name} {diode.model} ")
+        assert line.startswith(f"{layouts[stage]}: {diode.name} {diode.model} ")
         assert f"area={diode.area:.3f} um2 perimeter={diode.perimeter:.3f} um" in line
 
 
-def test_command_fails_on_bad_file(built, tmp_path):
-    result = command(built["pump_stage_p"], tmp_path / "absent.gds")
+def test_command_fails_on_bad_file(layouts, tmp_path):
+    result = command(layouts["pump_stage_p"], tmp_path / "absent.gds")
     assert result.returncode != 0
     assert "absent.gds: no such file" in result.stderr
     assert result.stdout.count("pump_stage_p.gds:") == 2
