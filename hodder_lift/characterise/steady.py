@@ -18,8 +18,8 @@ CORNERS = ("typical", "slow_cold", "fast_hot")
 DEVICES = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
 
 # internal nets of the extracted stage
-BODY = "body"
-GATE = "gate"
+BODY  = "body"
+GATE  = "gate"
 NODES = ("low", "high", "gate")
 
 # junction of the wells to the substrate
@@ -29,14 +29,14 @@ WELL = "well"
 POSITION = {"n": 1, "p": 2}
 
 # clock edges as fractions of the period
-EDGE          = 0.01
-N_LOW_FALL    = 0.50
-N_LOW_RISE    = 0.94
-N_HIGH_RISE   = 0.44
-N_HIGH_FALL   = 1.00
-BOOST_START   = 0.04
-BOOST_END     = 0.40
-NEIGHBOUR     = (0.54, 0.90)
+EDGE        = 0.01
+N_LOW_FALL  = 0.50
+N_LOW_RISE  = 0.94
+N_HIGH_RISE = 0.44
+N_HIGH_FALL = 1.00
+BOOST_START = 0.04
+BOOST_END   = 0.40
+NEIGHBOUR   = (0.54, 0.90)
 
 # neighbour switches and run length
 SWITCH_ON  = 1e3
@@ -45,9 +45,9 @@ PERIODS    = 8
 STEPS      = 5000
 
 # forward limit and periodic steady state between the last two periods
-LIMIT_V        = 0.400
-SETTLED_V      = 0.010
-SETTLED_SHARE  = 0.02
+LIMIT_V       = 0.400
+SETTLED_V     = 0.010
+SETTLED_SHARE = 0.02
 
 INSTANCE = re.compile(r"^[ \t]*(X\S*)[ \t]+(.*)$", re.IGNORECASE | re.MULTILINE)
 NAME     = re.compile(r"^X[A-Za-z0-9_]+$", re.IGNORECASE)
@@ -57,12 +57,12 @@ CARD     = re.compile(r"^[ \t]*(X\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)", re.IGNO
 
 @dataclasses.dataclass(frozen=True)
 class Levels:
-    supply:   float
-    gain:     float
-    source:   float
-    load:     float
-    pump:     float
-    period:   float
+    supply: float
+    gain:   float
+    source: float
+    load:   float
+    pump:   float
+    period: float
 
 
 # ---------------------------------------------------------------------------
@@ -196,7 +196,7 @@ def clocks(polarity, level):
 
 def initial(polarity, level):
     """Node voltages at the start of a period, near the periodic state."""
-    vdd = level.supply
+    vdd  = level.supply
     low  = level.source + vdd
     high = level.load - vdd
     if polarity == "n":
@@ -220,10 +220,10 @@ def measures():
 
 def deck(name, polarity, header, level, probes, model, wells_found, steps=STEPS):
     low_clock, high_clock, boost_clock, window_clock = clocks(polarity, level)
-    T    = level.period
-    stop = PERIODS * T
-    last = PERIODS - 1
-    step = T / steps
+    T     = level.period
+    stop  = PERIODS * T
+    last  = PERIODS - 1
+    step  = T / steps
     start = initial(polarity, level)
 
     node = {"low": "v(low)", "high": "v(high)", "gate": f"v(x1.{GATE})", BODY: f"v(x1.{BODY})"}
