@@ -116,13 +116,18 @@ def ratio(netlist, gds, polarity, corner_name="slow_cold", kit_name=KIT):
 # Command
 # ---------------------------------------------------------------------------
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hodder_lift.characterise.boost",
-                                     description="boost ratio of each extracted pump stage at slow_cold")
+def folders(parser):
+    """Options naming the extracted netlists and the built layouts of the stages."""
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"), metavar="DIR",
                         help="folder of the extracted stage netlists (default build/extracted)")
     parser.add_argument("--gds", type=Path, default=Path(f"build/{KIT}"), metavar="DIR",
                         help=f"folder of the built layouts (default build/{KIT})")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hodder_lift.characterise.boost",
+                                     description="boost ratio of each extracted pump stage at slow_cold")
+    folders(parser)
     options = parser.parse_args(argv)
 
     for name, polarity in STAGES.items():

@@ -5,11 +5,10 @@
 import argparse
 import re
 import sys
-from pathlib import Path
 
 from hodder_lift import kits
 from hodder_lift.characterise import ngspice, wells
-from hodder_lift.characterise.boost import read_stage
+from hodder_lift.characterise.boost import folders, read_stage
 
 KIT     = "sky130A"
 STAGE   = "pump_stage_p"
@@ -170,10 +169,7 @@ def worst(voltages):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hodder_lift.characterise.junction",
                                      description="start-up well junction bias of the extracted P stage")
-    parser.add_argument("--extracted", type=Path, default=Path("build/extracted"), metavar="DIR",
-                        help="folder of the extracted stage netlists (default build/extracted)")
-    parser.add_argument("--gds", type=Path, default=Path(f"build/{KIT}"), metavar="DIR",
-                        help=f"folder of the built layouts (default build/{KIT})")
+    folders(parser)
     parser.add_argument("--corner", choices=CORNERS, action="append",
                         help="model corner, repeatable (default slow_cold and typical)")
     options = parser.parse_args(argv)

@@ -6,11 +6,10 @@ import argparse
 import dataclasses
 import re
 import sys
-from pathlib import Path
 
 from hodder_lift import design, kits, sizing
 from hodder_lift.characterise import ngspice, wells
-from hodder_lift.characterise.boost import read_stage
+from hodder_lift.characterise.boost import folders, read_stage
 
 KIT     = "sky130A"
 STAGES  = {"pump_stage_n": "n", "pump_stage_p": "p"}
@@ -51,7 +50,6 @@ SETTLED_SHARE = 0.02
 
 INSTANCE = re.compile(r"^[ \t]*(X\S*)[ \t]+(.*)$", re.IGNORECASE | re.MULTILINE)
 NAME     = re.compile(r"^X[A-Za-z0-9_]+$", re.IGNORECASE)
-ENDS     = re.compile(r"^[ \t]*\.ends\b.*$", re.IGNORECASE | re.MULTILINE)
 CARD     = re.compile(r"^[ \t]*(X\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
@@ -146,12 +144,10 @@ def probed(text, path, polarity, extra=""):
         return f"{match.group(1)} {' '.join(fields)}"
 
     text = INSTANCE.sub(rewire, text)
-    ends = list(ENDS.finditer(text))
-    if len(ends) != 1:
-        raise ngspice.SimulationError(f"{path}: expected one .ends, found {len(ends)}")
-    cut = ends[0].start()
-    inserted = "Vtransfer LOW low_transfer 0\n" + extra
-    return text[:cut] + inserted + text[cut:], found
+    try:
+        return wells.placed(text, "Vtransfer LOW low_transfer 0\n" + extra, path), found
+    except wells.WellError as error:
+        raise ngspice.SimulationError(str(error)) from None
 
 
 # ---------------------------------------------------------------------------
@@ -374,10 +370,7 @@ def over(voltages, limit_mv=LIMIT_V * 1e3):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hodder_lift.characterise.steady",
                                      description="steady-state junction bias of the extracted stages")
-    parser.add_argument("--extracted", type=Path, default=Path("build/extracted"), metavar="DIR",
-                        help="folder of the extracted stage netlists (default build/extracted)")
-    parser.add_argument("--gds", type=Path, default=Path(f"build/{KIT}"), metavar="DIR",
-                        help=f"folder of the built layouts (default build/{KIT})")
+    folders(parser)
     parser.add_argument("--stage", choices=STAGES, action="append",
                         help="stage, repeatable (default both)")
     parser.add_argument("--corner", choices=CORNERS, action="append",

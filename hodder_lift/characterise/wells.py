@@ -174,13 +174,18 @@ def cards(diodes, anode="VSS", cathode="body"):
     return "\n".join(lines) + "\n"
 
 
-def added(text, gds_path, kit, source="the netlist"):
-    """Stage netlist with the well diodes of its GDS placed before its one .ends."""
+def placed(text, lines, source="the netlist"):
+    """Netlist with lines placed before its one .ends."""
     ends = list(ENDS.finditer(text))
     if len(ends) != 1:
         raise WellError(f"{source}: expected one .ends, found {len(ends)}")
     cut = ends[0].start()
-    return text[:cut] + cards(measure(gds_path, kit)) + text[cut:]
+    return text[:cut] + lines + text[cut:]
+
+
+def added(text, gds_path, kit, source="the netlist"):
+    """Stage netlist with the well diodes of its GDS placed before its one .ends."""
+    return placed(text, cards(measure(gds_path, kit)), source)
 
 
 # ---------------------------------------------------------------------------
