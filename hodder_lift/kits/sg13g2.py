@@ -5,6 +5,48 @@
 NAME   = "ihp-sg13g2"
 FAMILY = "ihp"
 DRAWN  = False
+DBU    = 0.001
+GRID   = 0.005
+
+# ---------------------------------------------------------------------------
+# GDS layers (layer, datatype), from the kit's layer table sg13g2.lyp. The
+# generic names are those of the SKY130 module: "dnwell" is the buried
+# n-layer, "hvi" the thick-gate-oxide marker, "tap" and "diff" are both Activ.
+# The kit has no local interconnect, so "li" and "mcon" are absent.
+# ---------------------------------------------------------------------------
+
+LAYERS = {
+    "dnwell":    (32, 0),    # nBuLay
+    "nwell":     (31, 0),    # NWell
+    "diff":      (1, 0),     # Activ
+    "tap":       (1, 0),     # Activ
+    "poly":      (5, 0),     # GatPoly
+    "licon":     (6, 0),     # Cont
+    "psdm":      (14, 0),    # pSD
+    "hvi":       (44, 0),    # ThickGateOx
+    "met1":      (8, 0),     # Metal1
+    "via":       (19, 0),    # Via1
+    "met2":      (10, 0),    # Metal2
+    "via2":      (29, 0),    # Via2
+    "met3":      (30, 0),    # Metal3
+    "via3":      (49, 0),    # Via3
+    "met4":      (50, 0),    # Metal4
+    "via4":      (66, 0),    # Via4
+    "met5":      (67, 0),    # Metal5
+    "capm":      (36, 0),    # MIM
+    "vmim":      (129, 0),   # Vmim
+    "topmetal1": (126, 0),   # TopMetal1
+    "boundary":  (189, 4),   # prBoundary.boundary
+}
+
+LABELS = {
+    "met1":      (8, 25),
+    "met2":      (10, 25),
+    "met3":      (30, 25),
+    "met4":      (50, 25),
+    "met5":      (67, 25),
+    "topmetal1": (126, 25),
+}
 
 # ---------------------------------------------------------------------------
 # Devices
