@@ -6,10 +6,9 @@ PYTHON ?= python3
 KIT    ?= sky130A
 OUT    := build/$(KIT)
 
-# Sign-off configuration of each kit, and why it may be missing
-SIGNOFF_sky130A        := signoff/hvgen_sky130.toml
-SIGNOFF_ihp-sg13g2     := signoff/hvgen_sg13g2.toml
-SIGNOFF_WHY_ihp-sg13g2 := the SG13G2 layouts are not drawn
+# Sign-off configuration of each kit
+SIGNOFF_sky130A    := signoff/hvgen_sky130.toml
+SIGNOFF_ihp-sg13g2 := signoff/hvgen_sg13g2.toml
 
 # Stop before the build when sign-off has no configuration to run
 ifneq ($(filter signoff,$(MAKECMDGOALS)),)
@@ -17,7 +16,7 @@ ifeq ($(SIGNOFF_$(KIT)),)
 $(error no sign-off configuration for KIT=$(KIT), use sky130A or ihp-sg13g2)
 endif
 ifeq ($(wildcard $(SIGNOFF_$(KIT))),)
-$(error no sign-off configuration $(SIGNOFF_$(KIT)) yet$(if $(SIGNOFF_WHY_$(KIT)),: $(SIGNOFF_WHY_$(KIT))))
+$(error no sign-off configuration $(SIGNOFF_$(KIT)) yet)
 endif
 endif
 
@@ -32,14 +31,12 @@ all: check
 build:
 	$(PYTHON) -m hodder_lift build --kit $(KIT) --out $(OUT)
 
-# The HV spacing check holds SKY130 rules. The ihp-sg13g2 layouts are not
-# drawn yet, so it is not run on that kit.
+# The HV spacing check stands in for SKY130 rules that the sign-off decks
+# lack; the SG13G2 deck holds its own thick-oxide spacings.
 check: build
 	$(PYTHON) -m hodder_lift.checks.filesize $(OUT)
 ifeq ($(KIT),sky130A)
 	$(PYTHON) -m hodder_lift.checks.hv_spacing --kit $(KIT) $(OUT)
-else ifeq ($(KIT),ihp-sg13g2)
-	@echo "hv_spacing: not run on $(KIT), whose layouts are not drawn yet"
 endif
 
 # ---------------------------------------------------------------------------

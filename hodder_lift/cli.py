@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db
 
 from hodder_lift import cells, design, kits, sizing
+from hodder_lift.layout import pcells
 
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
@@ -92,9 +93,14 @@ def generate(kit_name, design_path=None, overrides=()):
         kit = kits.load(kit_name)
     except Exception as error:
         raise BuildError(f"kit {kit_name}: cannot import the kit: {type(error).__name__}: {error}") from error
-    drawn = getattr(kit, "DRAWN", True)
-
     tiles(block)
+
+    # A kit whose devices are PCells is built inside KLayout, by the same code
+    if getattr(kit, "PCELL_LIBRARY", None) and not pcells.loaded(kit):
+        try:
+            return pcells.generate(kit, kit_name, design_path, overrides)
+        except pcells.PCellError as error:
+            raise BuildError(f"kit {kit_name}: {error}") from error
 
     outputs = {}
     for name in cells.NAMES:
@@ -103,9 +109,8 @@ def generate(kit_name, design_path=None, overrides=()):
         except Exception as error:
             raise BuildError(f"cell {name}: cannot import the generator: {type(error).__name__}: {error}") from error
         outputs[f"{name}.spice"] = netlist(name, generator, block, kit)
-        if drawn:
-            outputs[f"{name}.gds"] = layout(name, generator, block, kit)
-    return outputs, drawn
+        outputs[f"{name}.gds"] = layout(name, generator, block, kit)
+    return outputs
 
 
 # ---------------------------------------------------------------------------
@@ -162,14 +167,11 @@ def writable(out, file_names):
 def build(options):
     try:
         kits.check(options.kit)
-        outputs, drawn = generate(options.kit, options.design, options.overrides)
+        outputs = generate(options.kit, options.design, options.overrides)
         writable(options.out, outputs)
     except (kits.KitError, design.DesignError, BuildError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-
-    if not drawn:
-        print(f"note: layouts are not drawn yet on {options.kit}", file=sys.stderr)
 
     try:
         options.out.mkdir(parents=True, exist_ok=True)

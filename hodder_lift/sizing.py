@@ -52,9 +52,10 @@ def stage(design, kit, polarity):
     aspect = STRENGTH_MARGIN / (kit.KN_PRIME_SLOW * overdrive * resistance)
     if polarity == "p":
         aspect *= P_TO_N_RATIO
-    transfer_w = max(rules["gate_width"], snap(aspect * length))
-    aux_w      = max(rules["gate_width"], snap(AUX_SHARE * transfer_w))
-    body_w     = max(rules["gate_width"], snap(BODY_SHARE * transfer_w))
+    grid       = rules["device_grid"]
+    transfer_w = max(rules["gate_width"], snap(aspect * length, grid))
+    aux_w      = max(rules["gate_width"], snap(AUX_SHARE * transfer_w, grid))
+    body_w     = max(rules["gate_width"], snap(BODY_SHARE * transfer_w, grid))
 
     # gate node load: transfer and body gates, auxiliary junction, wiring
     gate_load = (kit.GATE_OXIDE_F_PER_UM2 * length * (transfer_w + body_w)

@@ -37,13 +37,22 @@ def run_cli():
 
 # Later runs rewrite build/, so the tests read copies of one fresh build and
 # of its extraction.
-@pytest.fixture(scope="session")
-def built(tmp_path_factory):
-    command(sys.executable, "-m", "hodder_lift", "build", "--kit", KIT, "--out", f"build/{KIT}")
-    folder = tmp_path_factory.mktemp("built")
-    for path in sorted((ROOT / "build" / KIT).iterdir()):
+def build_copy(kit, factory):
+    command(sys.executable, "-m", "hodder_lift", "build", "--kit", kit, "--out", f"build/{kit}")
+    folder = factory.mktemp(f"built_{kit}")
+    for path in sorted((ROOT / "build" / kit).iterdir()):
         shutil.copyfile(path, folder / path.name)
     return folder
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    return build_copy(KIT, tmp_path_factory)
+
+
+@pytest.fixture(scope="session")
+def built_sg13g2(tmp_path_factory):
+    return build_copy("ihp-sg13g2", tmp_path_factory)
 
 
 @pytest.fixture(scope="session")

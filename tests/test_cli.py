@@ -182,8 +182,7 @@ def test_tile_rounding(monkeypatch, part, share, passes):
 
 @pytest.mark.parametrize("key, end", [(key, end) for key, ends in design.RANGES.items() for end in ends])
 def test_range_end_builds(key, end):
-    outputs, drawn = cli.generate("sky130A", overrides=[f"{key}={end}"])
-    assert drawn
+    outputs = cli.generate("sky130A", overrides=[f"{key}={end}"])
     assert sorted(outputs) == sorted(f"{name}.{kind}" for name in cells.NAMES for kind in ("spice", "gds"))
 
 # ---------------------------------------------------------------------------
@@ -263,9 +262,49 @@ def test_generator_failure_makes_no_folder(fake_cells, tmp_path, capsys):
     assert not out.exists()
 
 
-def test_undrawn_kit_writes_netlists_only(fake_cells, tmp_path, capsys):
-    fake_cells()
+# ---------------------------------------------------------------------------
+# SG13G2 builds inside KLayout
+# ---------------------------------------------------------------------------
+
+def test_sg13g2_writes_every_view(tmp_path):
     out = tmp_path / "out"
     assert cli.main(["build", "--kit", "ihp-sg13g2", "--out", str(out)]) == 0
-    assert "note: layouts are not drawn yet on ihp-sg13g2" in capsys.readouterr().err
-    assert sorted(path.name for path in out.iterdir()) == sorted(f"{name}.spice" for name in cells.NAMES)
+    assert sorted(path.name for path in out.iterdir()) == sorted(
+        f"{name}.{kind}" for name in cells.NAMES for kind in ("spice", "gds"))
+    for name in cells.NAMES:
+        layout = klayout.db.Layout()
+        layout.read(str(out / f"{name}.gds"))
+        assert [cell.name for cell in layout.top_cells()] == [name]
+
+
+def test_sg13g2_without_pdk_root_writes_nothing(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    out = tmp_path / "out"
+    assert cli.main(["build", "--kit", "ihp-sg13g2", "--out", str(out)]) != 0
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_sg13g2_without_klayout_writes_nothing(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    out = tmp_path / "out"
+    assert cli.main(["build", "--kit", "ihp-sg13g2", "--out", str(out)]) != 0
+    assert "klayout is not on PATH" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_sg13g2_without_pcell_library_writes_nothing(monkeypatch, tmp_path, capsys):
+    (tmp_path / "kits" / "ihp-sg13g2" / "libs.tech" / "klayout").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kits"))
+    out = tmp_path / "out"
+    assert cli.main(["build", "--kit", "ihp-sg13g2", "--out", str(out)]) != 0
+    assert "the PCell library SG13_dev did not load" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_sg13g2_missing_kit_folder_writes_nothing(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    out = tmp_path / "out"
+    assert cli.main(["build", "--kit", "ihp-sg13g2", "--out", str(out)]) != 0
+    assert "the kit's KLayout folder is missing" in capsys.readouterr().err
+    assert not out.exists()

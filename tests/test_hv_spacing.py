@@ -363,7 +363,7 @@ def test_missing_kit_rule_fails(tmp_path, capsys, monkeypatch, rule):
     assert_fails(capsys, [path], f"rule '{rule}' is missing")
 
 
-@pytest.mark.parametrize("kit, message", [("ihp-sg13g2", "layer 'nwell' is missing"), ("nokit", "unknown kit")])
+@pytest.mark.parametrize("kit, message", [("ihp-sg13g2", "rule 'hv_nwell_ndiff_space' is missing"), ("nokit", "unknown kit")])
 def test_other_kits_fail(tmp_path, capsys, kit, message):
     path = draw(tmp_path / "case.gds", case_shapes("hvdifftap.20", UNDER))
     assert_fails(capsys, ["--kit", kit, path], message)
@@ -390,11 +390,10 @@ def test_make_check_runs_hv_spacing_on_sky130():
     assert f"{sys.executable} -m hodder_lift.checks.hv_spacing --kit sky130A build/sky130A" in result.stdout
 
 
-def test_make_check_skips_hv_spacing_on_sg13g2():
+def test_make_check_leaves_hv_spacing_out_on_sg13g2():
     result = make("-n", "check", "KIT=ihp-sg13g2")
     assert result.returncode == 0, result.stderr
     assert "-m hodder_lift.checks.hv_spacing" not in result.stdout
-    assert "not run on ihp-sg13g2" in result.stdout
 
 
 def test_failing_hv_spacing_fails_make(built, tmp_path):
@@ -417,14 +416,8 @@ def test_make_signoff_without_configuration_stops():
 
 def test_make_signoff_on_sg13g2():
     result = make("-n", "signoff", "KIT=ihp-sg13g2")
-    if (ROOT / "signoff" / "hvgen_sg13g2.toml").exists():
-        assert result.returncode == 0, result.stderr
-        assert "signoff run signoff/hvgen_sg13g2.toml" in result.stdout
-    else:
-        assert result.returncode != 0
-        assert ("no sign-off configuration signoff/hvgen_sg13g2.toml yet: "
-                "the SG13G2 layouts are not drawn") in result.stderr
-        assert "signoff run" not in result.stdout
+    assert result.returncode == 0, result.stderr
+    assert "signoff run signoff/hvgen_sg13g2.toml" in result.stdout
 
 
 def test_make_signoff_on_unknown_kit_stops():

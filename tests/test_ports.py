@@ -5,10 +5,10 @@
 import klayout.db as db
 import pytest
 
-from hodder_lift import cells, design, kits
+from hodder_lift import kits
 from hodder_lift.layout import stage
 
-KIT    = "sky130A"
+KITS   = ("sky130A", "ihp-sg13g2")
 STAGES = ("pump_stage_n", "pump_stage_p")
 
 
@@ -48,7 +48,7 @@ class Cell:
 
     def pin(self, port):
         """Merged metal polygon under the port's one label."""
-        metal, _ = stage.PINS[port]
+        metal  = stage.pin_layer(self.kit, port)
         points = self.labels(metal, port)
         assert len(points) == 1, f"{port}: {len(points)} labels on {metal}"
         point = db.Box(points[0] - db.Vector(1, 1), points[0] + db.Vector(1, 1))
@@ -68,21 +68,27 @@ def touches_edge(region, boundary, side):
             "top":    box.top == boundary.top}[side]
 
 
+def read(path, kit):
+    layout = db.Layout()
+    layout.read(str(path))
+    return Cell(layout, kits.load(kit))
+
+
 @pytest.fixture(scope="module")
-def layouts():
-    block = design.load(KIT)
-    kit = kits.load(KIT)
-    return {name: Cell(cells.module(name).layout(block, kit), kit) for name in STAGES}
+def layouts(built, built_sg13g2):
+    folders = {"sky130A": built, "ihp-sg13g2": built_sg13g2}
+    return {(kit, name): read(folders[kit] / f"{name}.gds", kit) for kit in KITS for name in STAGES}
 
 
 # ---------------------------------------------------------------------------
 # Pins
 # ---------------------------------------------------------------------------
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("name", STAGES)
 @pytest.mark.parametrize("port", stage.PORTS)
-def test_pin_on_its_edge(layouts, name, port):
-    cell = layouts[name]
+def test_pin_on_its_edge(layouts, kit, name, port):
+    cell = layouts[kit, name]
     _, side = stage.PINS[port]
     assert touches_edge(cell.pin(port), cell.boundary(), side), f"{name}: {port} does not reach the {side} edge"
 
@@ -91,9 +97,10 @@ def test_every_port_has_a_pin():
     assert set(stage.PINS) == set(stage.PORTS)
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("name", STAGES)
-def test_pump_nodes_clear_of_boost_plate(layouts, name):
-    cell  = layouts[name]
+def test_pump_nodes_clear_of_boost_plate(layouts, kit, name):
+    cell  = layouts[kit, name]
     plate = cell.pin("BOOST")
     for port in ("LOW", "HIGH"):
         assert (cell.pin(port) & plate).is_empty(), f"{name}: {port} runs under the Cg bottom plate"
@@ -110,9 +117,10 @@ def edge_span(region, boundary, side):
 
 
 # LOW and HIGH leave at one height, so that stages chain by abutment
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("name", STAGES)
-def test_low_and_high_at_one_height(layouts, name):
-    cell = layouts[name]
+def test_low_and_high_at_one_height(layouts, kit, name):
+    cell = layouts[kit, name]
     edge = cell.boundary()
     assert edge_span(cell.pin("LOW"), edge, "left") == edge_span(cell.pin("HIGH"), edge, "right")
 
@@ -121,9 +129,10 @@ def test_low_and_high_at_one_height(layouts, name):
 # Deep n-well halo
 # ---------------------------------------------------------------------------
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("name", STAGES)
-def test_boundary_holds_half_the_deep_nwell_spacing(layouts, name):
-    cell   = layouts[name]
+def test_boundary_holds_half_the_deep_nwell_spacing(layouts, kit, name):
+    cell   = layouts[kit, name]
     dnwell = cell.region("dnwell").bbox()
     edge   = cell.boundary()
     need   = stage.halo(cell.kit)
@@ -154,6 +163,6 @@ def test_touches_edge(box, side, reaches):
 
 
 def test_pin_moved_off_the_edge_fails(layouts):
-    cell = layouts["pump_stage_n"]
+    cell = layouts["sky130A", "pump_stage_n"]
     moved = cell.pin("LOW").moved(db.Vector(10, 0))
     assert not touches_edge(moved, cell.boundary(), "left")

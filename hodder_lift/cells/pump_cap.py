@@ -4,7 +4,6 @@
 
 from hodder_lift import sizing
 from hodder_lift.layout.draw import Drawing
-from hodder_lift.layout.mim import mim
 
 NAME  = "pump_cap"
 PORTS = ("TOP", "BOTTOM")
@@ -26,7 +25,7 @@ def netlist(design, kit):
 def layout(design, kit):
     side, _ = sizing.tile(design, kit)
     drawing = Drawing(kit, NAME)
-    cap = mim(drawing, drawing.top, 0, 0, side, side)
-    drawing.label(drawing.top, "met4", "TOP", cap.top.cx, cap.top.cy)
-    drawing.label(drawing.top, "met3", "BOTTOM", cap.bottom.x1 + 70, cap.bottom.cy)
+    cap = kit.mim(drawing, drawing.top, 0, 0, side, side)
+    drawing.label(drawing.top, kit.CAP_TOP, "TOP", cap.top.cx, cap.top.cy)
+    drawing.label(drawing.top, kit.CAP_BOTTOM, "BOTTOM", cap.bottom.x1 + 70, cap.bottom.cy)
     return drawing.layout

@@ -2,9 +2,15 @@
 # sg13g2.py: SG13G2 device names and netlist cards
 # ---------------------------------------------------------------------------
 
+import klayout.db as db
+
+from hodder_lift.layout import pcells
+from hodder_lift.layout.devices import Mosfet
+from hodder_lift.layout.draw import Box, nm
+from hodder_lift.layout.mim import Mim
+
 NAME   = "ihp-sg13g2"
 FAMILY = "ihp"
-DRAWN  = False
 DBU    = 0.001
 GRID   = 0.005
 
@@ -33,6 +39,7 @@ LAYERS = {
     "met4":      (50, 0),    # Metal4
     "via4":      (66, 0),    # Via4
     "met5":      (67, 0),    # Metal5
+    "topvia1":   (125, 0),   # TopVia1
     "capm":      (36, 0),    # MIM
     "vmim":      (129, 0),   # Vmim
     "topmetal1": (126, 0),   # TopMetal1
@@ -58,6 +65,21 @@ DEVICES = {
     "mim":     "cap_cmim",
 }
 
+# Devices come from the kit's SG13_dev PCells, which run only inside KLayout
+PCELL_LIBRARY      = "SG13_dev"
+PCELL_TECHNOLOGY   = "sg13g2"
+PCELL_KLAYOUT_PATH = "libs.tech/klayout"
+PCELLS = {"n": "nmosHV", "p": "pmosHV", "mim": "cmim"}
+
+# Layout choices of the generic primitives
+IMPLANT    = {"n": None, "p": "psdm"}
+TAP_LAYERS = ("tap", "met1")
+TAP_CUTS   = ("licon",)
+HV_MARKER  = "devices"
+CAP_BOTTOM = "met5"
+CAP_TOP    = "topmetal1"
+CAP_VIAS   = ("via2", "via3", "via4", "topvia1")
+
 # MiM capacitance of cap_cmim: C = CA w l + 2 CP (w + l), from the cmim_core
 # model (CJ = cap_carea, CJSW) in libs.tech/ngspice/models/capacitors_mod.lib
 # and cap_carea of the cap_typ section in libs.tech/ngspice/models/cornerCAP.lib.
@@ -70,13 +92,55 @@ MODEL_LIBRARY = "libs.tech/ngspice/models/cornerMOShv.lib"
 MIM_LOW_SHARE = 0.9
 
 # ---------------------------------------------------------------------------
-# Rules (um), from the SG13_dev PCell technology file sg13g2_tech.json
+# Cuts: size, spacing, enclosure by the lower and upper layer (um)
+# ---------------------------------------------------------------------------
+
+# Vias take the spacing of arrays over three by three (V1.b1 to V4.b1), so
+# that every array is legal.
+
+CUTS = {
+    #            layer      size  space  lower   low_enc  upper        up_enc
+    "licon":   ("licon",   0.16, 0.18,  None,   0.07,    "met1",      0.05),
+    "via":     ("via",     0.19, 0.29,  "met1", 0.05,    "met2",      0.05),
+    "via2":    ("via2",    0.19, 0.29,  "met2", 0.05,    "met3",      0.05),
+    "via3":    ("via3",    0.19, 0.29,  "met3", 0.05,    "met4",      0.05),
+    "via4":    ("via4",    0.19, 0.29,  "met4", 0.05,    "met5",      0.05),
+    "topvia1": ("topvia1", 0.42, 0.42,  "met5", 0.10,    "topmetal1", 0.42),
+}
+
+# ---------------------------------------------------------------------------
+# Rules (um), from the kit's rule table sg13g2_tech_default.json and the
+# rule texts of sg13g2_maximal.drc; drawn values below carry margin
 # ---------------------------------------------------------------------------
 
 RULES = {
-    "gate_length": 0.45,
-    "gate_width":  0.30,
-    "capm_width":  1.14,
+    # gate and diffusion
+    "gate_length":        0.45,    # Gat.a3
+    "gate_width":         0.30,    # narrowest finger the PCell contacts
+    "device_grid":        0.01,    # the PCell drops contacts off this grid
+    "implant_enclosure":  0.18,    # pSD.c
+    "hvi_enclosure":      0.40,    # TGO.c 0.34 over the gate, TGO.a 0.27 over Activ
+    # wells
+    "nwell_width":        0.62,    # NW.a
+    "dnwell_width":       1.00,    # NBL.a
+    "dnwell_space":       3.20,    # NBL.c, different nets
+    # MiM capacitor
+    "capm_width":         1.14,    # MIM.a
+    "cap_bottom_enc":     0.60,    # MIM.c
+    # drawn values
+    "gate_pad_rise":      0.25,    # Cnt.e 0.14 from Activ
+    "gate_pad_enc":       0.08,
+    "ring_width":         0.36,
+    "ring_cut_enc":       0.10,
+    "ring_clear":         0.50,
+    "dnwell_ring_out":    0.40,    # NWell ring beyond nBuLay, as the isolbox PCell
+    "dnwell_ring_in":     0.65,    # NWell ring over nBuLay, as the isolbox PCell
+    "hv_tap_clear":       0.65,    # nmosi.b 1.24 with dnwell_ring_in
+    "well_tap_enc":       0.40,    # NW.e 0.24
+    "dnwell_in_nwell":    0.40,
+    "outer_ring_clear":   0.45,    # NW.f 0.24, NBL.f 0.50 with dnwell_ring_out
+    "cg_ring_clear":      0.60,
+    "cap_island":         1.64,    # TM1.a
 }
 
 # Thick-oxide gate facts used for first-cut sizing only; the sizing study
@@ -114,3 +178,84 @@ def mim_capacitance(width, length):
 def mim_capacitance_low(width, length):
     """Capacitance (F) of the same MiM at the low corner, first cut."""
     return MIM_LOW_SHARE * mim_capacitance(width, length)
+
+
+# ---------------------------------------------------------------------------
+# Layout: PCell devices
+# ---------------------------------------------------------------------------
+
+def um(value):
+    """PCell parameter text of a length in um."""
+    return f"{value:.3f}u"
+
+
+def on_grid(name, value, grid):
+    steps = round(value / grid)
+    if abs(steps * grid - value) > 1e-6:
+        raise ValueError(f"{name} {value} um is off the {grid} um grid of the kit's PCells")
+
+
+def mosfet(drawing, name, polarity, width, length):
+    """One finger from the kit's PCell, with a gate contact above the diffusion."""
+    rule = drawing.rule
+    if nm(width) < rule("gate_width") or nm(length) < rule("gate_length"):
+        raise ValueError(f"{name}: W {width} um and L {length} um are below the kit minimum")
+    on_grid(f"{name}: W", width, RULES["device_grid"])
+    on_grid(f"{name}: L", length, RULES["device_grid"])
+
+    cell = pcells.static(drawing, name, PCELLS[polarity],
+                         {"w": um(width), "l": um(length), "ng": "1"})
+    diff  = _single(cell, "diff", name)
+    metal = sorted(pcells.shapes(cell, LAYERS["met1"]), key=lambda box: box.left)
+    poly  = _single(cell, "poly", name)
+    if len(metal) != 2:
+        raise ValueError(f"{name}: the PCell drew {len(metal)} metal 1 strips, not 2")
+
+    # gate contact on a poly pad above the diffusion
+    cut     = nm(CUTS["licon"][1])
+    centre  = (poly.left + poly.right) // 2
+    contact = Box(centre - cut // 2, diff.top + rule("gate_pad_rise"),
+                  centre - cut // 2 + cut, diff.top + rule("gate_pad_rise") + cut)
+    enclose = nm(CUTS["licon"][4])
+    drawing.box(cell, "poly", Box(poly.left, poly.top - 10, poly.right, contact.y2 + enclose))
+    drawing.box(cell, "licon", contact)
+    gate = drawing.box(cell, "met1", contact.grow(rule("gate_pad_enc")))
+
+    source, drain = (Box(box.left, box.bottom, box.right, box.top) for box in metal)
+    implant = None
+    if IMPLANT[polarity]:
+        implant = _single(cell, IMPLANT[polarity], name)
+        implant = Box(implant.left, implant.bottom, implant.right, implant.top)
+    return Mosfet(cell, Box(diff.left, diff.bottom, diff.right, diff.top), implant, source, drain, gate)
+
+
+def _single(cell, layer, name):
+    """The bounding box of one layer that a PCell drew."""
+    found = pcells.shapes(cell, LAYERS[layer])
+    if not found:
+        raise ValueError(f"{name}: the PCell drew no {layer}")
+    union = db.Box()
+    for box in found:
+        union += box
+    return union
+
+
+def mim(drawing, cell, x, y, width, length):
+    """MiM of width by length um from the kit's PCell, lower left corner of the MIM at x, y (nm)."""
+    rule = drawing.rule
+    if nm(width) < rule("capm_width") or nm(length) < rule("capm_width"):
+        raise ValueError(f"MiM {width} by {length} um is below the kit minimum")
+    on_grid("MiM width", width, RULES["device_grid"])
+    on_grid("MiM length", length, RULES["device_grid"])
+
+    name = f"{cell.name}_cmim"
+    while drawing.layout.has_cell(name):
+        name += "_"
+    device = pcells.static(drawing, name, PCELLS["mim"], {"w": um(width), "l": um(length)})
+    drawing.place(cell, device, x, y)
+
+    boxes = {}
+    for layer in ("capm", CAP_BOTTOM, CAP_TOP):
+        box = _single(device, layer, name).moved(x, y)
+        boxes[layer] = Box(box.left, box.bottom, box.right, box.top)
+    return Mim(boxes["capm"], boxes[CAP_BOTTOM], boxes[CAP_TOP])

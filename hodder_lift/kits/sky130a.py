@@ -2,6 +2,8 @@
 # sky130a.py: SKY130 layers, rules and device facts
 # ---------------------------------------------------------------------------
 
+from hodder_lift.layout import devices, mim as drawn_mim
+
 NAME      = "sky130A"
 FAMILY    = "sky130"
 DBU       = 0.001
@@ -119,13 +121,14 @@ RULES = {
     # MiM capacitor
     "capm_width":          1.00,
     "capm_space":          0.84,
-    "capm_met3_enc":       0.14,
+    "cap_bottom_enc":      0.14,
     "capm_via3_enc":       0.20,
     "capm_via3_space":     0.20,
     "capm_met3_space":     0.50,
     "bottom_plate_space":  1.20,
     # drawn values: the minimum above plus margin
     "sd_contact_space":    0.10,
+    "device_grid":         0.005,
     "gate_pad_rise":       0.30,
     "ring_width":          0.41,
     "ring_cut_enc":        0.12,
@@ -138,6 +141,7 @@ RULES = {
     "outer_ring_clear":    0.45,
     "hvi_margin":          0.30,
     "cg_ring_clear":       0.60,
+    "cap_island":          0.50,
 }
 
 # ---------------------------------------------------------------------------
@@ -172,6 +176,21 @@ VTH_P_SLOW           = 1.19
 SUPPLY_SLOW_FACTOR   = 0.9
 
 MODEL_LIBRARY = "libs.tech/combined/sky130.lib.spice"
+
+# ---------------------------------------------------------------------------
+# Layout: the library's own device primitives
+# ---------------------------------------------------------------------------
+
+IMPLANT    = {"n": "nsdm", "p": "psdm"}
+TAP_LAYERS = ("tap", "li", "met1")
+TAP_CUTS   = ("licon", "mcon")
+HV_MARKER  = "cell"
+CAP_BOTTOM = "met3"
+CAP_TOP    = "met4"
+CAP_VIAS   = ("via2", "via3")
+
+mosfet = devices.mosfet
+mim    = drawn_mim.mim
 
 # ---------------------------------------------------------------------------
 # Netlist cards

@@ -57,6 +57,9 @@ class Drawing:
         self.kit    = kit
         self.layout = db.Layout()
         self.layout.dbu = kit.DBU
+        technology = getattr(kit, "PCELL_TECHNOLOGY", None)
+        if technology:
+            self.layout.technology_name = technology
         self.top    = self.layout.create_cell(top)
         self.grid   = nm(kit.GRID)
         self._cuts  = {}

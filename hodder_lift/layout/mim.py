@@ -21,7 +21,7 @@ def mim(drawing, cell, x, y, width, length):
     if w < rule("capm_width") or l < rule("capm_width"):
         raise ValueError(f"MiM {width} by {length} um is below the kit minimum")
     capm   = drawing.box(cell, "capm", Box(x, y, x + w, y + l))
-    bottom = drawing.box(cell, "met3", capm.grow(rule("capm_met3_enc")))
+    bottom = drawing.box(cell, "met3", capm.grow(rule("cap_bottom_enc")))
     drawing.cut_array(cell, "via3", capm.grow(-rule("capm_via3_enc")))
     top    = drawing.box(cell, "met4", capm)
     return Mim(capm, bottom, top)

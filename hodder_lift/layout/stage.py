@@ -2,9 +2,7 @@
 # stage.py: pump stage floor plan shared by both polarities
 # ---------------------------------------------------------------------------
 
-from .devices import mosfet
 from .draw import Box, Drawing, nm
-from .mim import mim
 from .wells import deep_nwell, ntap_ring_on_dnwell, tap_ring
 
 PORTS = ("LOW", "HIGH", "BOOST", "VSS")
@@ -15,7 +13,6 @@ BUS_WIDTH     = 400
 BUS_GAP       = 300
 BUS_CLEARANCE = 600
 STRAP_WIDTH   = 400
-ISLAND        = 500
 PLATE_CLEAR   = 1500
 
 
@@ -66,13 +63,19 @@ def netlist(name, polarity, sizes, kit, design):
 # Layout
 # ---------------------------------------------------------------------------
 
-# Pin of each port: layer and the cell edge that it reaches
+# Pin of each port: layer and the cell edge that it reaches; BOOST leaves
+# on the metal of the MiM's bottom plate
 PINS = {
-    "LOW":   ("met2", "left"),
-    "HIGH":  ("met2", "right"),
-    "BOOST": ("met3", "top"),
-    "VSS":   ("met1", "bottom"),
+    "LOW":   ("met2",       "left"),
+    "HIGH":  ("met2",       "right"),
+    "BOOST": ("cap_bottom", "top"),
+    "VSS":   ("met1",       "bottom"),
 }
+
+
+def pin_layer(kit, port):
+    metal, _ = PINS[port]
+    return kit.CAP_BOTTOM if metal == "cap_bottom" else metal
 
 BELOW_NETS = ("GATE", "HIGH", "LOW")
 
@@ -93,17 +96,25 @@ def layout(name, polarity, sizes, kit):
     # device row
     devices, x = {}, 0
     for key, role, *_ in plan:
-        device = mosfet(drawing, f"{name}_{names[key].lower()}", polarity, width[role], sizes.length)
+        device = kit.mosfet(drawing, f"{name}_{names[key].lower()}", polarity, width[role], sizes.length)
         drawing.place(top, device.cell, x, 0)
         devices[key] = (device, x)
         x += device.diff.width + DEVICE_GAP
     row_right = x - DEVICE_GAP
 
-    # one implant over the whole row, so that no notch lies between devices
-    implant = devices[plan[0][0]][0].implant
-    for device, dx in devices.values():
-        implant = implant.union(device.implant.moved(dx, 0))
-    drawing.box(top, "nsdm" if polarity == "n" else "psdm", implant)
+    # one implant and one thick-oxide marker over the whole row, so that no
+    # notch lies between devices
+    implant_layer = kit.IMPLANT[polarity]
+    if implant_layer:
+        implant = devices[plan[0][0]][0].implant
+        for device, dx in devices.values():
+            implant = implant.union(device.implant.moved(dx, 0))
+        drawing.box(top, implant_layer, implant)
+    if kit.HV_MARKER == "devices":
+        row = devices[plan[0][0]][0].diff
+        for device, dx in devices.values():
+            row = row.union(device.diff.moved(dx, 0)).union(device.gate.moved(dx, 0))
+        drawing.box(top, "hvi", row.grow(rule("hvi_enclosure")))
 
     # terminals: (net, met1 box, side)
     terminals = []
@@ -187,7 +198,8 @@ def layout(name, polarity, sizes, kit):
         well_outer = drawing.box(top, "nwell", inner_ring.grow(rule("well_tap_enc")))
         dnwell     = drawing.box(top, "dnwell", well_outer.grow(-rule("dnwell_in_nwell")))
     outer_ring = tap_ring(drawing, top, "p", well_outer.grow(rule("outer_ring_clear")))
-    drawing.box(top, "hvi", outer_ring.grow(rule("hvi_margin")))
+    if kit.HV_MARKER == "cell":
+        drawing.box(top, "hvi", outer_ring.grow(rule("hvi_margin")))
 
     # body terminals down to the inner ring
     for net, box, side in terminals:
@@ -197,16 +209,17 @@ def layout(name, polarity, sizes, kit):
     # boost capacitor above the rings, clear of every pump-node bus, top plate to the gate strap
     side_nm = nm(sizes.boost_side)
     strap   = straps[right_net]
-    plate_y = outer_ring.y2 + rule("cg_ring_clear") + rule("capm_met3_enc")
-    island_x = strap.x1 + (strap.width - ISLAND) // 2
-    island_y = plate_y + (side_nm - ISLAND) // 2
-    island   = drawing_snap(drawing, Box(island_x, island_y, island_x + ISLAND, island_y + ISLAND))
+    plate_y = outer_ring.y2 + rule("cg_ring_clear") + rule("cap_bottom_enc")
+    island_side = rule("cap_island")
+    island_x = strap.x1 + (strap.width - island_side) // 2
+    island_y = plate_y + (side_nm - island_side) // 2
+    island   = drawing_snap(drawing, Box(island_x, island_y, island_x + island_side, island_y + island_side))
     drawing.box(top, "met2", Box(strap.x1, strap.y2 - BUS_WIDTH, strap.x2, island.y2))
-    drawing.via(top, "via2", island)
-    drawing.via(top, "via3", island)
-    cap = mim(drawing, top, drawing.snap(island.x1 - PLATE_CLEAR - side_nm), drawing.snap(plate_y),
-              sizes.boost_side, sizes.boost_side)
-    drawing.box(top, "met4", Box(cap.top.x2 - ISLAND, island.y1, island.x2, island.y2))
+    for kind in kit.CAP_VIAS:
+        drawing.via(top, kind, island)
+    cap = kit.mim(drawing, top, drawing.snap(island.x1 - PLATE_CLEAR - side_nm), drawing.snap(plate_y),
+                  sizes.boost_side, sizes.boost_side)
+    drawing.box(top, kit.CAP_TOP, Box(cap.top.x2 - island_side, island.y1, island.x2, island.y2))
 
     # boundary: half the deep n-well spacing around the deep n-well, and everything drawn
     edge = dnwell.grow(halo(kit)).union(drawing_bbox(drawing, top).grow(BUS_GAP))
@@ -218,16 +231,16 @@ def layout(name, polarity, sizes, kit):
     pins = {
         "LOW":   drawing.box(top, "met2", Box(edge.x1, pin_y[0], low_bus.x1 + BUS_WIDTH, pin_y[1])),
         "HIGH":  drawing.box(top, "met2", Box(jog_x1, pin_y[0], edge.x2, pin_y[1])),
-        "BOOST": drawing.box(top, "met3", Box(cap.bottom.cx - BUS_WIDTH, cap.bottom.y2 - BUS_WIDTH,
+        "BOOST": drawing.box(top, kit.CAP_BOTTOM, Box(cap.bottom.cx - BUS_WIDTH, cap.bottom.y2 - BUS_WIDTH,
                                               cap.bottom.cx + BUS_WIDTH, edge.y2)),
         "VSS":   drawing.box(top, "met1", Box(outer_ring.cx - BUS_WIDTH, edge.y1,
                                               outer_ring.cx + BUS_WIDTH, outer_ring.y1 + 10)),
     }
 
     # labels on the pins, halfway out
-    for port, (metal, side) in PINS.items():
+    for port in PINS:
         pin = pins[port]
-        drawing.label(top, metal, port, pin.cx, pin.cy)
+        drawing.label(top, pin_layer(kit, port), port, pin.cx, pin.cy)
     return drawing.layout
 
 

@@ -15,24 +15,23 @@ def sides(outer, width):
 
 def tap_ring(drawing, cell, polarity, inner, width=None):
     """Closed tap ring whose inner edge is inner; returns its outer box."""
+    kit   = drawing.kit
     rule  = drawing.rule
     w     = rule("ring_width") if width is None else nm(width)
     outer = inner.grow(w)
-    implant = "psdm" if polarity == "p" else "nsdm"
-    enclosure = rule("implant_enclosure")
     for side in sides(outer, w):
-        drawing.box(cell, "tap", side)
-        drawing.box(cell, "li", side)
-        drawing.box(cell, "met1", side)
-    for side in sides(outer.grow(enclosure), w + 2 * enclosure):
-        drawing.box(cell, implant, side)
+        for layer in kit.TAP_LAYERS:
+            drawing.box(cell, layer, side)
+    implant = kit.IMPLANT[polarity]
+    if implant:
+        enclosure = rule("implant_enclosure")
+        for side in sides(outer.grow(enclosure), w + 2 * enclosure):
+            drawing.box(cell, implant, side)
 
     # contacts: along the full bottom and top, between them on the sides
-    licon = drawing.kit.CUTS["licon"]
-    mcon  = drawing.kit.CUTS["mcon"]
-    cut_space = nm(max(licon[2], mcon[2]))
+    cut_space = max(nm(kit.CUTS[kind][2]) for kind in kit.TAP_CUTS)
     enclosure = rule("ring_cut_enc")
-    for kind in ("licon", "mcon"):
+    for kind in kit.TAP_CUTS:
         for index, side in enumerate(sides(outer, w)):
             area = side.grow(-enclosure)
             if index >= 2:
