@@ -31,6 +31,9 @@ all: check
 build:
 	$(PYTHON) -m hodder_lift build --kit $(KIT) --out $(OUT)
 
+# Cells that hold high-voltage devices, whose rings the guard-ring check reads
+HV_CELLS := pump_stage_n pump_stage_p
+
 # The HV spacing check stands in for SKY130 rules that the sign-off decks
 # lack; the SG13G2 deck holds its own thick-oxide spacings.
 check: build
@@ -38,6 +41,7 @@ check: build
 ifeq ($(KIT),sky130A)
 	$(PYTHON) -m hodder_lift.checks.hv_spacing --kit $(KIT) $(OUT)
 endif
+	$(PYTHON) -m hodder_lift.checks.guard_ring --kit $(KIT) $(HV_CELLS:%=$(OUT)/%.gds)
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

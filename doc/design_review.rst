@@ -14,7 +14,8 @@ installed kits and on ideal-switch pumps, and from arithmetic on the plan.
 None of these runs is kept in the repository. The table below gives each
 finding with its failing case, its severity, the fix, and the test or run that
 covers it. Where that test is not built yet, its row in signoff/pending is
-named.
+named. A specification row is named as in hvgen_sky130, and the row of the
+same name in hvgen_sg13g2 covers the SG13G2 design.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +34,9 @@ named.
      - Boost clocks swing 2 VDD from local doublers. Cg is sized from the load
        of the gate node for a boost ratio of 0.85 with the MiM at its low
        corner. Case T1 lowers that target.
-     - tests/test_boost_ratio.py on the extracted stages at slow_cold;
-       hodder:cell:boost_doubler, hvgen_sky130:spec:drive
+     - tests/test_boost_ratio.py on the extracted SKY130 stages at
+       slow_cold; hodder:bench:sg13g2_stages, hodder:cell:boost_doubler,
+       hvgen_sky130:spec:drive
    * - R2
      - With the deep n-well tied to the body, the floating body forward-biases
        its junction to the low node by 0.46 V to 0.82 V every period.
@@ -104,8 +106,8 @@ named.
        branch capacitors and the reservoir are to be placed the same way in
        hv_pump.
      - tests/test_filesize.py with a case just past the limit, and
-       tests/test_build.py and the size check of make on every built sky130A
-       file; hodder:cell:hv_pump
+       tests/test_build.py and the size check of make on every built file of
+       both kits; hodder:cell:hv_pump
 
 2 Second review
 ---------------
@@ -313,8 +315,11 @@ drawn. The table below gives each finding in the form of section 1.
      - The kit module holds the HV spacings, and the stages are drawn to
        them. The HV spacing check of the project stands in for the rule that
        the decks lack.
-     - ``python3 -m hodder_lift.checks.hv_spacing``, run by make, and
-       tests/test_hv_spacing.py; tool row hodder:drc:hv_spacing
+     - ``python3 -m hodder_lift.checks.hv_spacing``, run by make on every
+       SKY130 layout, and tests/test_hv_spacing.py; tool row
+       hodder:drc:hv_spacing. The SG13G2 deck of signoff holds the kit's
+       thick-oxide well spacings (NW.c1 to NW.f1) and the isolated p-well
+       rules (nmosi.b), which the SG13G2 stages pass.
    * - F6
      - LOW and HIGH were labelled inside 0.4 um metal 2 buses under the Cg
        plate, no pin reached a cell edge, and the deep n-well sat 1.5 um from
@@ -323,11 +328,13 @@ drawn. The table below gives each finding in the form of section 1.
      - major
      - The pins reach the cell edges. LOW and HIGH leave on metal 2 at one
        height on the left and right edges, BOOST on metal 3 at the top and
-       VSS on metal 1 at the bottom. LOW and HIGH stay clear of the Cg plate,
-       and the boundary holds half the deep n-well spacing (3.15 um) around
-       the deep n-well.
-     - tests/test_ports.py; the hv_pump layout through sign-off,
-       hodder:cell:hv_pump
+       VSS on metal 1 at the bottom (on SG13G2 BOOST leaves on Metal5, the
+       metal of the Cg bottom plate). LOW and HIGH stay clear of the Cg
+       plate, and the boundary holds half the spacing of the deep layer
+       (3.15 um of deep n-well on SKY130, 1.60 um of buried n-layer on
+       SG13G2).
+     - tests/test_ports.py on the built stages of both kits; the hv_pump
+       layout through sign-off, hodder:cell:hv_pump
 
 3.1 Steady-state junction bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

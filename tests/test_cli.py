@@ -277,34 +277,32 @@ def test_sg13g2_writes_every_view(tmp_path):
         assert [cell.name for cell in layout.top_cells()] == [name]
 
 
-def test_sg13g2_without_pdk_root_writes_nothing(monkeypatch, tmp_path, capsys):
+def no_pdk_root(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    out = tmp_path / "out"
-    assert cli.main(["build", "--kit", "ihp-sg13g2", "--out", str(out)]) != 0
-    assert "PDK_ROOT is not set" in capsys.readouterr().err
-    assert not out.exists()
 
 
-def test_sg13g2_without_klayout_writes_nothing(monkeypatch, tmp_path, capsys):
+def no_klayout(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
-    out = tmp_path / "out"
-    assert cli.main(["build", "--kit", "ihp-sg13g2", "--out", str(out)]) != 0
-    assert "klayout is not on PATH" in capsys.readouterr().err
-    assert not out.exists()
 
 
-def test_sg13g2_without_pcell_library_writes_nothing(monkeypatch, tmp_path, capsys):
+def empty_klayout_folder(monkeypatch, tmp_path):
     (tmp_path / "kits" / "ihp-sg13g2" / "libs.tech" / "klayout").mkdir(parents=True)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kits"))
-    out = tmp_path / "out"
-    assert cli.main(["build", "--kit", "ihp-sg13g2", "--out", str(out)]) != 0
-    assert "the PCell library SG13_dev did not load" in capsys.readouterr().err
-    assert not out.exists()
 
 
-def test_sg13g2_missing_kit_folder_writes_nothing(monkeypatch, tmp_path, capsys):
+def no_kit_folder(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+
+@pytest.mark.parametrize("setting, message", [
+    (no_pdk_root,          "PDK_ROOT is not set"),
+    (no_klayout,           "klayout is not on PATH"),
+    (empty_klayout_folder, "the PCell library SG13_dev did not load"),
+    (no_kit_folder,        "the kit's KLayout folder is missing"),
+])
+def test_sg13g2_without_its_pcells_writes_nothing(monkeypatch, tmp_path, capsys, setting, message):
+    setting(monkeypatch, tmp_path)
     out = tmp_path / "out"
     assert cli.main(["build", "--kit", "ihp-sg13g2", "--out", str(out)]) != 0
-    assert "the kit's KLayout folder is missing" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
     assert not out.exists()

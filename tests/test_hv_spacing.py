@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import os
 import subprocess
 import sys
 
@@ -312,14 +313,14 @@ def test_garbled_gds_fails(tmp_path, capsys, content):
 def test_unreadable_folder_fails(tmp_path, capsys, monkeypatch):
     draw(tmp_path / "a.gds", case_shapes("hvdifftap.20", LIMIT))
     (tmp_path / "locked").mkdir()
-    scandir = hv_spacing.os.scandir
+    scandir = os.scandir
 
     def refuse(path="."):
         if str(path).endswith("locked"):
             raise PermissionError(13, "Permission denied", str(path))
         return scandir(path)
 
-    monkeypatch.setattr(hv_spacing.os, "scandir", refuse)
+    monkeypatch.setattr(os, "scandir", refuse)
     assert_fails(capsys, [tmp_path], "locked: cannot read the folder (Permission denied)")
 
 

@@ -2,15 +2,14 @@
 # hv_spacing.py: SKY130 high-voltage well and diffusion spacings
 # ---------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
 from collections import namedtuple
-from pathlib import Path
 
 import klayout.db as db
 
 from hodder_lift import kits
+from hodder_lift.checks import inputs
+from hodder_lift.checks.inputs import CheckError, flat, gds_files, layer_map, read
 
 DEFAULT_KIT = "sky130A"
 
@@ -25,100 +24,30 @@ RULES = (
     ("hvdifftap.24", "hv_ndiff_nwell_space", "hv_ndiff", "nwell", "HV n+ diffusion spacing to n-well"),
 )
 
-LAYERS     = ("nwell", "diff", "tap", "hvi")
-GDS_HEADER = b"\x00\x02"
+LAYERS = ("nwell", "diff", "tap", "hvi")
 
 Violation = namedtuple("Violation", "path cell rule description distance limit box")
 Result    = namedtuple("Result", "path cell hv hv_nwell hv_ndiff violations")
 
 
-class CheckError(Exception):
-    pass
-
-
 # ---------------------------------------------------------------------------
-# Inputs
+# Kit facts
 # ---------------------------------------------------------------------------
-
-def walk(folder):
-    """Every file under folder; an unreadable folder is an error, not a skip."""
-    def fail(error):
-        raise CheckError(f"{error.filename}: cannot read the folder ({error.strerror})")
-
-    for parent, _, names in os.walk(folder, onerror=fail):
-        yield from (Path(parent) / name for name in names)
-
-
-def gds_files(paths):
-    """Every GDS file named or held in a folder under paths."""
-    if isinstance(paths, (str, Path)):
-        paths = [paths]
-    paths = [Path(path) for path in paths]
-    if not paths:
-        raise CheckError("no file or folder given")
-
-    found = []
-    for path in paths:
-        if not path.exists():
-            raise CheckError(f"{path}: no such file or folder")
-        if path.is_dir():
-            held = sorted(file for file in walk(path) if file.suffix == ".gds")
-            if not held:
-                raise CheckError(f"{path}: the folder holds no .gds file")
-            found.extend(held)
-        else:
-            found.append(path)
-    return found
-
 
 def kit_facts(kit):
     """Layer numbers and rule values (um) of the check, from the kit module."""
     name   = getattr(kit, "NAME", "the kit")
-    layers = getattr(kit, "LAYERS", {})
     rules  = getattr(kit, "RULES", {})
-    for layer in LAYERS:
-        if layer not in layers:
-            raise CheckError(f"kit {name}: layer '{layer}' is missing from LAYERS")
+    layers = layer_map(kit, LAYERS)
     for _, rule, *_ in RULES:
         if rule not in rules:
             raise CheckError(f"kit {name}: rule '{rule}' is missing from RULES")
-    return ({layer: layers[layer] for layer in LAYERS},
-            {rule: rules[rule] for _, rule, *_ in RULES})
-
-
-def read(path):
-    """Layout and its single top cell."""
-    try:
-        with open(path, "rb") as stream:
-            header = stream.read(4)
-    except OSError as error:
-        raise CheckError(f"{path}: cannot read the file ({error.strerror})") from None
-    if len(header) < 4 or header[2:4] != GDS_HEADER:
-        raise CheckError(f"{path}: not a GDS file")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: cannot read the GDS ({error})") from None
-
-    top_cells = [cell.name for cell in layout.top_cells()]
-    if len(top_cells) != 1:
-        raise CheckError(f"{path}: the GDS must have one top cell, found {len(top_cells)} {top_cells}")
-    return layout, layout.top_cells()[0]
+    return layers, {rule: rules[rule] for _, rule, *_ in RULES}
 
 
 # ---------------------------------------------------------------------------
 # Check
 # ---------------------------------------------------------------------------
-
-def flat(layout, cell, number):
-    """Flat region of one (layer, datatype) under cell; empty if absent."""
-    index = layout.find_layer(*number)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
-
 
 def check_layout(path, layout, cell, layers, rules):
     regions = {name: flat(layout, cell, number) for name, number in layers.items()}
@@ -189,11 +118,7 @@ def line(violation):
 # ---------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hodder_lift.checks.hv_spacing",
-                                     description="check the kit's HV n-well and diffusion spacings")
-    parser.add_argument("--kit", default=DEFAULT_KIT)
-    parser.add_argument("paths", nargs="+", type=Path, metavar="FILE_OR_DIR")
-    options = parser.parse_args(argv)
+    options = inputs.arguments("hv_spacing", "check the kit's HV n-well and diffusion spacings", DEFAULT_KIT, argv)
 
     try:
         kit = kits.load(options.kit)

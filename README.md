@@ -21,9 +21,9 @@ A kit other than the default is built with `make KIT=ihp-sg13g2`. The make targe
 
 | target | action |
 |---|---|
-| `make` | builds every cell of KIT (default sky130A) into build/KIT/, checks the file sizes and, on sky130A, the HV spacings |
+| `make` | builds every cell of KIT (default sky130A) into build/KIT/ and runs the layout checks of section 2.1 |
 | `make test` | runs the tests with pytest |
-| `make signoff KIT=...` | runs sign-off on the configuration of KIT, and stops with an error before the build while that file is missing, as signoff/hvgen_sg13g2.toml is until the SG13G2 layouts are drawn |
+| `make signoff KIT=...` | runs sign-off on the configuration of KIT (signoff/hvgen_sky130.toml or signoff/hvgen_sg13g2.toml) |
 | `make clean` | removes build/ |
 
 make runs the command `python3 -m hodder_lift build --kit KIT --out DIR`. Its option `--design FILE` selects another design file, and each `--set key=value` overrides one design value.
@@ -33,34 +33,56 @@ The accepted kits are sky130A and ihp-sg13g2. The build stops with a one-line er
 | file | contents |
 |---|---|
 | `<cell>.spice` | one `.subckt` named as the cell |
-| `<cell>.gds` | one top cell named as the cell, written only on kits whose layouts are drawn |
+| `<cell>.gds` | one top cell named as the cell |
 
-Layouts are not drawn yet on ihp-sg13g2, so only netlists are written for that kit and the build prints a note. Every generated file must be no larger than 50 KB (51,200 bytes). The check is run by make, and can be run on any folder with `python3 -m hodder_lift.checks.filesize DIR`. A missing or empty folder fails the check.
+On sky130A the library draws its own devices. On ihp-sg13g2 the MOSFETs and MiM capacitors come from the kit's SG13_dev PCells, which run only inside KLayout, so the build starts `klayout -zz -r` with KLAYOUT_PATH set to `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout` and runs the same generators there. Each PCell is converted to a static cell named after the device (for example pump_stage_n_n1). A MOSFET finger under 0.30 um, or a width or length off the 10 nm grid, is refused before the PCell is called, because the kit's PCell then draws the device without contacts. The build stops with an error when PDK_ROOT is unset, when the kit's KLayout folder or the klayout program is missing, or when the PCell library does not load.
+
+### 2.1 Layout checks
+
+Every generated file must be no larger than 50 KB (51,200 bytes). The check is run by make, and can be run on any folder with `python3 -m hodder_lift.checks.filesize DIR`. A missing or empty folder fails the check.
+
+On both kits make runs the guard-ring check `python3 -m hodder_lift.checks.guard_ring --kit KIT FILE...` on the stage layouts. It finds every high-voltage gate (poly over diffusion under the kit's thick-oxide marker) and asserts the four items below for the device that holds it. It names each offending device by its cell and the location of its gate, and exits with 1. A layout with no high-voltage device, a kit layer missing from the kit module, and a GDS that is missing or cannot be read stop the check with exit code 2, so pump_cap, which holds no such device, is not given to it. Extraction cannot see a missing guard ring, so this check must.
+
+| item | rule |
+|---|---|
+| deep layer | the device's diffusion lies in the deep n-well (SKY130) or buried n-layer (SG13G2), enclosed by 1.46 um (SKY130, from nwell.6 and hvdifftap.24) or 1.24 um (SG13G2, nmosi.b) for an N device |
+| body ring | a closed tap ring of the body's type, with contacts and metal 1, in the device's own well around it |
+| isolation ring | for an N device, a closed n-tap ring in the n-well ring over the deep layer's edge |
+| substrate ring | a closed p-tap ring to the substrate outside the n-well and the deep layer, around the device's whole deep region |
 
 On sky130A, make also runs the HV spacing check `python3 -m hodder_lift.checks.hv_spacing DIR` on every layout. It applies the kit rules hvdifftap.18, hvdifftap.20 and hvdifftap.24, which keep the HV n-well 0.43 um from diffusion and taps outside it and keep HV n+ diffusion 0.43 um from any n-well, because signoff's SKY130 decks do not hold these rules. A GDS that is missing or cannot be read fails the check, and so does a folder in which no layout holds an HV n-well or HV n+ diffusion.
 
 ## 3 Cells
 
-The library draws the cells below on SKY130. Device sizes follow from the block parameters in hodder_lift/sizing.py and are printed in each netlist.
+The library draws the cells below on both kits from the same generators. Device sizes follow from the block parameters in hodder_lift/sizing.py and are printed in each netlist.
 
 | cell | ports | contents |
 |---|---|---|
-| `pump_stage_n` | LOW HIGH BOOST VSS | N-stage: transfer device N1, auxiliary N2, body devices NB and NB2 (nfet_g5v0d10v5), boost capacitor Cg from the gate to BOOST |
-| `pump_stage_p` | LOW HIGH BOOST VSS | P-stage: P1, P2, PB and PB2 (pfet_g5v0d10v5), W about 2.5 times the N-stage's, and Cg |
-| `pump_cap` | TOP BOTTOM | one cap_mim_m3_1 tile; whole tiles build a branch capacitor and the reservoir |
+| `pump_stage_n` | LOW HIGH BOOST VSS | N-stage: transfer device N1, auxiliary N2, body devices NB and NB2, boost capacitor Cg from the gate to BOOST |
+| `pump_stage_p` | LOW HIGH BOOST VSS | P-stage: P1, P2, PB and PB2, W about 2.5 times the N-stage's, and Cg |
+| `pump_cap` | TOP BOTTOM | one MiM tile; whole tiles build a branch capacitor and the reservoir |
 
-The N-stage sits in its own p-well inside its own deep n-well. A p-tap ring inside the deep n-well and an n-tap ring on the n-well over its edge both tie the wells to the stage body, and a p-tap ring to VSS surrounds the whole stage. The P-stage sits in its own n-well over a deep n-well island, with an n-tap ring to its body and a p-tap ring to VSS. The taps keep the kit's HV spacing of 0.43 um from the HV n-well. Cg is a MiM capacitor whose top plate is the gate node, and it is sized for a boost ratio of 0.85 with the MiM at its low corner. It is placed above the rings, so that no pump-node wiring runs under its plate.
+The devices of each kit are listed below.
 
-Each stage has a boundary box on layer 235/4. It holds half the deep n-well spacing of 6.3 um (3.15 um) around the deep n-well, so two stages placed boundary to boundary keep the full spacing and no further halo is needed in hv_pump. The pins of the stages lie on the boundary as listed below, and the tile's TOP and BOTTOM are labelled on metal 4 and metal 3.
-
-| port | layer | edge |
+| device | sky130A | ihp-sg13g2 |
 |---|---|---|
-| LOW | metal 2 | left, at the same height as HIGH |
-| HIGH | metal 2 | right |
-| BOOST | metal 3 | top, from the bottom plate of Cg |
-| VSS | metal 1 | bottom, from the outer p-tap ring |
+| N-stage MOSFETs | nfet_g5v0d10v5 | sg13_hv_nmos |
+| P-stage MOSFETs | pfet_g5v0d10v5 | sg13_hv_pmos |
+| MiM (Cg and tile) | cap_mim_m3_1, metal 3 to metal 4 | cap_cmim, Metal5 to TopMetal1 |
+| deep layer under each stage | deep n-well | buried n-layer (nBuLay) |
 
-The stages and the tile are characterised on their Magic extraction (`signoff extract signoff/hvgen_sky130.toml CELL`), and the tests run each characterisation. The commands below print the figures.
+The N-stage sits in its own p-well inside its own deep n-well (on SG13G2 a p-well over the buried n-layer inside an n-well ring). A p-tap ring inside the isolated p-well and an n-tap ring on the n-well over the deep layer's edge both tie the wells to the stage body, and a p-tap ring to VSS surrounds the whole stage. The P-stage sits in its own n-well over the deep layer, with an n-tap ring to its body and a p-tap ring to VSS. On SKY130 the taps keep the kit's HV spacing of 0.43 um from the HV n-well, and the thick-oxide marker covers the whole stage. On SG13G2 the thick-gate-oxide marker covers only the device row, so the rings follow the kit's thin-oxide well rules, and the isolated p-well's p-taps keep 1.30 um inside the buried n-layer (rule nmosi.b, 1.24 um). Cg is a MiM capacitor whose top plate is the gate node, and it is sized for a boost ratio of 0.85 with the MiM at its low corner. It is placed above the rings, so that no pump-node wiring runs under its plate.
+
+Each stage has a boundary box (235/4 on SKY130, prBoundary 189/4 on SG13G2). It holds half the spacing of the deep layer around it (3.15 um of the 6.3 um deep n-well spacing on SKY130, 1.60 um of the 3.20 um buried n-layer spacing of rule NBL.c on SG13G2), so two stages placed boundary to boundary keep the full spacing and no further halo is needed in hv_pump. The pins of the stages lie on the boundary as listed below, and the tile's TOP and BOTTOM are labelled on the MiM's top and bottom metals.
+
+| port | layer on sky130A | layer on ihp-sg13g2 | edge |
+|---|---|---|---|
+| LOW | metal 2 | Metal2 | left, at the same height as HIGH |
+| HIGH | metal 2 | Metal2 | right |
+| BOOST | metal 3 | Metal5 | top, from the bottom plate of Cg |
+| VSS | metal 1 | Metal1 | bottom, from the outer p-tap ring |
+
+The SKY130 stages and tile are characterised on their Magic extraction (`signoff extract signoff/hvgen_sky130.toml CELL`), and the tests run each characterisation. The SG13G2 cells are not characterised yet. The commands below print the figures.
 
 | command | figure |
 |---|---|
@@ -102,8 +124,8 @@ A branch capacitor holds the pump capacitance divided by twice the number of sli
 
 ## 5 Sign-off
 
-Sign-off is run by `signoff run` on signoff/hvgen_sky130.toml for sky130A. The configuration signoff/hvgen_sg13g2.toml of ihp-sg13g2 is written with the SG13G2 layouts, and until then `make signoff KIT=ihp-sg13g2` stops with a message. A run is signed off only when its last line is `SIGNOFF PASS`. Specification items that are not met yet are listed in signoff/pending, each with its reason.
+Sign-off is run by `signoff run` on signoff/hvgen_sky130.toml for sky130A and on signoff/hvgen_sg13g2.toml for ihp-sg13g2. Each includes its kit's locked limits file, and each plants the fault guard_ring_deleted (tests/faults/guard_ring_deleted.patch), which draws the N-stage without its p-tap ring to the substrate. DRC, extraction and LVS all pass on that layout, so the fault counts as caught only when `make check` fails with the guard-ring check's message. A run is signed off only when its last line is `SIGNOFF PASS`. Specification items that are not met yet are listed in signoff/pending, each with its reason.
 
 ## 6 Continuous integration
 
-The CI job is .ci/run. It installs the package, checks that the sign-off tools are on the PATH, runs the tests, builds sky130A and runs sign-off on the sky130A configuration. It then prints signoff/pending and exits with the exit code of `signoff`. The job therefore fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`, and also when the output does not end on a verdict line. A `SIGNOFF OPEN` verdict, where every failing item stands in signoff/pending, lets the job pass, but it is not signed off.
+The CI job is .ci/run. It installs the package, checks that the sign-off tools are on the PATH, runs the tests, builds both kits with their layout checks, and runs sign-off on both configurations side by side. It prints each kit's sign-off output with its time, then signoff/pending, and exits with the first non-zero exit code of `signoff`. The job therefore fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`, and also when the output does not end on a verdict line. A `SIGNOFF OPEN` verdict, where every failing item stands in signoff/pending, lets the job pass, but it is not signed off.
