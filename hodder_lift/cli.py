@@ -98,7 +98,7 @@ def generate(kit_name, design_path=None, overrides=()):
     # A kit whose devices are PCells is built inside KLayout, by the same code
     if getattr(kit, "PCELL_LIBRARY", None) and not pcells.loaded(kit):
         try:
-            return pcells.generate(kit, kit_name, design_path, overrides)
+            return pcells.generate(kit, design_path, overrides)
         except pcells.PCellError as error:
             raise BuildError(f"kit {kit_name}: {error}") from error
 

@@ -11,6 +11,7 @@ import pytest
 
 from conftest import CASES
 from hodder_lift import cells, cli, design, kits, sizing
+from hodder_lift.layout import pcells
 
 EARLIER = b"* pump_cap from an earlier run\n"
 
@@ -305,4 +306,23 @@ def test_sg13g2_without_its_pcells_writes_nothing(monkeypatch, tmp_path, capsys,
     out = tmp_path / "out"
     assert cli.main(["build", "--kit", "ihp-sg13g2", "--out", str(out)]) != 0
     assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_sg13g2_host_crash_writes_nothing(monkeypatch, tmp_path, capsys):
+    script = tmp_path / "host.py"
+    script.write_text("raise RuntimeError('host stopped')\n")
+    monkeypatch.setattr(pcells, "HOST_SCRIPT", script)
+    out = tmp_path / "out"
+    assert cli.main(["build", "--kit", "ihp-sg13g2", "--out", str(out)]) != 0
+    error = capsys.readouterr().err
+    assert "klayout ended with exit 1 and no outputs" in error and "host stopped" in error
+    assert not out.exists()
+
+
+def test_sg13g2_host_time_out_writes_nothing(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(pcells, "HOST_TIMEOUT", 0.01)
+    out = tmp_path / "out"
+    assert cli.main(["build", "--kit", "ihp-sg13g2", "--out", str(out)]) != 0
+    assert "klayout did not finish the ihp-sg13g2 layouts in 0.01 s" in capsys.readouterr().err
     assert not out.exists()

@@ -64,7 +64,8 @@ def sky130_stage(drawing, name, polarity, x, y, enclosure=None, omit=()):
     """Device at (x, y) nm with the rings of pump_stage_n or pump_stage_p.
 
     enclosure (nm) places the deep n-well's left edge that far outside the
-    diffusion, drawing the N-stage's wells by hand at nwell.6 (1.03 um).
+    diffusion, and the N-stage's wells are then drawn box by box at nwell.6
+    (1.03 um) in place of deep_nwell.
     """
     rule  = drawing.rule
     top   = drawing.top

@@ -205,39 +205,35 @@ def mosfet(drawing, name, polarity, width, length):
 
     cell = pcells.static(drawing, name, PCELLS[polarity],
                          {"w": um(width), "l": um(length), "ng": "1"})
-    diff  = _single(cell, "diff", name)
+    diff  = bounds(cell, "diff", name)
     metal = sorted(pcells.shapes(cell, LAYERS["met1"]), key=lambda box: box.left)
-    poly  = _single(cell, "poly", name)
+    poly  = bounds(cell, "poly", name)
     if len(metal) != 2:
         raise ValueError(f"{name}: the PCell drew {len(metal)} metal 1 strips, not 2")
 
     # gate contact on a poly pad above the diffusion
     cut     = nm(CUTS["licon"][1])
-    centre  = (poly.left + poly.right) // 2
-    contact = Box(centre - cut // 2, diff.top + rule("gate_pad_rise"),
-                  centre - cut // 2 + cut, diff.top + rule("gate_pad_rise") + cut)
+    x1      = poly.cx - cut // 2
+    contact = Box(x1, diff.y2 + rule("gate_pad_rise"), x1 + cut, diff.y2 + rule("gate_pad_rise") + cut)
     enclose = nm(CUTS["licon"][4])
-    drawing.box(cell, "poly", Box(poly.left, poly.top - 10, poly.right, contact.y2 + enclose))
+    drawing.box(cell, "poly", Box(poly.x1, poly.y2 - 10, poly.x2, contact.y2 + enclose))
     drawing.box(cell, "licon", contact)
     gate = drawing.box(cell, "met1", contact.grow(rule("gate_pad_enc")))
 
     source, drain = (Box(box.left, box.bottom, box.right, box.top) for box in metal)
-    implant = None
-    if IMPLANT[polarity]:
-        implant = _single(cell, IMPLANT[polarity], name)
-        implant = Box(implant.left, implant.bottom, implant.right, implant.top)
-    return Mosfet(cell, Box(diff.left, diff.bottom, diff.right, diff.top), implant, source, drain, gate)
+    implant = bounds(cell, IMPLANT[polarity], name) if IMPLANT[polarity] else None
+    return Mosfet(cell, diff, implant, source, drain, gate)
 
 
-def _single(cell, layer, name):
-    """The bounding box of one layer that a PCell drew."""
+def bounds(cell, layer, name):
+    """Bounding box of one layer that a PCell drew."""
     found = pcells.shapes(cell, LAYERS[layer])
     if not found:
         raise ValueError(f"{name}: the PCell drew no {layer}")
     union = db.Box()
     for box in found:
         union += box
-    return union
+    return Box(union.left, union.bottom, union.right, union.top)
 
 
 def mim(drawing, cell, x, y, width, length):
@@ -248,14 +244,7 @@ def mim(drawing, cell, x, y, width, length):
     on_grid("MiM width", width, RULES["device_grid"])
     on_grid("MiM length", length, RULES["device_grid"])
 
-    name = f"{cell.name}_cmim"
-    while drawing.layout.has_cell(name):
-        name += "_"
+    name   = f"{cell.name}_cmim"
     device = pcells.static(drawing, name, PCELLS["mim"], {"w": um(width), "l": um(length)})
     drawing.place(cell, device, x, y)
-
-    boxes = {}
-    for layer in ("capm", CAP_BOTTOM, CAP_TOP):
-        box = _single(device, layer, name).moved(x, y)
-        boxes[layer] = Box(box.left, box.bottom, box.right, box.top)
-    return Mim(boxes["capm"], boxes[CAP_BOTTOM], boxes[CAP_TOP])
+    return Mim(*(bounds(device, layer, name).moved(x, y) for layer in ("capm", CAP_BOTTOM, CAP_TOP)))

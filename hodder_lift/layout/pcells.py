@@ -6,7 +6,6 @@ import json
 import os
 import shutil
 import subprocess
-import sys
 import tempfile
 from pathlib import Path
 
@@ -76,7 +75,7 @@ def klayout_path(kit):
     return path
 
 
-def generate(kit, kit_name, design_path, overrides):
+def generate(kit, design_path, overrides):
     """Every output of the build, made by the same generators inside KLayout."""
     program = shutil.which("klayout")
     if program is None:
@@ -87,7 +86,7 @@ def generate(kit, kit_name, design_path, overrides):
 
     with tempfile.TemporaryDirectory(prefix="hodder_pcells_") as folder:
         folder = Path(folder)
-        request = {"kit": kit_name, "design": str(design_path) if design_path else None,
+        request = {"kit": kit.NAME, "design": str(design_path) if design_path else None,
                    "overrides": list(overrides), "out": str(folder / "out")}
         (folder / "request.json").write_text(json.dumps(request))
         try:
@@ -133,4 +132,3 @@ def host(request_path):
     for name, contents in outputs.items():
         (out / name).write_bytes(contents)
     (out / "manifest.json").write_text(json.dumps(sorted(outputs)))
-    sys.stdout.flush()
