@@ -293,3 +293,19 @@ def test_missing_capm_raises(built, tmp_path, kit):
 ])
 def test_mismatch_limit(measured, expected, caught):
     assert (mismatch(measured, expected) is not None) == caught
+
+
+# ---------------------------------------------------------------------------
+# SG13G2 tile
+# ---------------------------------------------------------------------------
+
+# The cap_cmim plate of the PCell tile against the tile target, with the
+# kit module's area and edge figures; the tile is not simulated on SG13G2 yet
+def test_sg13g2_drawn_matches_target(built_sg13g2):
+    sg13g2 = kits.load("ihp-sg13g2")
+    area, perimeter, count = capm_geometry(built_sg13g2 / f"{CELL}.gds", sg13g2)
+    assert count == 1
+    side = math.sqrt(area)
+    assert perimeter == pytest.approx(4 * side)
+    _, target = sizing.tile(design.load("ihp-sg13g2"), sg13g2)
+    assert mismatch(sg13g2.mim_capacitance(side, side), target) is None
