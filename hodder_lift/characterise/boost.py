@@ -93,10 +93,7 @@ def ratio(netlist, gds, polarity, corner_name="slow_cold", kit_name=KIT):
     text, name = read_stage(netlist)
 
     kit = kits.load(kit_name)
-    try:
-        text = wells.added(text, gds, kit, netlist)
-    except wells.WellError as error:
-        raise ngspice.SimulationError(str(error)) from None
+    text = wells.added(text, gds, kit, netlist)
     corner = ngspice.CORNERS[corner_name]
     values = ngspice.run(deck(name, polarity, ngspice.header(kit, corner), corner.supply),
                          MEASURES, files={"cell.spice": text})

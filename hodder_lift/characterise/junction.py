@@ -139,10 +139,7 @@ def probe(netlist, gds, corner_name="slow_cold", kit_name=KIT):
     probes     = junctions(text, netlist)
 
     kit = kits.load(kit_name)
-    try:
-        text = wells.added(text, gds, kit, netlist)
-    except wells.WellError as error:
-        raise ngspice.SimulationError(str(error)) from None
+    text = wells.added(text, gds, kit, netlist)
     corner = ngspice.CORNERS[corner_name]
     values = ngspice.run(deck(name, ngspice.header(kit, corner), corner.supply, probes),
                          measures(), files={"cell.spice": text})

@@ -144,10 +144,7 @@ def probed(text, path, polarity, extra=""):
         return f"{match.group(1)} {' '.join(fields)}"
 
     text = INSTANCE.sub(rewire, text)
-    try:
-        return wells.placed(text, "Vtransfer LOW low_transfer 0\n" + extra, path), found
-    except wells.WellError as error:
-        raise ngspice.SimulationError(str(error)) from None
+    return wells.placed(text, "Vtransfer LOW low_transfer 0\n" + extra, path), found
 
 
 # ---------------------------------------------------------------------------
@@ -326,10 +323,7 @@ def bench(netlist, gds, polarity, corner_name, design_path=None, kit_name=KIT, s
     block  = design.load(kit_name, design_path)
     level  = levels(block, polarity, corner.supply)
 
-    try:
-        extra = wells.cards(wells.measure(gds, kit), anode="VSS", cathode=BODY)
-    except wells.WellError as error:
-        raise ngspice.SimulationError(str(error)) from None
+    extra = wells.cards(wells.measure(gds, kit), anode="VSS", cathode=BODY)
     stage, found = probed(text, netlist, polarity, extra)
     probes = junctions(found)
 

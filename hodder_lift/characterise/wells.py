@@ -12,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from hodder_lift import kits
+from hodder_lift.characterise import ngspice
 
 Diode = namedtuple("Diode", "name model area perimeter")
 
@@ -21,7 +22,8 @@ ENDS = re.compile(r"^[ \t]*\.ends\b.*$", re.IGNORECASE | re.MULTILINE)
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 
-class WellError(ValueError):
+# A well error stops a bench as any other simulation error does
+class WellError(ngspice.SimulationError, ValueError):
     pass
 
 
