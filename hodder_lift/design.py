@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import dataclasses
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -13,7 +14,7 @@ from hodder_lift import kits
 # Keys and units
 # ---------------------------------------------------------------------------
 
-# Unit of each physical key; None marks a count
+# Unit of each physical key; None marks a count and "" a plain ratio
 KEYS = {
     "supply":           "V",
     "target_output":    "V",
@@ -25,6 +26,12 @@ KEYS = {
     "load_capacitance": "F",
     "reservoir":        "F",
     "trim_width":       None,
+    "boost_ratio":      "",
+    "body_width_n":     "m",
+    "body_width_p":     "m",
+    "aux_width_n":      "m",
+    "aux_width_p":      "m",
+    "clock_edge":       "s",
 }
 
 # Accepted range of each key, both ends included
@@ -39,6 +46,12 @@ RANGES = {
     "load_capacitance": ("1 pF",   "1 nF"),
     "reservoir":        ("1 pF",   "1 nF"),
     "trim_width":       (1,        8),
+    "boost_ratio":      (0.5,      0.95),
+    "body_width_n":     ("0.3 um", "50 um"),
+    "body_width_p":     ("0.3 um", "50 um"),
+    "aux_width_n":      ("0.3 um", "50 um"),
+    "aux_width_p":      ("0.3 um", "50 um"),
+    "clock_edge":       ("0.1 ns", "10 ns"),
 }
 
 # Range ends are compared with a relative slack so that "100 fF" still meets
@@ -62,6 +75,7 @@ PREFIXES = {
 
 NUMBER = re.compile(r"\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)\s*(.*?)\s*")
 COUNT  = re.compile(r"\s*[+-]?\d+\s*")
+RATIO  = re.compile(r"\s*[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?\s*")
 
 
 class DesignError(ValueError):
@@ -81,6 +95,12 @@ class Design:
     load_capacitance: float
     reservoir:        float
     trim_width:       int
+    boost_ratio:      float
+    body_width_n:     float
+    body_width_p:     float
+    aux_width_n:      float
+    aux_width_p:      float
+    clock_edge:       float
 
 
 # ---------------------------------------------------------------------------
@@ -136,6 +156,21 @@ def count(key, value, from_text=False):
     return value
 
 
+def ratio(key, value, from_text=False):
+    """Plain number; a text is accepted only from an override."""
+    if isinstance(value, str):
+        if not from_text:
+            raise DesignError(f"{key}: {shown(value)} must be a plain number written without quotes")
+        if not RATIO.fullmatch(value):
+            raise DesignError(f"{key}: cannot read {shown(value)} as a plain number")
+        value = float(value)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{key}: {shown(value)} must be a plain number")
+    if not math.isfinite(value):
+        raise outside(key, value)
+    return float(value)
+
+
 def outside(key, raw):
     low, high = RANGES[key]
     return DesignError(f"{key}: {shown(raw)} is outside the range {low} to {high}")
@@ -147,6 +182,8 @@ def parse(key, raw, from_text=False):
     low, high = RANGES[key]
     if unit is None:
         value = count(key, raw, from_text)
+    elif unit == "":
+        value = ratio(key, raw, from_text)
     else:
         value = quantity(key, raw, unit)
         low, high = quantity(key, low, unit), quantity(key, high, unit)

@@ -9,10 +9,7 @@ import math
 TIME_CONSTANTS   = 5
 TRANSFER_SHARE   = 0.25
 STRENGTH_MARGIN  = 3.0
-BOOST_RATIO      = 0.85
 P_TO_N_RATIO     = 2.5
-BODY_SHARE       = 0.10
-AUX_SHARE        = 0.25
 TILE_LARGEST_F   = 0.25e-12
 
 
@@ -46,16 +43,17 @@ def stage(design, kit, polarity):
     # on-resistance for the settling of two branch capacitors in series
     c_series   = branch_capacitance(design) / 2
     resistance = TRANSFER_SHARE * period / (TIME_CONSTANTS * c_series)
-    overdrive  = 2 * design.supply * kit.SUPPLY_SLOW_FACTOR * BOOST_RATIO - kit.VTH_N_SLOW
+    overdrive  = 2 * design.supply * kit.SUPPLY_SLOW_FACTOR * design.boost_ratio - kit.VTH_N_SLOW
     if overdrive <= 0:
         raise ValueError(f"boost of {design.supply:.2f} V supply cannot open the stage")
     aspect = STRENGTH_MARGIN / (kit.KN_PRIME_SLOW * overdrive * resistance)
-    if polarity == "p":
-        aspect *= P_TO_N_RATIO
+    scale  = P_TO_N_RATIO if polarity == "p" else 1.0
     grid       = rules["device_grid"]
-    transfer_w = max(rules["gate_width"], snap(aspect * length, grid))
-    aux_w      = max(rules["gate_width"], snap(AUX_SHARE * transfer_w, grid))
-    body_w     = max(rules["gate_width"], snap(BODY_SHARE * transfer_w, grid))
+    transfer_w = max(rules["gate_width"], snap(scale * aspect * length, grid))
+    aux_key    = f"aux_width_{polarity}"
+    body_key   = f"body_width_{polarity}"
+    aux_w      = drawn_width(getattr(design, aux_key) * 1e6, rules, aux_key)
+    body_w     = drawn_width(getattr(design, body_key) * 1e6, rules, body_key)
 
     # gate node load: transfer and body gates, auxiliary junction, wiring
     gate_load = (kit.GATE_OXIDE_F_PER_UM2 * length * (transfer_w + body_w)
@@ -64,10 +62,19 @@ def stage(design, kit, polarity):
                  + kit.GATE_WIRING_F)
 
     # the ratio must hold with the MiM at its low corner
-    boost_low = BOOST_RATIO / (1 - BOOST_RATIO) * gate_load
+    boost_low = design.boost_ratio / (1 - design.boost_ratio) * gate_load
     side      = max(kit.RULES["capm_width"] * 2, mim_side(kit, boost_low, kit.mim_capacitance_low))
     return Stage(polarity, transfer_w, aux_w, body_w, length, side,
                  kit.mim_capacitance(side, side), gate_load)
+
+
+def drawn_width(width, rules, key):
+    """Width (um) on the device grid, refused under the kit's least gate width."""
+    drawn = snap(width, rules["device_grid"])
+    if drawn < rules["gate_width"] - 1e-9:
+        raise ValueError(f"{key}: {width:.3f} um is under the kit's least gate width "
+                         f"of {rules['gate_width']:.2f} um")
+    return drawn
 
 
 def mim_side(kit, capacitance, model=None, grid=0.01):

@@ -181,10 +181,27 @@ def test_tile_rounding(monkeypatch, part, share, passes):
 # Range ends build
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("key, end", [(key, end) for key, ends in design.RANGES.items() for end in ends])
+# The design range of a device width starts at 0.3 um, under the least
+# SKY130 high-voltage gate width of 0.42 um, which the build refuses.
+WIDTHS = ("body_width_n", "body_width_p", "aux_width_n", "aux_width_p")
+
+
+@pytest.mark.parametrize("key, end", [(key, end) for key, ends in design.RANGES.items() for end in ends
+                                      if not (key in WIDTHS and end == ends[0])])
 def test_range_end_builds(key, end):
     outputs = cli.generate("sky130A", overrides=[f"{key}={end}"])
     assert sorted(outputs) == sorted(f"{name}.{kind}" for name in cells.NAMES for kind in ("spice", "gds"))
+
+
+@pytest.mark.parametrize("key", WIDTHS)
+def test_width_at_the_kit_least_builds(key):
+    cli.generate("sky130A", overrides=[f"{key}=0.42 um"])
+
+
+@pytest.mark.parametrize("key", WIDTHS)
+def test_width_under_the_kit_least_fails(key):
+    with pytest.raises(cli.BuildError, match=rf"{key}: 0\.410 um is under the kit's least gate width of 0\.42 um"):
+        cli.generate("sky130A", overrides=[f"{key}=0.41 um"])
 
 # ---------------------------------------------------------------------------
 # Generator faults

@@ -22,6 +22,12 @@ ENDS = {
     "load_capacitance": ("1 pF",   "1 nF",    "0.99 pF",  "1.01 nF"),
     "reservoir":        ("1 pF",   "1 nF",    "0.99 pF",  "1.01 nF"),
     "trim_width":       (1,        8,         0,          9),
+    "boost_ratio":      (0.5,      0.95,      0.49,       0.96),
+    "body_width_n":     ("0.3 um", "50 um",   "0.29 um",  "51 um"),
+    "body_width_p":     ("0.3 um", "50 um",   "0.29 um",  "51 um"),
+    "aux_width_n":      ("0.3 um", "50 um",   "0.29 um",  "51 um"),
+    "aux_width_p":      ("0.3 um", "50 um",   "0.29 um",  "51 um"),
+    "clock_edge":       ("0.1 ns", "10 ns",   "99 ps",    "10.1 ns"),
 }
 
 
@@ -188,6 +194,24 @@ def test_output_must_exceed_supply():
     with pytest.raises(design.DesignError, match=message):
         design.load("sky130A", overrides=["supply=2.0 V", "target_output=2.0 V"])
 
+@pytest.mark.parametrize("value, message", [
+    ('"0.7"',  r"boost_ratio: '0\.7' must be a plain number written without quotes"),
+    ("nan",    r"boost_ratio: nan is outside the range 0\.5 to 0\.95"),
+    ("inf",    r"boost_ratio: inf is outside the range 0\.5 to 0\.95"),
+    ("true",   r"boost_ratio: True must be a plain number"),
+])
+def test_bad_ratio_in_file(tmp_path, value, message):
+    text = (ROOT / "designs" / "sky130A.toml").read_text()
+    text = re.sub(r"(?m)^boost_ratio\s*=.*$", f"boost_ratio = {value}", text)
+    path = tmp_path / "design.toml"
+    path.write_text(text)
+    with pytest.raises(design.DesignError, match=message):
+        design.load("sky130A", path)
+
+
+def test_ratio_override_reads_a_number():
+    assert design.load("sky130A", overrides=["boost_ratio = 0.7"]).boost_ratio == pytest.approx(0.7)
+
 # ---------------------------------------------------------------------------
 # Overrides
 # ---------------------------------------------------------------------------
@@ -211,6 +235,11 @@ def test_overrides():
     ("reservoir=-40 pF",            "reservoir"),
     ("phases=4",                    "phases"),
     ("trim_width",                  "trim_width"),
+    ("boost_ratio=0.7x",            "boost_ratio"),
+    ("boost_ratio=nan",             "boost_ratio"),
+    ("boost_ratio=",                "boost_ratio"),
+    ("body_width_n=2",              "body_width_n"),
+    ("clock_edge=1 nV",             "clock_edge"),
 ])
 def test_bad_override_names_key(text, key):
     with pytest.raises(design.DesignError, match=key):

@@ -15,3 +15,9 @@ load_current     = "-10 uA"
 load_capacitance = "20 pF"
 reservoir        = "40 pF"
 trim_width       = 5
+boost_ratio      = 0.85
+body_width_n     = "0.42 um"
+body_width_p     = "0.42 um"
+aux_width_n      = "0.42 um"
+aux_width_p      = "0.60 um"
+clock_edge       = "1 ns"
