@@ -5,7 +5,6 @@
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import pytest
@@ -13,9 +12,10 @@ import pytest
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
-KIT     = "sky130A"
-SIGNOFF = "signoff/hvgen_sky130.toml"
-CELLS   = ("pump_stage_n", "pump_stage_p", "pump_cap")
+KIT            = "sky130A"
+SIGNOFF        = "signoff/hvgen_sky130.toml"
+SIGNOFF_SG13G2 = "signoff/hvgen_sg13g2.toml"
+CELLS          = ("pump_stage_n", "pump_stage_p", "pump_cap")
 
 
 def command(*arguments):
@@ -35,13 +35,22 @@ def run_cli():
 # Built and extracted cells
 # ---------------------------------------------------------------------------
 
-# Later runs rewrite build/, so the tests read copies of one fresh build and
-# of its extraction.
+# Each session builds and extracts into folders of its own, so that runs side
+# by side never read each other's cells and nothing is written under build/.
 def build_copy(kit, factory):
-    command(sys.executable, "-m", "hodder_lift", "build", "--kit", kit, "--out", f"build/{kit}")
     folder = factory.mktemp(f"built_{kit}")
-    for path in sorted((ROOT / "build" / kit).iterdir()):
-        shutil.copyfile(path, folder / path.name)
+    command(sys.executable, "-m", "hodder_lift", "build", "--kit", kit, "--out", folder)
+    return folder
+
+
+def extract_copy(signoff, built, factory):
+    folder = factory.mktemp(f"extracted_{built.name}")
+    logs   = factory.mktemp(f"signoff_{built.name}")
+    command("signoff", "extract", signoff, "-D", f"build={built}", "--out", logs, "--to", folder, *CELLS)
+    for name in CELLS:
+        path = folder / f"{name}.spice"
+        assert path.is_file(), f"{path} was not written"
+        shutil.copyfile(built / f"{name}.gds", folder / f"{name}.gds")
     return folder
 
 
@@ -57,15 +66,9 @@ def built_sg13g2(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def extracted(built, tmp_path_factory):
-    start = time.time()
-    command("signoff", "extract", SIGNOFF, *CELLS)
+    return extract_copy(SIGNOFF, built, tmp_path_factory)
 
-    # A netlist left over from an earlier run is not a result.
-    folder = tmp_path_factory.mktemp("extracted")
-    for name in CELLS:
-        path = ROOT / "build" / "extracted" / f"{name}.spice"
-        assert path.is_file(), f"{path} was not written"
-        assert path.stat().st_mtime >= start - 1, f"{path} is older than this run"
-        shutil.copyfile(path, folder / path.name)
-        shutil.copyfile(built / f"{name}.gds", folder / f"{name}.gds")
-    return folder
+
+@pytest.fixture(scope="session")
+def extracted_sg13g2(built_sg13g2, tmp_path_factory):
+    return extract_copy(SIGNOFF_SG13G2, built_sg13g2, tmp_path_factory)

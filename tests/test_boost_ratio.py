@@ -2,7 +2,6 @@
 # test_boost_ratio.py: simulated stage boost ratio against the sizing
 # ---------------------------------------------------------------------------
 
-import dataclasses
 import shutil
 
 import pytest
@@ -12,6 +11,7 @@ from hodder_lift import design, kits, sizing
 from hodder_lift.characterise import boost, ngspice
 
 KIT       = "sky130A"
+SG13G2    = "ihp-sg13g2"
 FLOOR     = 0.80
 TOLERANCE = 0.10
 POLARITY  = {polarity: name for name, polarity in boost.STAGES.items()}
@@ -52,6 +52,20 @@ def stages():
     return {polarity: sizing.stage(block, kit, polarity) for polarity in POLARITY}
 
 
+@pytest.fixture(scope="module")
+def sg13g2_ratios(extracted_sg13g2):
+    return {polarity: boost.ratio(extracted_sg13g2 / f"{name}.spice", extracted_sg13g2 / f"{name}.gds",
+                                  polarity, "slow_cold", SG13G2)
+            for name, polarity in boost.STAGES.items()}
+
+
+@pytest.fixture(scope="module")
+def sg13g2_stages():
+    block = design.load(SG13G2)
+    kit   = kits.load(SG13G2)
+    return {polarity: sizing.stage(block, kit, polarity) for polarity in POLARITY}
+
+
 # ---------------------------------------------------------------------------
 # Simulated ratio
 # ---------------------------------------------------------------------------
@@ -80,42 +94,94 @@ def test_factor_of_two_is_caught(ratios, stages, polarity, boost_scale, load_sca
 
 
 # ---------------------------------------------------------------------------
+# SG13G2 ratio, 1.08 V, -40 C, MiM at cap_bcs
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_sg13g2_ratio_floor(sg13g2_ratios, polarity):
+    value = sg13g2_ratios[polarity]
+    assert meets_floor(value), f"{POLARITY[polarity]}: {value:.4f} under {FLOOR}"
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_sg13g2_ratio_matches_sizing(sg13g2_ratios, sg13g2_stages, polarity):
+    expected = hand_ratio(sg13g2_stages[polarity], kits.load(SG13G2))
+    assert mismatch(sg13g2_ratios[polarity], expected) is None
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+@pytest.mark.parametrize("boost_scale, load_scale", [(0.5, 1.0), (1.0, 2.0)])
+def test_sg13g2_factor_of_two_is_caught(sg13g2_ratios, sg13g2_stages, polarity, boost_scale, load_scale):
+    expected = hand_ratio(sg13g2_stages[polarity], kits.load(SG13G2), boost_scale, load_scale)
+    assert mismatch(sg13g2_ratios[polarity], expected) is not None
+
+
+def test_unknown_kit_fails(extracted):
+    with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
+        boost.ratio(extracted / "pump_stage_n.spice", extracted / "pump_stage_n.gds", "n", "slow_cold", "nokit")
+
+
+def test_unknown_corner_fails(extracted_sg13g2):
+    with pytest.raises(ngspice.SimulationError, match="corner 'tt' is unknown to the kit ihp-sg13g2"):
+        boost.ratio(extracted_sg13g2 / "pump_stage_n.spice", extracted_sg13g2 / "pump_stage_n.gds",
+                    "n", "tt", SG13G2)
+
+
+# ---------------------------------------------------------------------------
 # MiM corner sense
 # ---------------------------------------------------------------------------
 
-def with_mim(corner, name, swap):
-    """The corner with its MiM parameter swap replaced, or dropped when swap is None."""
-    swaps = [entry for entry in corner.swaps if entry[0] != "parameters_cap_nom"]
-    assert len(swaps) == len(corner.swaps) - 1, f"{corner.name} has no MiM parameter swap"
+def with_mim(kit, corner_name, swap):
+    """Corner row of the kit with its MiM model replaced: a SKY130 file swap
+    (dropped when swap is None) or an SG13G2 cornerCAP section."""
+    temperature, supply, sections, swaps = kit.CORNERS[corner_name]
+    if kit.NAME == SG13G2:
+        sections = tuple((library, swap if library == kit.CAP_LIBRARY else section)
+                         for library, section in sections)
+        return temperature, supply, sections, swaps
+    kept = [entry for entry in swaps if entry[0] != "parameters_cap_nom"]
+    assert len(kept) == len(swaps) - 1, f"{corner_name} has no MiM parameter swap"
     if swap:
-        swaps.append(("parameters_cap_nom", swap))
-    return dataclasses.replace(corner, name=name, swaps=tuple(swaps))
+        kept.append(("parameters_cap_nom", swap))
+    return temperature, supply, sections, tuple(kept)
 
 
 def lowered(low, nominal):
     return low < nominal
 
 
-def corner_ratio(extracted, polarity, corner, monkeypatch):
-    monkeypatch.setitem(ngspice.CORNERS, corner.name, corner)
+def corner_ratio(extracted, polarity, kit, name, row, monkeypatch):
+    monkeypatch.setitem(kit.CORNERS, name, row)
     return boost.ratio(extracted / f"{POLARITY[polarity]}.spice", extracted / f"{POLARITY[polarity]}.gds",
-                       polarity, corner.name)
+                       polarity, name, kit.NAME)
 
 
+# nominal MiM (None on SKY130, cap_typ on SG13G2) and the high MiM of each kit
+MIM = {KIT: (None, "parameters_cap_high"), SG13G2: ("cap_typ", "cap_wcs")}
+
+
+@pytest.mark.parametrize("kit_name", [KIT, SG13G2])
 @pytest.mark.parametrize("polarity", ["n", "p"])
-def test_low_mim_lowers_ratio(extracted, ratios, polarity, monkeypatch):
-    nominal = with_mim(ngspice.CORNERS["slow_cold"], "slow_cold_mim_nominal", None)
-    value   = corner_ratio(extracted, polarity, nominal, monkeypatch)
-    assert lowered(ratios[polarity], value), f"slow_cold {ratios[polarity]:.4f}, with the MiM at nominal {value:.4f}"
+def test_low_mim_lowers_ratio(extracted, extracted_sg13g2, ratios, sg13g2_ratios, kit_name, polarity, monkeypatch):
+    kit     = kits.load(kit_name)
+    folder  = extracted if kit_name == KIT else extracted_sg13g2
+    slow    = (ratios if kit_name == KIT else sg13g2_ratios)[polarity]
+    nominal = corner_ratio(folder, polarity, kit, "slow_cold_mim_nominal",
+                           with_mim(kit, "slow_cold", MIM[kit_name][0]), monkeypatch)
+    assert lowered(slow, nominal), f"slow_cold {slow:.4f}, with the MiM at nominal {nominal:.4f}"
 
 
 # The same comparison with the slow_cold MiM moved to its high corner in the
 # table, which must turn it round.
+@pytest.mark.parametrize("kit_name", [KIT, SG13G2])
 @pytest.mark.parametrize("polarity", ["n", "p"])
-def test_high_mim_is_caught(extracted, polarity, monkeypatch):
-    slow_cold = ngspice.CORNERS["slow_cold"]
-    nominal   = corner_ratio(extracted, polarity, with_mim(slow_cold, "slow_cold_mim_nominal", None), monkeypatch)
-    high      = corner_ratio(extracted, polarity, with_mim(slow_cold, "slow_cold", "parameters_cap_high"), monkeypatch)
+def test_high_mim_is_caught(extracted, extracted_sg13g2, kit_name, polarity, monkeypatch):
+    kit     = kits.load(kit_name)
+    folder  = extracted if kit_name == KIT else extracted_sg13g2
+    nominal = corner_ratio(folder, polarity, kit, "slow_cold_mim_nominal",
+                           with_mim(kit, "slow_cold", MIM[kit_name][0]), monkeypatch)
+    high    = corner_ratio(folder, polarity, kit, "slow_cold",
+                           with_mim(kit, "slow_cold", MIM[kit_name][1]), monkeypatch)
     assert not lowered(high, nominal), f"MiM high {high:.4f}, nominal {nominal:.4f}"
 
 

@@ -8,11 +8,12 @@ import pytest
 
 from hodder_lift import kits
 from hodder_lift.characterise import junction, ngspice, wells
-from test_wells import MODEL as WELL_MODEL
+from test_wells import capacitance_at
 
 LIMIT_MV = 400
 
 KIT       = "sky130A"
+SG13G2    = "ihp-sg13g2"
 TOLERANCE = 0.25
 WELL_BIAS = 0.35
 
@@ -25,6 +26,16 @@ MISSES = {
     ("typical",   "first", "low"):  "1,048 mV, the first LOW edge lifts the well through the LOW junction",
     ("typical",   "first", "high"): "1,020 mV, the first HIGH edge forward-biases the HIGH junction",
     ("typical",   "third", "high"): "1,020 mV on a HIGH edge of the third start-up period, LOW and HIGH floating",
+}
+
+# Known SG13G2 forward bias over the limit at start-up, each a row of signoff/pending
+SG13G2_MISSES = {
+    ("slow_cold", "first", "low"):  "828 mV, the first LOW edge lifts the well through the LOW junction",
+    ("slow_cold", "first", "high"): "528 mV, the first HIGH edge forward-biases the HIGH junction",
+    ("slow_cold", "third", "high"): "437 mV on a HIGH edge of the third start-up period, LOW and HIGH floating",
+    ("typical",   "first", "low"):  "838 mV, the first LOW edge lifts the well through the LOW junction",
+    ("typical",   "first", "high"): "532 mV, the first HIGH edge forward-biases the HIGH junction",
+    ("typical",   "third", "high"): "605 mV on a HIGH edge of the third start-up period, LOW and HIGH floating",
 }
 
 NUMBER    = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
@@ -43,27 +54,17 @@ def mismatch(simulated, expected, tolerance=TOLERANCE):
     return None
 
 
-def diode_capacitance(diodes, voltage):
-    """Small-signal capacitance (F) of the well diodes at a reverse voltage, typical parameters."""
-    total = 0.0
-    for diode in diodes:
-        cj, mj, pb, cjsw, mjsw, php = WELL_MODEL[diode.model]
-        total += cj * diode.area / (1 + voltage / pb) ** mj
-        total += cjsw * diode.perimeter / (1 + voltage / php) ** mjsw
-    return total
-
-
 def hand_current(netlist, layout, corner_name, well_scale=1.0):
     """Well charging current (uA) while the first LOW edge drags the well along."""
     # The edge lifts the well from 0 V to about 0.7 V, so the diodes are taken at the middle.
-    well = diode_capacitance(wells.measure(layout, kits.load(KIT)), WELL_BIAS)
+    well = capacitance_at(wells.measure(layout, kits.load(KIT)), WELL_BIAS)
     for first, second, value in CAPACITOR.findall(netlist.read_text()):
         ends = {first.lower(), second.lower()}
         if junction.WELL in ends and "low" not in ends:
             well += float(value)
     well *= well_scale
 
-    supply = ngspice.CORNERS[corner_name].supply
+    supply = ngspice.corner(kits.load(KIT), corner_name).supply
     slope  = supply / junction.EDGE * junction.PUMP / (junction.PUMP + well)
     return well * slope * 1e6
 
@@ -87,19 +88,34 @@ def figures(netlist, layout):
     return {corner: junction.probe(netlist, layout, corner) for corner in junction.CORNERS}
 
 
+@pytest.fixture(scope="module")
+def sg13g2_netlist(extracted_sg13g2):
+    return extracted_sg13g2 / f"{junction.STAGE}.spice"
+
+
+@pytest.fixture(scope="module")
+def sg13g2_layout(extracted_sg13g2):
+    return extracted_sg13g2 / f"{junction.STAGE}.gds"
+
+
+@pytest.fixture(scope="module")
+def sg13g2_figures(sg13g2_netlist, sg13g2_layout):
+    return {corner: junction.probe(sg13g2_netlist, sg13g2_layout, corner, SG13G2) for corner in junction.CORNERS}
+
+
 # ---------------------------------------------------------------------------
 # Forward bias against the limit
 # ---------------------------------------------------------------------------
 
-def cases():
+def cases(misses=MISSES, label="junction"):
     found = []
     for corner in junction.CORNERS:
         for part in junction.WINDOWS:
             for node in junction.NODES:
                 key   = (corner, part, node)
                 marks = ()
-                if key in MISSES:
-                    marks = pytest.mark.xfail(strict=True, reason=f"listed miss hodder:junction:{'/'.join(key)}: {MISSES[key]}")
+                if key in misses:
+                    marks = pytest.mark.xfail(strict=True, reason=f"listed miss hodder:{label}:{'/'.join(key)}: {misses[key]}")
                 found.append(pytest.param(*key, marks=marks, id="-".join(key)))
     return found
 
@@ -108,6 +124,35 @@ def cases():
 def test_forward_bias_limit(figures, corner, part, node):
     value = figures[corner]["vfwd_mv"][part][node]
     assert meets(value), f"{node} at {corner}, {part} period: {value:.0f} mV over {LIMIT_MV} mV"
+
+
+# The SG13G2 P stage from all nodes at 0 V, LOW and HIGH floating on 0.6 pF
+@pytest.mark.parametrize("corner, part, node", cases(SG13G2_MISSES, "junction_sg13g2"))
+def test_sg13g2_forward_bias_limit(sg13g2_figures, corner, part, node):
+    value = sg13g2_figures[corner]["vfwd_mv"][part][node]
+    assert meets(value), f"{node} at {corner}, {part} period: {value:.0f} mV over {LIMIT_MV} mV"
+
+
+# A gate node below the well reads near zero; a swapped sense reads about 1 V.
+@pytest.mark.parametrize("corner", junction.CORNERS)
+def test_sg13g2_node_below_well_is_not_forward(sg13g2_figures, corner):
+    assert sg13g2_figures[corner]["vfwd_mv"]["first"]["gate"] < 50
+
+
+def test_sg13g2_junctions_read(sg13g2_netlist):
+    found = junction.junctions(sg13g2_netlist.read_text(), sg13g2_netlist, SG13G2)
+    assert {net for _, _, net in found} == {"low", "high", "gate"}
+    assert {terminal for _, terminal, _ in found} == {"drain", "source"}
+
+
+def test_sky130_device_not_found_on_sg13g2(netlist):
+    with pytest.raises(ngspice.SimulationError, match="no sg13_hv_pmos junction found"):
+        junction.junctions(netlist.read_text(), netlist, SG13G2)
+
+
+def test_unknown_kit_fails(netlist, layout):
+    with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
+        junction.probe(netlist, layout, "slow_cold", "nokit")
 
 
 @pytest.mark.parametrize("value, passed", [(399, True), (400, True), (401, False)])
@@ -190,10 +235,17 @@ def test_unreadable_instance_fails(netlist, new, message):
         junction.junctions(TRANSFER.sub(new, text), netlist)
 
 
-def test_missing_current_fails(netlist, layout, monkeypatch):
-    monkeypatch.setattr(junction, "vector", lambda instance, side: f"@m.x1.{instance}.mmissing[{side}]")
+def missing_vector(kit, instance, terminal):
+    vector = f"@m.x1.{instance}.mmissing[{terminal}]"
+    return vector, (vector,)
+
+
+@pytest.mark.parametrize("kit_name", [KIT, SG13G2])
+def test_missing_current_fails(netlist, layout, sg13g2_netlist, sg13g2_layout, monkeypatch, kit_name):
+    monkeypatch.setattr(junction, "vector", missing_vector)
+    cell = (netlist, layout) if kit_name == KIT else (sg13g2_netlist, sg13g2_layout)
     with pytest.raises(ngspice.SimulationError, match="reported"):
-        junction.probe(netlist, layout, "slow_cold")
+        junction.probe(*cell, "slow_cold", kit_name)
 
 
 # ---------------------------------------------------------------------------

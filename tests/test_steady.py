@@ -2,16 +2,20 @@
 # test_steady.py: stage junctions in steady pumping
 # ---------------------------------------------------------------------------
 
+import re
 import subprocess
 import sys
 
 import pytest
 
 from conftest import CASES, ROOT
-from hodder_lift import design
-from hodder_lift.characterise import ngspice, steady
+from hodder_lift import design, kits
+from hodder_lift.characterise import ngspice, probes, steady, wells
+from test_wells import capacitance_at
 
-KIT     = "sky130A"
+KIT    = "sky130A"
+SG13G2 = "ihp-sg13g2"
+KITS   = (KIT, SG13G2)
 
 # Known forward bias over the limit, each a row of signoff/pending. A row comes
 # off when the design meets the limit, since the strict mark then fails.
@@ -29,13 +33,38 @@ MISSES = {
     ("pump_stage_p", "fast_hot", "high"): "843 mV forward as HIGH rises with its clock, PB2 cannot lift the body and wells in 1 ns",
 }
 
+# The same on SG13G2, 1 ns edges, four-phase clocks, 2 VDD boost
+SG13G2_MISSES = {
+    ("pump_stage_n", "fast_hot", "high"):  "600 mV forward as HIGH falls with its clock, the body stays up at LOW's level until the boost opens NB2",
+    ("pump_stage_p", "typical",  "high"):  "459 mV forward as HIGH rises with its clock, PB2 cannot lift the body and wells in 1 ns",
+    ("pump_stage_p", "slow_cold", "high"): "454 mV forward as HIGH rises with its clock, PB2 cannot lift the body and wells in 1 ns",
+    ("pump_stage_p", "fast_hot", "low"):   "456 mV forward as LOW rises with its clock, PB opens only with the boost",
+    ("pump_stage_p", "fast_hot", "high"):  "458 mV forward as HIGH rises with its clock, PB2 cannot lift the body and wells in 1 ns",
+}
+
 # second run of the bench against the first
 STEP_FACTOR   = 2
 PEAK_MATCH_MV = 20
 CHARGE_MATCH  = 0.05
 
+# corner of each kit whose worst node carries a forward charge to compare
+SECOND_RUN = {KIT: "typical", SG13G2: "fast_hot"}
+
 # delivered current against C (VDD - gain) / T
 CURRENT_MATCH = 0.20
+
+# loss of coupling, boost charge and rail energy against the hand figures
+COUPLING_MATCH = 0.15
+BOOST_MATCH    = 0.05
+ENERGY_MATCH   = 0.05
+
+# forward charge read at the device bulks against the junction probes
+BULK_MATCH = 0.10
+
+NUMBER    = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+CAPACITOR = re.compile(rf"^C\S*\s+(\S+)\s+(\S+)\s+({NUMBER})\s*$", re.IGNORECASE | re.MULTILINE)
+MIM       = re.compile(rf"^X\S+\s+gate\s+BOOST\s+\S+\s+l=({NUMBER})u?\s+w=({NUMBER})u?\s*$",
+                       re.IGNORECASE | re.MULTILINE)
 
 
 # ---------------------------------------------------------------------------
@@ -43,14 +72,17 @@ CURRENT_MATCH = 0.20
 # ---------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def stages(extracted):
-    return {name: (extracted / f"{name}.spice", extracted / f"{name}.gds") for name in steady.STAGES}
+def stages(extracted, extracted_sg13g2):
+    folders = {KIT: extracted, SG13G2: extracted_sg13g2}
+    return {(kit, name): (folders[kit] / f"{name}.spice", folders[kit] / f"{name}.gds")
+            for kit in KITS for name in steady.STAGES}
 
 
 @pytest.fixture(scope="module")
 def figures(stages):
-    return {(name, corner): steady.characterise(*stages[name], steady.STAGES[name], corner)
-            for name in steady.STAGES for corner in steady.CORNERS}
+    return {(kit, name, corner): steady.characterise(*stages[(kit, name)], steady.STAGES[name], corner,
+                                                     kit_name=kit)
+            for kit in KITS for name in steady.STAGES for corner in steady.CORNERS}
 
 
 # ---------------------------------------------------------------------------
@@ -58,29 +90,33 @@ def figures(stages):
 # ---------------------------------------------------------------------------
 
 def cases():
-    for name in steady.STAGES:
-        for corner in steady.CORNERS:
-            for node in steady.NODES:
-                key   = (name, corner, node)
-                marks = []
-                if key in MISSES:
-                    marks.append(pytest.mark.xfail(strict=True, reason=MISSES[key]))
-                yield pytest.param(*key, marks=marks, id="-".join(key))
+    for kit, misses in ((KIT, MISSES), (SG13G2, SG13G2_MISSES)):
+        for name in steady.STAGES:
+            for corner in steady.CORNERS:
+                for node in steady.NODES:
+                    key   = (name, corner, node)
+                    marks = []
+                    if key in misses:
+                        marks.append(pytest.mark.xfail(strict=True, reason=misses[key]))
+                    yield pytest.param(kit, *key, marks=marks, id="-".join((kit,) + key))
 
 
-@pytest.mark.parametrize("name, corner, node", list(cases()))
-def test_forward_bias(figures, name, corner, node):
-    value = figures[(name, corner)]["vfwd_mv"][node]
+@pytest.mark.parametrize("kit, name, corner, node", list(cases()))
+def test_forward_bias(figures, kit, name, corner, node):
+    value = figures[(kit, name, corner)]["vfwd_mv"][node]
     assert not steady.over({node: value}), f"{value:.1f} mV forward at {node}"
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("name", steady.STAGES)
 @pytest.mark.parametrize("corner", steady.CORNERS)
-def test_charges_sensible(figures, name, corner):
-    result = figures[(name, corner)]
+def test_charges_sensible(figures, kit, name, corner):
+    result = figures[(kit, name, corner)]
     assert result["iout_ua"] > 0
     assert result["qtransfer_fc"] > result["qrev_fc"] >= 0
     assert all(value >= 0 for value in result["qfwd_fc"].values())
+    assert 0.5 < result["coupling_low"] < 1 and 0.5 < result["coupling_high"] < 1
+    assert result["qboost_fc"] > 0 and result["eboost_pj"] > 0
 
     # charge from the source reaches the load, less what the body and wells keep
     delivered = result["iout_ua"] * result["levels"].period * 1e9
@@ -107,19 +143,23 @@ def test_over_of_nothing_fails():
 # Checks against a second run and a hand calculation
 # ---------------------------------------------------------------------------
 
-def waveform(stages, name, corner, tmp_path):
+def waveform(stages, kit, name, corner, tmp_path):
     """Second run at a finer step, with the waveform written out."""
-    text, files, level = steady.bench(*stages[name], steady.STAGES[name], corner,
+    polarity = steady.STAGES[name]
+    netlist  = stages[(kit, name)][0]
+    text, files, level = steady.bench(*stages[(kit, name)], polarity, corner, kit_name=kit,
                                       steps=steady.STEPS * STEP_FACTOR)
-    model   = steady.DEVICES[steady.STAGES[name]]
-    found   = steady.devices(stages[name][0].read_text(), name, steady.STAGES[name])
-    probes  = steady.junctions(found)
+    found     = steady.devices(netlist.read_text(), name, polarity, kit)
+    terminals = steady.junctions(found)
+    model     = probes.device(kits.load(kit), polarity)
+    reads     = {(instance, terminal): probes.junction(kits.load(kit), instance, model, terminal)[1]
+                 for instance, terminal, _ in terminals}
     vectors = ["v(low)", "v(high)", "v(x1.gate)", "v(x1.body)", "i(v.x1.vtransfer)"]
-    vectors += [f"@m.x1.{instance}.m{model}[{side}]" for instance, side, _ in probes]
+    vectors += list(dict.fromkeys(vector for read in reads.values() for vector in read))
 
     data = tmp_path / "wave.txt"
     text = text.replace("quit", f"wrdata {data} {' '.join(vectors)}\nquit", 1)
-    ngspice.run(text, steady.measures(), files=files)
+    ngspice.run(text, steady.measures(), files=files, kit=kits.load(kit))
 
     # wrdata writes a time column before every vector
     rows = [[float(field) for field in line.split()] for line in data.read_text().splitlines() if line.strip()]
@@ -127,7 +167,16 @@ def waveform(stages, name, corner, tmp_path):
     rows  = [row for row in rows if row[0] >= start]
     time_axis = [row[0] for row in rows]
     columns   = {vector: [row[2 * index + 1] for row in rows] for index, vector in enumerate(vectors)}
-    return time_axis, columns, probes, model
+
+    # junction current of each terminal, the PSP pair picked by its flag here in Python
+    currents = {}
+    for key, read in reads.items():
+        if len(read) == 1:
+            currents[key] = columns[read[0]]
+        else:
+            own, other, flag = (columns[vector] for vector in read)
+            currents[key] = [(1 + f) / 2 * a + (1 - f) / 2 * b for a, b, f in zip(own, other, flag)]
+    return time_axis, columns, terminals, currents
 
 
 def integral(values, time_axis):
@@ -139,11 +188,12 @@ def positive(values):
     return [max(value, 0.0) for value in values]
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("name", steady.STAGES)
-def test_figures_match_second_run(stages, figures, name, tmp_path):
-    corner = "typical"
-    time_axis, columns, probes, model = waveform(stages, name, corner, tmp_path)
-    result = figures[(name, corner)]
+def test_figures_match_second_run(stages, figures, kit, name, tmp_path):
+    corner = SECOND_RUN[kit]
+    time_axis, columns, terminals, currents = waveform(stages, kit, name, corner, tmp_path)
+    result = figures[(kit, name, corner)]
 
     # forward bias with its sense written out: body over n+ node, p+ node over body
     node = {"low": "v(low)", "high": "v(high)", "gate": "v(x1.gate)"}
@@ -157,9 +207,10 @@ def test_figures_match_second_run(stages, figures, name, tmp_path):
 
     # forward junction charge of the worst node, trapezoids over the last period
     worst  = max(result["qfwd_fc"], key=result["qfwd_fc"].get)
-    charge = sum(integral(positive(columns[f"@m.x1.{instance}.m{model}[{side}]"]), time_axis)
-                 for instance, side, net in probes if net == worst) * 1e15
-    assert result["qfwd_fc"][worst] == pytest.approx(charge, rel=CHARGE_MATCH, abs=1e-6)
+    charge = sum(integral(positive(currents[(instance, terminal)]), time_axis)
+                 for instance, terminal, net in terminals if net == worst) * 1e15
+    assert result["qfwd_fc"][worst] > 1e-3
+    assert result["qfwd_fc"][worst] == pytest.approx(charge, rel=CHARGE_MATCH)
 
     # reverse charge of the transfer device
     reverse = positive([-value for value in columns["i(v.x1.vtransfer)"]])
@@ -167,13 +218,14 @@ def test_figures_match_second_run(stages, figures, name, tmp_path):
                                               rel=CHARGE_MATCH, abs=1e-3)
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("name", steady.STAGES)
-def test_delivered_current_by_hand(figures, name):
+def test_delivered_current_by_hand(figures, kit, name):
     # The transfer equalises LOW at V_IN + VDD with HIGH at V_NEXT - VDD, so each
     # period moves C (VDD - gain) from the source to the load.
-    level = figures[(name, "typical")]["levels"]
+    level = figures[(kit, name, "typical")]["levels"]
     hand  = level.pump * (level.supply - level.gain) / level.period * 1e6
-    assert figures[(name, "typical")]["iout_ua"] == pytest.approx(hand, rel=CURRENT_MATCH)
+    assert figures[(kit, name, "typical")]["iout_ua"] == pytest.approx(hand, rel=CURRENT_MATCH)
 
 
 def test_levels_by_hand():
@@ -184,6 +236,24 @@ def test_levels_by_hand():
     assert level.load   == pytest.approx(1.8 + 3 * 0.8)
     assert level.pump   == pytest.approx(0.6e-12)
     assert level.period == pytest.approx(100e-9)
+    assert level.edge   == pytest.approx(block.clock_edge)
+
+
+def test_edge_limits():
+    block = design.load(SG13G2)
+    limit = steady.EDGE_LIMIT / block.clock_frequency
+    assert steady.levels(block, "n", 1.2, limit).edge == pytest.approx(limit)
+    for edge in (limit * 1.001, 0.0, -1e-9):
+        with pytest.raises(ngspice.SimulationError, match="outside 0 to 3%"):
+            steady.levels(block, "n", 1.2, edge)
+
+
+def test_edge_reaches_every_clock():
+    block = design.load(SG13G2)
+    level = steady.levels(block, "n", 1.2, 2e-9)
+    for clock in steady.clocks("n", level):
+        fields = clock[len("PULSE("):-1].split()
+        assert fields[3] == fields[4] == "2e-09"
 
 
 # ---------------------------------------------------------------------------
@@ -279,22 +349,335 @@ def test_two_ends_fail(stage_text):
 
 
 # ---------------------------------------------------------------------------
+# Coupling ratio and boost charge against hand figures
+# ---------------------------------------------------------------------------
+
+def capacitors(text):
+    return [({first.lower(), second.lower()}, float(value)) for first, second, value in CAPACITOR.findall(text)]
+
+
+def boost_capacitance(text, kit):
+    """Cg (F) of the stage's MiM from gate to BOOST at the kit's nominal MiM."""
+    [(length, width)] = MIM.findall(text)
+    return kit.mim_capacitance(float(width), float(length))
+
+
+def joined(polarity):
+    """Node whose quiet edge also carries the gate node and the body: its edge
+    turns on the auxiliary and body devices that tie both to it."""
+    return "low" if polarity == "n" else "high"
+
+
+def node_capacitance(stages, kit_name, name, level):
+    """Capacitance (F) that the joined node, the gate node and the body present
+    to the rest of the stage: wiring out of the group, Cg, and the well diodes
+    at the body's starting bias."""
+    netlist, gds = stages[(kit_name, name)]
+    kit      = kits.load(kit_name)
+    text     = netlist.read_text()
+    polarity = steady.STAGES[name]
+    group    = {joined(polarity), "gate", "body"}
+    wiring   = sum(value for ends, value in capacitors(text) if len(ends & group) == 1)
+    bias     = steady.initial(polarity, level)[steady.BODY]
+    return wiring + boost_capacitance(text, kit) + capacitance_at(wells.measure(gds, kit), bias)
+
+
+def loss_mismatch(simulated, hand, tolerance=COUPLING_MATCH):
+    """Description of the disagreement of 1 - coupling when over tolerance, else None."""
+    error = abs(simulated - hand) / hand
+    if error > tolerance:
+        return f"simulated loss {simulated:.4f} against {hand:.4f}, {error:.1%} apart"
+    return None
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name", steady.STAGES)
+def test_coupling_by_hand(stages, figures, kit, name):
+    result = figures[(kit, name, "typical")]
+    level  = result["levels"]
+    node   = node_capacitance(stages, kit, name, level)
+    loss   = 1 - result[f"coupling_{joined(steady.STAGES[name])}"]
+    assert loss_mismatch(loss, node / (level.pump + node)) is None
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name", steady.STAGES)
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_coupling_factor_of_two_is_caught(stages, figures, kit, name, scale):
+    result = figures[(kit, name, "typical")]
+    level  = result["levels"]
+    node   = scale * node_capacitance(stages, kit, name, level)
+    loss   = 1 - result[f"coupling_{joined(steady.STAGES[name])}"]
+    assert loss_mismatch(loss, node / (level.pump + node)) is not None
+
+
+# The other node's edge carries neither the gate node nor the body.
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name", steady.STAGES)
+def test_coupling_of_the_other_edge_is_caught(stages, figures, kit, name):
+    result = figures[(kit, name, "typical")]
+    level  = result["levels"]
+    node   = node_capacitance(stages, kit, name, level)
+    other  = "high" if joined(steady.STAGES[name]) == "low" else "low"
+    assert loss_mismatch(1 - result[f"coupling_{other}"], node / (level.pump + node)) is not None
+
+
+def hand_boost_charge(stages, kit_name, name, result, boost_scale=1.0):
+    """Charge (C) through Cg and the BOOST wiring over the boost edge.
+
+    Cg and the gate wiring see the boost swing less the gate node's own swing;
+    the rest of the BOOST wiring ends on nets that stay put over the edge.
+    """
+    text  = stages[(kit_name, name)][0].read_text()
+    swing = 2 * result["levels"].supply
+    gate  = boost_scale * boost_capacitance(text, kits.load(kit_name))
+    rest  = 0.0
+    for ends, value in capacitors(text):
+        if ends == {"boost", "gate"}:
+            gate += value
+        elif "boost" in ends:
+            rest += value
+    return gate * (swing - abs(result["gate_boost_v"])) + rest * swing
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name", steady.STAGES)
+def test_boost_charge_by_hand(stages, figures, kit, name):
+    result = figures[(kit, name, "typical")]
+    hand   = hand_boost_charge(stages, kit, name, result) * 1e15
+    assert result["qboost_fc"] == pytest.approx(hand, rel=BOOST_MATCH)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name", steady.STAGES)
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_boost_factor_of_two_is_caught(stages, figures, kit, name, scale):
+    result = figures[(kit, name, "typical")]
+    hand   = hand_boost_charge(stages, kit, name, result, scale) * 1e15
+    assert result["qboost_fc"] != pytest.approx(hand, rel=BOOST_MATCH)
+
+
+# Over a periodic period the rail's net charge is the charge of the edge.
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name", steady.STAGES)
+@pytest.mark.parametrize("corner", steady.CORNERS)
+def test_boost_energy_by_hand(figures, kit, name, corner):
+    result = figures[(kit, name, corner)]
+    hand   = 2 * result["levels"].supply * result["qboost_fc"] * 1e-3
+    assert result["eboost_pj"] == pytest.approx(hand, rel=ENERGY_MATCH)
+    assert result["eboost_pj"] != pytest.approx(2 * hand, rel=ENERGY_MATCH)
+
+
+def quiet_values(node=(1.8, 0.7), clock=(1.2, 0.0)):
+    return {"low_quiet_before": node[0], "low_quiet_after": node[1],
+            "clock_low_quiet_before": clock[0], "clock_low_quiet_after": clock[1]}
+
+
+def test_coupling_reads():
+    assert steady.coupling(quiet_values(), "low") == pytest.approx(1.1 / 1.2)
+    assert steady.coupling(quiet_values((0.7, 1.8), (0.0, 1.2)), "low") == pytest.approx(1.1 / 1.2)
+    assert steady.coupling(quiet_values((2.0, 0.8)), "low") == 1.0
+
+
+@pytest.mark.parametrize("node, clock, message", [
+    ((1.8, 0.599), (1.2, 0.0),    "not a coupling ratio"),
+    ((0.7, 1.8),   (1.2, 0.0),    "not a coupling ratio"),
+    ((1.8, 1.8),   (1.2, 0.0),    "not a coupling ratio"),
+    ((1.8, 0.7),   (1.2, 1.1995), "no coupling ratio"),
+])
+def test_bad_coupling_fails(node, clock, message):
+    with pytest.raises(ngspice.SimulationError, match=message):
+        steady.coupling(quiet_values(node, clock), "low")
+
+
+@pytest.mark.parametrize("charge", [0.0, -1e-15])
+def test_boost_charge_of_wrong_sense_fails(charge):
+    with pytest.raises(ngspice.SimulationError, match="not a charge into the stage"):
+        steady.boost_charge({"qboost": charge})
+    level = steady.Levels(1.2, 0.6, 1.2, 2.4, 1e-12, 1e-7, 1e-9)
+    with pytest.raises(ngspice.SimulationError, match="not a charge into the stage"):
+        steady.boost_energy({"qrail_first": charge, "qrail_second": 0.0}, level)
+
+
+def test_windows_inside_the_quiet_gap():
+    for polarity in "np":
+        for start, end in steady.coupling_windows(polarity).values():
+            assert steady.BOOST_END + steady.EDGE_LIMIT < start < end < steady.NEIGHBOUR[0]
+            assert end - start > steady.EDGE_LIMIT
+        first, second = steady.rail_windows(polarity)
+        assert sum(b - a for a, b in (first, second)) == pytest.approx(
+            steady.BOOST_END - steady.BOOST_START if polarity == "n" else 1 - steady.BOOST_END + steady.BOOST_START)
+
+
+# ---------------------------------------------------------------------------
+# SG13G2 junction probes
+# ---------------------------------------------------------------------------
+
+# PSP reports ijd and ijs at its inner drain and source; each row biases one
+# outer terminal forward, once with the channel the right way round and once
+# swapped, and the picked current must follow the outer terminal.
+@pytest.mark.parametrize("drain, source, bulk, forward", [
+    (-0.5, 0.0,  0.0, "drain"),
+    (0.0,  -0.5, 0.0, "source"),
+    (0.5,  0.0,  0.6, "source"),
+    (0.0,  0.5,  0.6, "drain"),
+])
+def test_sg13g2_probe_follows_the_outer_terminal(drain, source, bulk, forward):
+    kit   = kits.load(SG13G2)
+    model = probes.device(kit, "n")
+    picked = {terminal: probes.junction(kit, "x0", model, terminal)[0] for terminal in ("drain", "source")}
+    deck = "\n".join([
+        "* sg13_hv_nmos junction probe",
+        ngspice.header(kit, ngspice.corner(kit, "typical")),
+        ".subckt cell d g s b",
+        f"X0 d g s b {model} w=1u l=0.45u ad=0.3p as=0.3p pd=2.6u ps=2.6u",
+        ".ends cell",
+        "X1 d g s b cell",
+        f"VD d 0 {drain}",
+        "VG g 0 0",
+        f"VS s 0 {source}",
+        f"VB b 0 {bulk}",
+        ".control",
+        "op"]
+        + [f"let {terminal} = {expression}\necho \"{terminal} = $&{terminal}\"" for terminal, expression in picked.items()]
+        + ["quit", ".endc", ".end", ""])
+    values = ngspice.run(deck, ("drain", "source"), kit=kit)
+    reverse = "source" if forward == "drain" else "drain"
+    assert values[forward] > 1e-12
+    assert abs(values[reverse]) < 1e-3 * values[forward]
+
+
+def bulk_ammeters(text, kit_name, polarity):
+    """Stage text with each stage device's bulk on its own ammeter from the body."""
+    model = probes.device(kits.load(kit_name), polarity).lower()
+    names = []
+
+    def rewire(match):
+        fields = match.group(2).split()
+        if len(fields) < 5 or fields[4].lower() != model:
+            return match.group(0)
+        name = match.group(1).lower()
+        names.append(name)
+        fields[3] = f"bulk_{name}"
+        return f"{match.group(1)} {' '.join(fields)}"
+
+    text = steady.INSTANCE.sub(rewire, text)
+    lines = "".join(f"Vbulk_{name} body bulk_{name} 0\n" for name in names)
+    return wells.placed(text, lines), names
+
+
+# Over a periodic period the bulk's charging current integrates to nothing,
+# so the charge through the bulk ammeters is the junctions' net charge.
+def test_sg13g2_forward_charge_at_the_bulks(stages, figures):
+    kit, name, corner = SG13G2, "pump_stage_n", "fast_hot"
+    polarity = steady.STAGES[name]
+    text, files, level = steady.bench(*stages[(kit, name)], polarity, corner, kit_name=kit)
+    files["cell.spice"], names = bulk_ammeters(files["cell.spice"], kit, polarity)
+
+    last    = steady.PERIODS - 1
+    vectors = [f"i(v.x1.vbulk_{instance})" for instance in names]
+    lines   = [f"meas tran qbulk_{instance} integ {vector} {steady.window(last, level.period)}"
+               for instance, vector in zip(names, vectors)]
+    text = text.replace("save vss ", f"save {' '.join(vectors)} vss ", 1)
+    text = text.replace("quit", "\n".join(lines) + "\nquit", 1)
+    measures = steady.measures() + tuple(f"qbulk_{instance}" for instance in names)
+    values   = ngspice.run(text, measures, files=files, kit=kits.load(kit))
+
+    bulk   = sum(values[f"qbulk_{instance}"] for instance in names) * 1e15
+    probed = sum(figures[(kit, name, corner)]["qfwd_fc"][net] for net in steady.NODES)
+    assert probed > 0.1
+    assert bulk == pytest.approx(probed, rel=BULK_MATCH)
+
+
+# ---------------------------------------------------------------------------
+# Edge time and design overrides
+# ---------------------------------------------------------------------------
+
+def test_two_nanosecond_edges_run(stages):
+    kit, name = SG13G2, "pump_stage_n"
+    result = steady.characterise(*stages[(kit, name)], "n", "typical", kit_name=kit, edge=2e-9)
+    assert result["levels"].edge == pytest.approx(2e-9)
+    assert result["iout_ua"] > 0 and 0.5 < result["coupling_low"] < 1
+
+
+def test_override_reaches_the_bench(stages):
+    kit, name = SG13G2, "pump_stage_n"
+    result = steady.characterise(*stages[(kit, name)], "n", "typical", kit_name=kit,
+                                 overrides=("clock_frequency=5 MHz",))
+    level = result["levels"]
+    assert level.period == pytest.approx(200e-9)
+    hand = level.pump * (level.supply - level.gain) / level.period * 1e6
+    assert result["iout_ua"] == pytest.approx(hand, rel=CURRENT_MATCH)
+
+
+def test_override_sets_the_edge(stages):
+    _, _, level = steady.bench(*stages[(SG13G2, "pump_stage_p")], "p", "typical", kit_name=SG13G2,
+                               overrides=("clock_edge=2 ns",))
+    assert level.edge == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("override, message", [
+    ("clock_frequency=200 MHz", "outside the range"),
+    ("frequency=5 MHz",         "unknown key"),
+    ("clock_frequency",         "key=value"),
+])
+def test_bad_override_fails(stages, override, message):
+    with pytest.raises(design.DesignError, match=message):
+        steady.bench(*stages[(SG13G2, "pump_stage_n")], "n", "typical", kit_name=SG13G2,
+                     overrides=(override,))
+
+
+# ---------------------------------------------------------------------------
 # Inputs and simulator failures
 # ---------------------------------------------------------------------------
 
-def test_missing_netlist_fails(stages, tmp_path):
-    gds = stages["pump_stage_n"][1]
+def test_nokit_fails(stages):
+    with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
+        steady.characterise(*stages[(KIT, "pump_stage_n")], "n", "typical", kit_name="nokit")
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow"])
+def test_unknown_corner_fails(stages, corner):
+    with pytest.raises(ngspice.SimulationError, match=f"corner '{corner}' is unknown to the kit ihp-sg13g2"):
+        steady.characterise(*stages[(SG13G2, "pump_stage_n")], "n", corner, kit_name=SG13G2)
+
+
+def test_other_kit_netlist_fails(stages):
+    netlist, gds = stages[(KIT, "pump_stage_n")][0], stages[(SG13G2, "pump_stage_n")][1]
+    with pytest.raises(ngspice.SimulationError, match="no sg13_hv_nmos found"):
+        steady.characterise(netlist, gds, "n", "typical", kit_name=SG13G2)
+
+
+def test_other_kit_layout_fails(stages):
+    netlist, gds = stages[(SG13G2, "pump_stage_n")][0], stages[(KIT, "pump_stage_n")][1]
+    with pytest.raises(ngspice.SimulationError, match="has no deep n-well"):
+        steady.characterise(netlist, gds, "n", "typical", kit_name=SG13G2)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_missing_netlist_fails(stages, tmp_path, kit):
+    gds = stages[(kit, "pump_stage_n")][1]
     with pytest.raises(ngspice.SimulationError, match="cannot read the netlist"):
-        steady.characterise(tmp_path / "none.spice", gds, "n", "typical")
+        steady.characterise(tmp_path / "none.spice", gds, "n", "typical", kit_name=kit)
 
 
-def test_missing_layout_fails(stages, tmp_path):
-    netlist = stages["pump_stage_n"][0]
+@pytest.mark.parametrize("kit", KITS)
+def test_missing_layout_fails(stages, tmp_path, kit):
+    netlist = stages[(kit, "pump_stage_n")][0]
     with pytest.raises(ngspice.SimulationError, match="no such file"):
-        steady.characterise(netlist, tmp_path / "none.gds", "n", "typical")
+        steady.characterise(netlist, tmp_path / "none.gds", "n", "typical", kit_name=kit)
 
 
-def test_missing_measure_fails(stages, tmp_path, monkeypatch):
+def test_garbled_layout_fails(stages, tmp_path):
+    netlist, gds = stages[(SG13G2, "pump_stage_p")]
+    path = tmp_path / "pump_stage_p.gds"
+    path.write_bytes(gds.read_bytes()[:200])
+    with pytest.raises(ngspice.SimulationError, match="cannot read as GDS"):
+        steady.characterise(netlist, path, "p", "typical", kit_name=SG13G2)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_missing_measure_fails(stages, tmp_path, monkeypatch, kit):
     tools = tmp_path / "tools"
     tools.mkdir()
     script = tools / "ngspice"
@@ -303,17 +686,34 @@ def test_missing_measure_fails(stages, tmp_path, monkeypatch):
     script.chmod(0o755)
     monkeypatch.setenv("PATH", str(tools))
     with pytest.raises(ngspice.SimulationError, match="vfwd_low: no result line"):
-        steady.characterise(*stages["pump_stage_n"], "n", "typical")
+        steady.characterise(*stages[(kit, "pump_stage_n")], "n", "typical", kit_name=kit)
 
 
-def test_command_prints_every_figure(stages):
-    result = subprocess.run([sys.executable, "-m", "hodder_lift.characterise.steady",
+FIGURES = ("vfwd_mv", "qfwd_fc", "qrev_fc", "qtransfer_fc", "iout_ua", "coupling_low", "coupling_high",
+           "qboost_fc", "eboost_pj")
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_command_prints_every_figure(stages, kit):
+    netlist, gds = stages[(kit, "pump_stage_n")]
+    result = subprocess.run([sys.executable, "-m", "hodder_lift.characterise.steady", "--kit", kit,
+                             "--extracted", netlist.parent, "--gds", gds.parent,
                              "--stage", "pump_stage_n", "--corner", "typical"],
                             cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert result.returncode in (0, 1), result.stderr
-    for name in ("vfwd_mv", "qfwd_fc", "qrev_fc", "qtransfer_fc", "iout_ua"):
+    for name in FIGURES:
         assert f"{name} = " in result.stdout
+    assert f"pump_stage_n on {kit} at typical" in result.stdout
     assert ("over the 400 mV limit" in result.stdout) == (result.returncode == 1)
+
+
+def test_command_nokit_fails(stages):
+    netlist, gds = stages[(KIT, "pump_stage_n")]
+    result = subprocess.run([sys.executable, "-m", "hodder_lift.characterise.steady", "--kit", "nokit",
+                             "--extracted", netlist.parent, "--gds", gds.parent],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 2
+    assert "unknown kit 'nokit'" in result.stderr
 
 
 # ---------------------------------------------------------------------------
@@ -327,16 +727,25 @@ def test_well_diode_paths():
                                     "@d.x1.xnwell.dsky130_fd_pr__model__parasitic__diode_pd2nw"]
 
 
+def test_sg13g2_well_diode_paths():
+    assert steady.diodes("Xisolation body VSS ddnwpsub ab=1e-10 pb=4e-05\n") == [
+        "@d.x1.xisolation.douter", "@d.x1.xisolation.douteredge0",
+        "@d.x1.xisolation.doutcapcorner", "@d.x1.xisolation.doutcaparea"]
+
+
 @pytest.mark.parametrize("cards, message", [
     ("", "no well diode"),
     ("Xdnwell body VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=1 perim=1\n", "from body to VSS"),
+    ("Xisolation VSS body ddnwpsub ab=1e-10 pb=4e-05\n",                               "from body to VSS"),
+    ("Xisolation body VSS isolbox ab=1e-10 pb=4e-05\n",                                "no instance parameters"),
 ])
 def test_bad_well_diodes_fail(cards, message):
     with pytest.raises(ngspice.SimulationError, match=message):
         steady.diodes(cards)
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("name", steady.STAGES)
-def test_wells_stay_reverse_biased(figures, name):
+def test_wells_stay_reverse_biased(figures, kit, name):
     for corner in steady.CORNERS:
-        assert figures[(name, corner)]["vfwd_mv"][steady.WELL] < 0
+        assert figures[(kit, name, corner)]["vfwd_mv"][steady.WELL] < 0

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_wells.py: well junction diodes of the layouts stages
+# test_wells.py: well junction diodes of the built stages
 # ---------------------------------------------------------------------------
 
 import math
@@ -24,14 +24,34 @@ TOP     = 5.0
 STEP    = 1e-9
 VOLTAGE = (0.05, 1.0, 3.3, 5.0)
 
-# Junction parameters at the typical corner: cj and cjsw from
-# parameters_fet_tt.spice scaled as in models_diodes.spice (F/um2, F/um).
-#            cj          mj      pb      cjsw          mjsw     php
-MODEL = {
-    "sky130_fd_pr__model__parasitic__diode_ps2dn": (7.743e-17, 0.49,   0.5348, 8.1664e-16, 0.20024, 0.5348),
-    "sky130_fd_pr__model__parasitic__diode_pd2nw": (9.000e-17, 0.4509, 0.5348, 5.822e-16,  0.2433,  0.5348),
+# Junction terms at the typical corner: zero-bias capacitance per unit,
+# grading and built-in potential, and the size they scale with. SKY130 cj and
+# cjsw come from parameters_fet_tt.spice scaled as in models_diodes.spice
+# (F/um2, F/um). The SG13G2 terms are those of ddnwpsub in diodes.lib with xd
+# at 0: the doutcaparea area and sidewall terms and the fixed 14.4 um corner
+# term of doutcapcorner.
+#            capacitance     m          phi        size
+TERMS = {
+    "sky130_fd_pr__model__parasitic__diode_ps2dn": (
+        (7.743e-17,          0.49,      0.5348,    "area"),
+        (8.1664e-16,         0.20024,   0.5348,    "perimeter")),
+    "sky130_fd_pr__model__parasitic__diode_pd2nw": (
+        (9.000e-17,          0.4509,    0.5348,    "area"),
+        (5.822e-16,          0.2433,    0.5348,    "perimeter")),
+    "ddnwpsub": (
+        (70.13e-18,          0.3874,    0.3357,    "area"),
+        (471.3008e-18,       0.2842892, 0.6372219, "perimeter"),
+        (389.8354e-18 * 14.4, 0.3029153, 0.51,     None)),
 }
 TOLERANCE = 0.02
+
+SG13G2        = "ihp-sg13g2"
+SG13G2_MODEL  = "ddnwpsub"
+SG13G2_RAMP   = 3.0
+SG13G2_VOLTAGE = (0.05, 1.0, 2.0, 3.0)
+
+# SG13G2 well capacitance over 1 V to 3 V reverse (F)
+SG13G2_BAND = {"pump_stage_n": (20e-15, 45e-15), "pump_stage_p": (18e-15, 40e-15)}
 
 # Well capacitance to VSS over 0 V to a few volts reverse, from the kit's
 # diode models on the drawn areas and perimeters (F)
@@ -40,6 +60,7 @@ BAND_VOLTAGE = (1.0, 3.3, 5.0)
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 CARD   = re.compile(rf"^X(\S+) (\S+) (\S+) (\S+) area=({NUMBER}) perim=({NUMBER})$")
+SG13G2_CARD = re.compile(rf"^X(\S+) (\S+) (\S+) (\S+) ab=({NUMBER}) pb=({NUMBER})$")
 
 
 @pytest.fixture(scope="module")
@@ -55,6 +76,21 @@ def layouts(built):
 @pytest.fixture(scope="module")
 def measured(layouts, kit):
     return {stage: wells.measure(path, kit) for stage, path in layouts.items()}
+
+
+@pytest.fixture(scope="module")
+def sg13g2():
+    return kits.load(SG13G2)
+
+
+@pytest.fixture(scope="module")
+def sg13g2_layouts(built_sg13g2):
+    return {stage: built_sg13g2 / f"{stage}.gds" for stage in STAGES}
+
+
+@pytest.fixture(scope="module")
+def sg13g2_measured(sg13g2_layouts, sg13g2):
+    return {stage: wells.measure(path, sg13g2) for stage, path in sg13g2_layouts.items()}
 
 
 def by_model(diodes):
@@ -169,39 +205,47 @@ def test_no_diodes_fails():
 
 def expected_charge(diodes, voltage):
     """Depletion charge (C) of the diodes from 0 V to voltage reverse, from the model formula."""
-    def term(c, m, p, size):
-        return c * size * p / (1 - m) * ((1 + voltage / p) ** (1 - m) - 1)
-
     total = 0.0
     for diode in diodes:
-        cj, mj, pb, cjsw, mjsw, php = MODEL[diode.model]
-        total += term(cj, mj, pb, diode.area) + term(cjsw, mjsw, php, diode.perimeter)
+        for c, m, phi, size in TERMS[diode.model]:
+            scale  = getattr(diode, size) if size else 1.0
+            total += c * scale * phi / (1 - m) * ((1 + voltage / phi) ** (1 - m) - 1)
     return total
 
 
-def simulated_capacitance(diodes, kit):
+def capacitance_at(diodes, voltage):
+    """Small-signal capacitance (F) of the diodes at a reverse voltage, typical terms."""
+    total = 0.0
+    for diode in diodes:
+        for c, m, phi, size in TERMS[diode.model]:
+            scale  = getattr(diode, size) if size else 1.0
+            total += c * scale / (1 + voltage / phi) ** m
+    return total
+
+
+def simulated_capacitance(diodes, kit, voltages=VOLTAGE, top=TOP):
     """Charge over voltage (F) of the generated cards at each ramp voltage."""
-    names = [f"charge{index}" for index in range(len(VOLTAGE))]
+    names = [f"charge{index}" for index in range(len(voltages))]
     lines = [
         "* well diode charge",
-        ngspice.header(kit, ngspice.CORNERS["typical"]),
+        ngspice.header(kit, ngspice.corner(kit, "typical")),
         ".subckt wells VSS body",
         wells.cards(diodes).rstrip("\n"),
         ".ends wells",
         "",
         "X1 VSS body wells",
         "VSS VSS 0 0",
-        f"VBODY body 0 PWL(0 0 {RAMP:g} {TOP:g})",
+        f"VBODY body 0 PWL(0 0 {RAMP:g} {top:g})",
         "",
         ".control",
         f"tran {STEP:g} {RAMP:g}"]
-    for name, voltage in zip(names, VOLTAGE):
-        lines.append(f"meas tran {name} integ i(vbody) from=0 to={RAMP * voltage / TOP:g}")
+    for name, voltage in zip(names, voltages):
+        lines.append(f"meas tran {name} integ i(vbody) from=0 to={RAMP * voltage / top:g}")
     lines += ["quit", ".endc", ".end", ""]
 
     # The source current is negative while it charges the diodes.
-    values = ngspice.run("\n".join(lines), names)
-    return {voltage: -values[name] / voltage for name, voltage in zip(names, VOLTAGE)}
+    values = ngspice.run("\n".join(lines), names, kit=kit)
+    return {voltage: -values[name] / voltage for name, voltage in zip(names, voltages)}
 
 
 @pytest.fixture(scope="module")
@@ -233,7 +277,9 @@ def test_capacitance_in_band(capacitance, stage, voltage):
     ("area", 1.0,   "pj",    1.0),
 ], ids=["metres", "um-as-pm", "pj-keyword"])
 def test_wrong_unit_is_caught(measured, kit, monkeypatch, parameters):
-    table = {model: parameters for model in wells.PARAMETERS}
+    table = {model: entry._replace(area_key=parameters[0], area_scale=parameters[1],
+                                   perimeter_key=parameters[2], perimeter_scale=parameters[3])
+             for model, entry in wells.PARAMETERS.items()}
     monkeypatch.setattr(wells, "PARAMETERS", table)
     stage     = "pump_stage_n"
     values    = simulated_capacitance(measured[stage], kit)
@@ -361,9 +407,10 @@ def test_missing_kit_layer_fails(layouts, kit):
         wells.measure(layouts["pump_stage_n"], bare)
 
 
-def test_kit_without_models_fails(layouts):
-    with pytest.raises(wells.WellError, match="no well junction models for the kit ihp-sg13g2"):
-        wells.measure(layouts["pump_stage_n"], kits.load("ihp-sg13g2"))
+def test_kit_without_models_fails(layouts, kit):
+    bare = types.SimpleNamespace(NAME="other", LAYERS=kit.LAYERS)
+    with pytest.raises(wells.WellError, match="no well junction models for the kit other"):
+        wells.measure(layouts["pump_stage_n"], bare)
 
 
 def test_cell_without_wells_fails(layouts, kit):
@@ -396,3 +443,160 @@ def test_command_fails_on_bad_file(layouts, tmp_path):
     assert result.returncode != 0
     assert "absent.gds: no such file" in result.stderr
     assert result.stdout.count("pump_stage_p.gds:") == 2
+
+
+# ---------------------------------------------------------------------------
+# SG13G2
+# ---------------------------------------------------------------------------
+
+def outline(path, kit):
+    """(area, perimeter) of the box around every n-well box: the isolbox outline."""
+    ring  = boxes(path, kit, "nwell")
+    [deep] = boxes(path, kit, "dnwell")
+    outer = (min(b[0] for b in ring), min(b[1] for b in ring), max(b[2] for b in ring), max(b[3] for b in ring))
+    assert outer[0] < deep[0] and outer[1] < deep[1] and deep[2] < outer[2] and deep[3] < outer[3]
+    width, height = outer[2] - outer[0], outer[3] - outer[1]
+    return width * height, 2 * (width + height)
+
+
+@pytest.mark.parametrize("stage", STAGES)
+def test_sg13g2_hand_area_perimeter(sg13g2_layouts, sg13g2_measured, sg13g2, stage):
+    area, perimeter = outline(sg13g2_layouts[stage], sg13g2)
+    [diode] = sg13g2_measured[stage]
+    assert diode.model == SG13G2_MODEL
+    assert diode.area == pytest.approx(area, abs=1e-3)
+    assert diode.perimeter == pytest.approx(perimeter, abs=1e-3)
+
+
+@pytest.mark.parametrize("stage", STAGES)
+def test_sg13g2_cards_read_back(sg13g2_measured, stage):
+    [diode] = sg13g2_measured[stage]
+    [line]  = wells.cards([diode]).splitlines()
+    match = SG13G2_CARD.fullmatch(line)
+    assert match, f"cannot read the card {line!r}"
+    name, cathode, anode, model, area, perimeter = match.groups()
+    assert (name, cathode, anode, model) == ("isolation", "body", "VSS", SG13G2_MODEL)
+    assert float(area) == pytest.approx(diode.area * 1e-12, rel=1e-9)
+    assert float(perimeter) == pytest.approx(diode.perimeter * 1e-6, rel=1e-9)
+
+
+@pytest.fixture(scope="module")
+def sg13g2_capacitance(sg13g2_measured, sg13g2):
+    return {stage: simulated_capacitance(diodes, sg13g2, SG13G2_VOLTAGE, SG13G2_RAMP)
+            for stage, diodes in sg13g2_measured.items()}
+
+
+# The diode cards at typical against the model's own cj, cjsw and corner terms
+@pytest.mark.parametrize("voltage", SG13G2_VOLTAGE)
+@pytest.mark.parametrize("stage", STAGES)
+def test_sg13g2_capacitance_matches_model(sg13g2_measured, sg13g2_capacitance, stage, voltage):
+    expected  = expected_charge(sg13g2_measured[stage], voltage) / voltage
+    simulated = sg13g2_capacitance[stage][voltage]
+    assert simulated == pytest.approx(expected, rel=TOLERANCE), \
+        f"{simulated * 1e15:.2f} fF against {expected * 1e15:.2f} fF"
+
+
+@pytest.mark.parametrize("voltage", SG13G2_VOLTAGE[1:])
+@pytest.mark.parametrize("stage", STAGES)
+def test_sg13g2_capacitance_in_band(sg13g2_capacitance, stage, voltage):
+    low, high = SG13G2_BAND[stage]
+    value     = sg13g2_capacitance[stage][voltage]
+    assert low <= value <= high, f"{value * 1e15:.2f} fF outside {low * 1e15:.0f} to {high * 1e15:.0f} fF"
+
+
+# Areas in um2 as if m2, a keyword the subcircuit drops, and the pins swapped
+@pytest.mark.parametrize("change", [
+    {"area_scale": 1.0, "perimeter_scale": 1.0},
+    {"area_key": "area", "perimeter_key": "perim"},
+    {"cathode_first": False},
+], ids=["um-as-m", "sky130-keywords", "pins-swapped"])
+def test_sg13g2_wrong_card_is_caught(sg13g2_measured, sg13g2, monkeypatch, change):
+    table = dict(wells.PARAMETERS)
+    table[SG13G2_MODEL] = table[SG13G2_MODEL]._replace(**change)
+    monkeypatch.setattr(wells, "PARAMETERS", table)
+    stage = "pump_stage_n"
+    if change.get("cathode_first") is False:
+        # forward at the ramp, so the run reads far more charge or fails outright
+        try:
+            values = simulated_capacitance(sg13g2_measured[stage], sg13g2, SG13G2_VOLTAGE, SG13G2_RAMP)
+        except ngspice.SimulationError:
+            return
+    else:
+        values = simulated_capacitance(sg13g2_measured[stage], sg13g2, SG13G2_VOLTAGE, SG13G2_RAMP)
+    low, high = SG13G2_BAND[stage]
+    assert not all(low <= values[voltage] <= high for voltage in SG13G2_VOLTAGE[1:])
+
+
+def cover_taps_with_psd(layout, cell):
+    kit   = kits.load(SG13G2)
+    box   = cell.bbox()
+    cell.shapes(layout.find_layer(*kit.LAYERS["psdm"])).insert(box)
+
+
+def drop_sg13g2_ntap(layout, cell):
+    kit   = kits.load(SG13G2)
+    nwell = db.Region(cell.shapes(layout.find_layer(*kit.LAYERS["nwell"])))
+    psd   = db.Region(cell.shapes(layout.find_layer(*kit.LAYERS["psdm"])))
+    taps  = cell.shapes(layout.find_layer(*kit.LAYERS["tap"]))
+    doomed = [shape for shape in taps.each()
+              if not ((db.Region(shape.polygon) - psd) & nwell).is_empty()]
+    assert doomed
+    for shape in doomed:
+        taps.erase(shape)
+
+
+# The kit's PCells draw wells of their own, so every cell is cleared.
+def clear_sg13g2(*names):
+    def change(layout, cell):
+        kit = kits.load(SG13G2)
+        for name in names:
+            index = layout.find_layer(*kit.LAYERS[name])
+            for each in layout.each_cell():
+                each.shapes(index).clear()
+    return change
+
+
+@pytest.mark.parametrize("stage", STAGES)
+@pytest.mark.parametrize("change, message", [
+    (clear_sg13g2("dnwell"), "no deep n-well"),
+    (clear_sg13g2("nwell"),  "no n-well"),
+    (cover_taps_with_psd,    "no n-tap"),
+    (drop_sg13g2_ntap,       "no n-tap"),
+    (second_top,             "expected one top cell, found 2"),
+], ids=["no-nbulay", "no-nwell", "taps-under-psd", "no-body-ring", "two-tops"])
+def test_sg13g2_incomplete_layout_fails(sg13g2_layouts, sg13g2, tmp_path, stage, change, message):
+    path = rewrite(sg13g2_layouts[stage], tmp_path / f"{stage}.gds", change)
+    with pytest.raises(wells.WellError, match=message):
+        wells.measure(path, sg13g2)
+
+
+@pytest.mark.parametrize("keep", [0.5, 100])
+def test_sg13g2_truncated_gds_fails(sg13g2_layouts, sg13g2, tmp_path, keep):
+    data = sg13g2_layouts["pump_stage_p"].read_bytes()
+    size = keep if keep > 1 else int(len(data) * keep)
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(data[:size])
+    with pytest.raises(wells.WellError, match="cannot read as GDS"):
+        wells.measure(path, sg13g2)
+
+
+def test_sg13g2_missing_gds_fails(sg13g2, tmp_path):
+    with pytest.raises(wells.WellError, match="no such file"):
+        wells.measure(tmp_path / "pump_stage_n.gds", sg13g2)
+
+
+def test_sg13g2_command_prints_each_diode(sg13g2_layouts, sg13g2_measured):
+    result = command("--kit", SG13G2, *sg13g2_layouts.values())
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert len(lines) == 2
+    for line, stage in zip(lines, STAGES):
+        [diode] = sg13g2_measured[stage]
+        assert line.startswith(f"{sg13g2_layouts[stage]}: isolation {SG13G2_MODEL} ")
+        assert f"area={diode.area:.3f} um2 perimeter={diode.perimeter:.3f} um" in line
+
+
+def test_nokit_command_fails(sg13g2_layouts):
+    result = command("--kit", "nokit", sg13g2_layouts["pump_stage_n"])
+    assert result.returncode != 0
+    assert "unknown kit 'nokit'" in result.stderr

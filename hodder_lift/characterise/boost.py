@@ -92,11 +92,11 @@ def ratio(netlist, gds, polarity, corner_name="slow_cold", kit_name=KIT):
         raise ValueError(f"polarity {polarity!r} must be n or p")
     text, name = read_stage(netlist)
 
-    kit = kits.load(kit_name)
-    text = wells.added(text, gds, kit, netlist)
-    corner = ngspice.CORNERS[corner_name]
+    kit    = kits.load(kit_name)
+    corner = ngspice.corner(kit, corner_name)
+    text   = wells.added(text, gds, kit, netlist)
     values = ngspice.run(deck(name, polarity, ngspice.header(kit, corner), corner.supply),
-                         MEASURES, files={"cell.spice": text})
+                         MEASURES, files={"cell.spice": text}, kit=kit)
 
     # edge swing and direction
     boost = values["boost_after"] - values["boost_before"]
@@ -114,11 +114,16 @@ def ratio(netlist, gds, polarity, corner_name="slow_cold", kit_name=KIT):
 # ---------------------------------------------------------------------------
 
 def folders(parser):
-    """Options naming the extracted netlists and the built layouts of the stages."""
+    """Options naming the kit, the extracted netlists and the built layouts of the stages."""
+    parser.add_argument("--kit", default=KIT, help=f"process kit (default {KIT})")
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"), metavar="DIR",
                         help="folder of the extracted stage netlists (default build/extracted)")
-    parser.add_argument("--gds", type=Path, default=Path(f"build/{KIT}"), metavar="DIR",
-                        help=f"folder of the built layouts (default build/{KIT})")
+    parser.add_argument("--gds", type=Path, default=None, metavar="DIR",
+                        help="folder of the built layouts (default build/KIT)")
+
+
+def default_gds(kit_name):
+    return Path("build") / kit_name
 
 
 def main(argv=None):
@@ -127,13 +132,22 @@ def main(argv=None):
     folders(parser)
     options = parser.parse_args(argv)
 
+    try:
+        kits.check(options.kit)
+    except kits.KitError as error:
+        print(f"boost: error: {error}", file=sys.stderr)
+        return 1
+    layouts = options.gds or default_gds(options.kit)
+
     for name, polarity in STAGES.items():
         try:
-            value = ratio(options.extracted / f"{name}.spice", options.gds / f"{name}.gds", polarity)
+            value = ratio(options.extracted / f"{name}.spice", layouts / f"{name}.gds", polarity,
+                          kit_name=options.kit)
         except ngspice.SimulationError as error:
             print(f"boost: error: {error}", file=sys.stderr)
             return 1
-        print(f"boost_ratio = {value:.4f} ({name} at slow_cold)")
+        print(f"boost_ratio = {value:.4f} ({name} on {options.kit} at slow_cold, "
+              f"2 VDD edge on BOOST, LOW and HIGH held)")
     return 0
 
 

@@ -7,13 +7,12 @@ import re
 import sys
 
 from hodder_lift import kits
-from hodder_lift.characterise import ngspice, wells
-from hodder_lift.characterise.boost import folders, read_stage
+from hodder_lift.characterise import ngspice, probes, wells
+from hodder_lift.characterise.boost import default_gds, folders, read_stage
 
 KIT     = "sky130A"
 STAGE   = "pump_stage_p"
 CORNERS = ("slow_cold", "typical")
-DEVICE  = "sky130_fd_pr__pfet_g5v0d10v5"
 
 # internal nets of the extracted stage
 WELL = "body"
@@ -40,16 +39,17 @@ NAME     = re.compile(r"^X[A-Za-z0-9_]+$", re.IGNORECASE)
 # Netlist
 # ---------------------------------------------------------------------------
 
-def junctions(text, path):
-    """(instance, side, net) of every p+ diffusion of the stage not tied to the well."""
-    found = []
-    wired = set()
+def junctions(text, path, kit_name=KIT):
+    """(instance, terminal, net) of every p+ diffusion of the stage not tied to the well."""
+    device = probes.device(kits.load(kit_name), "p")
+    found  = []
+    wired  = set()
     for name, rest in INSTANCE.findall(text):
         fields = rest.split()
-        if DEVICE.lower() not in (field.lower() for field in fields):
+        if device.lower() not in (field.lower() for field in fields):
             continue
-        if len(fields) < 5 or fields[4].lower() != DEVICE.lower():
-            raise ngspice.SimulationError(f"{path}: {name} is not a four-terminal {DEVICE} call")
+        if len(fields) < 5 or fields[4].lower() != device.lower():
+            raise ngspice.SimulationError(f"{path}: {name} is not a four-terminal {device} call")
 
         # Currents are read from the kit's inner device, which has to be reachable by name.
         if not NAME.fullmatch(name):
@@ -58,14 +58,14 @@ def junctions(text, path):
         if bulk != WELL:
             raise ngspice.SimulationError(f"{path}: {name} has its bulk on {bulk}, not on {WELL}")
         wired |= {drain, gate, source}
-        for side, net in (("ibd", drain), ("ibs", source)):
+        for terminal, net in (("drain", drain), ("source", source)):
             if net != WELL:
-                found.append((name.lower(), side, net))
+                found.append((name.lower(), terminal, net))
 
     if not found:
-        raise ngspice.SimulationError(f"{path}: no {DEVICE} junction found")
+        raise ngspice.SimulationError(f"{path}: no {device} junction found")
     if GATE not in wired:
-        raise ngspice.SimulationError(f"{path}: no {DEVICE} is wired to the net {GATE}")
+        raise ngspice.SimulationError(f"{path}: no {device} is wired to the net {GATE}")
     return found
 
 
@@ -73,8 +73,9 @@ def junctions(text, path):
 # Deck
 # ---------------------------------------------------------------------------
 
-def vector(instance, side):
-    return f"@m.x1.{instance}.m{DEVICE}[{side}]"
+def vector(kit, instance, terminal):
+    """Forward junction current of one p+ terminal, and the vectors that it reads."""
+    return probes.junction(kit, instance, probes.device(kit, "p"), terminal)
 
 
 def window(index):
@@ -86,12 +87,14 @@ def measures():
     return tuple(names + [f"ifwd_{part}" for part in WINDOWS])
 
 
-def deck(name, header, supply, probes):
+def deck(name, header, supply, terminals, kit):
     width = PERIOD / 2 - LEAD - EDGE
     stop  = PERIODS * PERIOD
     node  = {"low": "v(low)", "high": "v(high)", "gate": f"v(x1.{GATE})"}
     well  = f"v(x1.{WELL})"
-    currents = [vector(instance, side) for instance, side, _ in probes]
+    found    = [vector(kit, instance, terminal) for instance, terminal, _ in terminals]
+    currents = [expression for expression, _ in found]
+    saved    = dict.fromkeys(name for _, vectors in found for name in vectors)
 
     lines = [
         f"* start-up junction bias of {name}",
@@ -111,13 +114,13 @@ def deck(name, header, supply, probes):
         f".ic v(low)=0 v(high)=0 v(x1.{GATE})=0 {well}=0",
         "",
         ".control",
-        f"save low high x1.{GATE} x1.{WELL} " + " ".join(currents),
+        f"save low high x1.{GATE} x1.{WELL} " + " ".join(saved),
         f"tran {STEP:g} {stop:g} 0 {STEP:g} uic"]
 
     # forward bias of each p+ node over the well
     for label in NODES:
         lines.append(f"let forward_{label} = {node[label]} - {well}")
-    lines.append("let junction = " + " + ".join(currents))
+    lines.append("let junction = " + " + ".join(f"({current})" for current in currents))
 
     # peaks of each window
     for part, index in WINDOWS.items():
@@ -136,13 +139,13 @@ def deck(name, header, supply, probes):
 def probe(netlist, gds, corner_name="slow_cold", kit_name=KIT):
     """Peak forward bias (mV) and junction current (uA) of each window."""
     text, name = read_stage(netlist)
-    probes     = junctions(text, netlist)
+    terminals  = junctions(text, netlist, kit_name)
 
-    kit = kits.load(kit_name)
-    text = wells.added(text, gds, kit, netlist)
-    corner = ngspice.CORNERS[corner_name]
-    values = ngspice.run(deck(name, ngspice.header(kit, corner), corner.supply, probes),
-                         measures(), files={"cell.spice": text})
+    kit    = kits.load(kit_name)
+    corner = ngspice.corner(kit, corner_name)
+    text   = wells.added(text, gds, kit, netlist)
+    values = ngspice.run(deck(name, ngspice.header(kit, corner), corner.supply, terminals, kit),
+                         measures(), files={"cell.spice": text}, kit=kit)
 
     return {
         "vfwd_mv": {part: {label: values[f"vfwd_{part}_{label}"] * 1e3 for label in NODES}
@@ -171,19 +174,28 @@ def main(argv=None):
                         help="model corner, repeatable (default slow_cold and typical)")
     options = parser.parse_args(argv)
 
+    try:
+        kits.check(options.kit)
+    except kits.KitError as error:
+        print(f"junction: error: {error}", file=sys.stderr)
+        return 1
+    layouts = options.gds or default_gds(options.kit)
+
     for corner in options.corner or CORNERS:
         try:
-            figures = probe(options.extracted / f"{STAGE}.spice", options.gds / f"{STAGE}.gds", corner)
+            figures = probe(options.extracted / f"{STAGE}.spice", layouts / f"{STAGE}.gds", corner,
+                            options.kit)
         except ngspice.SimulationError as error:
             print(f"junction: error: {error}", file=sys.stderr)
             return 1
+        where = f"{STAGE} on {options.kit} at {corner}, LOW and HIGH floating from 0 V"
         for part in WINDOWS:
             voltages = figures["vfwd_mv"][part]
             for label in NODES:
-                print(f"vfwd_mv = {voltages[label]:.1f} ({STAGE} at {corner}, {part} period, {label})")
+                print(f"vfwd_mv = {voltages[label]:.1f} ({where}, {part} period, {label})")
             label, value = worst(voltages)
-            print(f"vfwd_mv = {value:.1f} ({STAGE} at {corner}, {part} period, worst at {label})")
-            print(f"ifwd_ua = {figures['ifwd_ua'][part]:.3g} ({STAGE} at {corner}, {part} period)")
+            print(f"vfwd_mv = {value:.1f} ({where}, {part} period, worst at {label})")
+            print(f"ifwd_ua = {figures['ifwd_ua'][part]:.3g} ({where}, {part} period)")
     return 0
 
 

@@ -11,6 +11,8 @@ import subprocess
 import tempfile
 from pathlib import Path, PurePosixPath
 
+from hodder_lift import kits
+
 TIMEOUT = 120
 
 
@@ -25,24 +27,31 @@ class SimulationError(RuntimeError):
 @dataclasses.dataclass(frozen=True)
 class Corner:
     name:        str
-    section:     str
     temperature: float
     supply:      float
+    sections:    tuple
     swaps:       tuple
 
 
-# Each swap replaces a model file of the kit's section by its corner twin.
-CORNERS = {
-    "typical":   Corner("typical", "tt", 27.0, 1.80, ()),
-    "slow_cold": Corner("slow_cold", "ss", -40.0, 1.62,
-                        (("parameters_res_nom",       "parameters_res_high"),
-                         ("parameters_cap_nom",       "parameters_cap_low"),
-                         ("res_typical__cap_typical", "res_high__cap_low"))),
-    "fast_hot":  Corner("fast_hot", "ff", 125.0, 1.98,
-                        (("parameters_res_nom",       "parameters_res_low"),
-                         ("parameters_cap_nom",       "parameters_cap_high"),
-                         ("res_typical__cap_typical", "res_low__cap_high"))),
-}
+def corners(kit):
+    """Bench corners of a kit, by name, from the kit's own table."""
+    table = getattr(kit, "CORNERS", None)
+    if not table:
+        raise SimulationError(f"no simulation corners for the kit {kit.NAME}")
+    return {name: Corner(name, *row) for name, row in table.items()}
+
+
+def corner(kit, name):
+    """One bench corner of a kit; a name the kit does not hold is an error."""
+    table = corners(kit)
+    if name not in table:
+        raise SimulationError(f"corner {name!r} is unknown to the kit {kit.NAME}, "
+                              f"its corners are {', '.join(table)}")
+    return table[name]
+
+
+# SKY130 table for callers that name no kit
+CORNERS = corners(kits.load("sky130A"))
 
 INCLUDE = re.compile(r'\.inc(?:lude)?\s+"?([^"\s]+)"?', re.IGNORECASE)
 
@@ -54,24 +63,23 @@ def pdk_root():
     return Path(root)
 
 
-def header(kit, corner):
-    """Model includes and temperature of a corner, built from the kit's library section."""
-    library = pdk_root() / kit.NAME / kit.MODEL_LIBRARY
+def section(kit, corner, library_name, section_name, hits):
+    """Lines of one library section, its includes rewritten under $PDK_ROOT."""
+    library = pdk_root() / kit.NAME / library_name
     try:
         text = library.read_text()
     except OSError as error:
         raise SimulationError(f"{library}: cannot read the model library ({error.strerror})") from None
 
-    pattern = rf"^\.lib\s+{corner.section}\s*$(.*?)^\.endl\s+{corner.section}\s*$"
-    section = re.search(pattern, text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not section:
-        raise SimulationError(f"{library}: no section {corner.section}")
+    pattern = rf"^\.lib\s+{section_name}\s*$(.*?)^\.endl\s+{section_name}\s*$"
+    found   = re.search(pattern, text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise SimulationError(f"{library}: no section {section_name}")
 
     # Paths stay relative to $PDK_ROOT, which ngspice expands at run time.
-    folder = PurePosixPath(kit.MODEL_LIBRARY).parent
-    hits   = {old: 0 for old, _ in corner.swaps}
+    folder = PurePosixPath(library_name).parent
     lines  = []
-    for line in section.group(1).splitlines():
+    for line in found.group(1).splitlines():
         line = line.strip()
         if not line or line.startswith("*"):
             continue
@@ -81,7 +89,7 @@ def header(kit, corner):
 
         match = INCLUDE.fullmatch(line)
         if not match:
-            raise SimulationError(f"{library}: section {corner.section}: cannot read the line {line!r}")
+            raise SimulationError(f"{library}: section {section_name}: cannot read the line {line!r}")
         name = match.group(1)
         for old, new in corner.swaps:
             if old in name:
@@ -90,10 +98,20 @@ def header(kit, corner):
         if not (library.parent / name).is_file():
             raise SimulationError(f"{library.parent / name}: model file not found")
         lines.append(f'.include "$PDK_ROOT/{kit.NAME}/{folder}/{name}"')
+    return lines
+
+
+def header(kit, corner):
+    """Model includes and temperature of a corner, built from the kit's library sections."""
+    hits  = {old: 0 for old, _ in corner.swaps}
+    lines = []
+    for library_name, section_name in corner.sections:
+        lines += section(kit, corner, library_name, section_name, hits)
 
     unused = [old for old, count in hits.items() if count == 0]
     if unused:
-        raise SimulationError(f"{library}: section {corner.section} includes no {', '.join(unused)}")
+        names = ", ".join(name for _, name in corner.sections)
+        raise SimulationError(f"{kit.NAME}: section {names} includes no {', '.join(unused)}")
     lines.append(f".temp {corner.temperature:g}")
     return "\n".join(lines)
 
@@ -111,6 +129,18 @@ SPICEINIT = "\n".join([
     "set rndseed=1",
     ""])
 
+
+def spiceinit(kit=None):
+    """Start-up script of a run, with the kit's compiled models."""
+    lines = [SPICEINIT]
+    for name in getattr(kit, "OSDI", ()):
+        path = pdk_root() / kit.NAME / name
+        if not path.is_file():
+            raise SimulationError(f"{path}: compiled model not found")
+        lines.append(f"osdi '{path}'\n")
+    return "".join(lines)
+
+
 PROBLEM = re.compile(r"\berror\b|\bfatal\b|\baborted\b|timestep too small|singular matrix", re.IGNORECASE)
 NUMBER  = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
@@ -120,8 +150,8 @@ def excerpt(text, lines=12):
     return "\n".join(kept[-lines:])
 
 
-def run(deck, measures, files=None, timeout=None):
-    """Values of the named measures from one batch run of deck."""
+def run(deck, measures, files=None, timeout=None, kit=None):
+    """Values of the named measures from one batch run of deck, with the kit's compiled models."""
     # TIMEOUT is read at each call so that a caller or a test can lower it.
     if timeout is None:
         timeout = TIMEOUT
@@ -129,9 +159,10 @@ def run(deck, measures, files=None, timeout=None):
     if executable is None:
         raise SimulationError("ngspice not found on PATH")
 
+    start = spiceinit(kit)
     with tempfile.TemporaryDirectory(prefix="hodder_lift_") as folder:
         folder = Path(folder)
-        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / ".spiceinit").write_text(start)
         for name, text in (files or {}).items():
             (folder / name).write_text(text)
         (folder / "deck.cir").write_text(deck)

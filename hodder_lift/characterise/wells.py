@@ -34,21 +34,36 @@ class WellError(ngspice.SimulationError, ValueError):
 # Substrate junction of each well layer, per kit. The combined SKY130 library
 # titles pd2nw 'Nwell to isolated Pwell', but its junction parameters (mj 0.4509,
 # cjsw 5.822e-10, mjsw 0.2433) are those of the kit's own ps2nw substrate model.
+# SG13G2 models the n-well with its buried n-layer as one outer junction
+# (ddnwpsub, drawn on the isolbox outline); its p-well to n-well junction
+# (dpwdnw) is left out because both sides sit on the body.
 JUNCTIONS = {
     "sky130A": {
         "dnwell": "sky130_fd_pr__model__parasitic__diode_ps2dn",
         "nwell":  "sky130_fd_pr__model__parasitic__diode_pd2nw",
     },
+    "ihp-sg13g2": {
+        "isolation": "ddnwpsub",
+    },
 }
 
 # Instance parameters of each model: area keyword and scale from um2, perimeter
-# keyword and scale from um. The SKY130 subcircuits hold cj and cjsw in F/um2
-# and F/um, so they take um2 and um without a scale option. ngspice drops an
-# unknown keyword on a subcircuit call without a word and the kit's default of
-# 1 stands, so a keyword here is only trusted once the charge run agrees.
+# keyword and scale from um, whether the cathode is the first pin, and the
+# diodes inside. The SKY130 subcircuits hold cj and cjsw in F/um2 and F/um, so
+# they take um2 and um without a scale option; ddnwpsub takes m2 and m and
+# rescales them itself, and with xd left at 0 its edge diode is douteredge0.
+# ngspice drops an unknown keyword on a subcircuit call
+# without a word and the kit's default stands, so a keyword here is only
+# trusted once the charge run agrees.
+Model = namedtuple("Model", "area_key area_scale perimeter_key perimeter_scale cathode_first inner")
+
 PARAMETERS = {
-    "sky130_fd_pr__model__parasitic__diode_ps2dn": ("area", 1.0, "perim", 1.0),
-    "sky130_fd_pr__model__parasitic__diode_pd2nw": ("area", 1.0, "perim", 1.0),
+    "sky130_fd_pr__model__parasitic__diode_ps2dn":
+        Model("area", 1.0, "perim", 1.0, False, ("dsky130_fd_pr__model__parasitic__diode_ps2dn",)),
+    "sky130_fd_pr__model__parasitic__diode_pd2nw":
+        Model("area", 1.0, "perim", 1.0, False, ("dsky130_fd_pr__model__parasitic__diode_pd2nw",)),
+    "ddnwpsub":
+        Model("ab", 1e-12, "pb", 1e-6, True, ("douter", "douteredge0", "doutcapcorner", "doutcaparea")),
 }
 
 
@@ -57,6 +72,13 @@ def junctions(kit):
         return JUNCTIONS[kit.NAME]
     except KeyError:
         raise WellError(f"no well junction models for the kit {kit.NAME}") from None
+
+
+def model(name):
+    try:
+        return PARAMETERS[name]
+    except KeyError:
+        raise WellError(f"no instance parameters known for {name}") from None
 
 
 def layer(kit, name):
@@ -110,12 +132,20 @@ def region(layout, cell, kit, name):
 # Measure
 # ---------------------------------------------------------------------------
 
+def ntaps(kit, shapes):
+    """n+ taps in the n-well; SG13G2 has no n implant, so its n+ is Activ outside pSD."""
+    if "nsdm" in kit.LAYERS:
+        return shapes["tap"] & shapes["nsdm"] & shapes["nwell"]
+    return (shapes["tap"] - shapes["psdm"]) & shapes["nwell"]
+
+
 def measure(gds_path, kit):
     """Substrate junction diodes of the body well of the GDS's top cell."""
     models        = junctions(kit)
     layout, cell  = read(gds_path)
     dbu           = layout.dbu
-    shapes        = {name: region(layout, cell, kit, name) for name in ("dnwell", "nwell", "tap", "nsdm")}
+    names         = ("dnwell", "nwell", "tap", "nsdm" if "nsdm" in kit.LAYERS else "psdm")
+    shapes        = {name: region(layout, cell, kit, name) for name in names}
     dnwell, nwell = shapes["dnwell"], shapes["nwell"]
 
     # well presence
@@ -129,16 +159,9 @@ def measure(gds_path, kit):
     count = well.count()
     if count != 1:
         raise WellError(f"{gds_path}: cell {cell.name} has {count} separate n-well regions, expected one body well")
-    ntap = shapes["tap"] & shapes["nsdm"] & nwell
-    if ntap.is_empty():
+    if ntaps(kit, shapes).is_empty():
         raise WellError(f"{gds_path}: cell {cell.name} has no n-tap in its n-well, "
                         "so the well is not tied to the body")
-
-    # The deep n-well's edge sits under the n-well ring, but its sidewall below
-    # the n-well still meets substrate, so its whole perimeter is counted beside
-    # the n-well's outer edge: more capacitance rather than less.
-    dnwell_area      = dnwell.area()
-    dnwell_perimeter = dnwell.perimeter()
 
     # n-well outside the deep n-well, and the well edges that n-well forms
     nwell_area      = (nwell - dnwell).area()
@@ -146,6 +169,16 @@ def measure(gds_path, kit):
     if nwell_area == 0 or nwell_perimeter == 0:
         raise WellError(f"{gds_path}: cell {cell.name} has no n-well past the deep n-well edge")
 
+    if "isolation" in models:
+        outline = well.hulls()
+        return [Diode("isolation", models["isolation"], round(outline.area() * dbu * dbu, 6),
+                      round(outline.perimeter() * dbu, 6))]
+
+    # The deep n-well's edge sits under the n-well ring, but its sidewall below
+    # the n-well still meets substrate, so its whole perimeter is counted beside
+    # the n-well's outer edge: more capacitance rather than less.
+    dnwell_area      = dnwell.area()
+    dnwell_perimeter = dnwell.perimeter()
     return [
         Diode("dnwell", models["dnwell"], round(dnwell_area * dbu * dbu, 6), round(dnwell_perimeter * dbu, 6)),
         Diode("nwell",  models["nwell"],  round(nwell_area * dbu * dbu, 6),  round(nwell_perimeter * dbu, 6)),
@@ -169,10 +202,11 @@ def cards(diodes, anode="VSS", cathode="body"):
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
                 raise WellError(f"diode {diode.name}: {label} {value!r} is not a positive number")
 
-        area_key, area_scale, perimeter_key, perimeter_scale = PARAMETERS[diode.model]
-        lines.append(f"X{diode.name} {anode} {cathode} {diode.model} "
-                     f"{area_key}={diode.area * area_scale:.6f} "
-                     f"{perimeter_key}={diode.perimeter * perimeter_scale:.6f}")
+        entry = PARAMETERS[diode.model]
+        pins  = f"{cathode} {anode}" if entry.cathode_first else f"{anode} {cathode}"
+        lines.append(f"X{diode.name} {pins} {diode.model} "
+                     f"{entry.area_key}={diode.area * entry.area_scale:.10g} "
+                     f"{entry.perimeter_key}={diode.perimeter * entry.perimeter_scale:.10g}")
     return "\n".join(lines) + "\n"
 
 

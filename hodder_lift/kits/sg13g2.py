@@ -248,3 +248,39 @@ def mim(drawing, cell, x, y, width, length):
     device = pcells.static(drawing, name, PCELLS["mim"], {"w": um(width), "l": um(length)})
     drawing.place(cell, device, x, y)
     return Mim(*(bounds(device, layer, name).moved(x, y) for layer in ("capm", CAP_BOTTOM, CAP_TOP)))
+
+
+# ---------------------------------------------------------------------------
+# Simulation
+# ---------------------------------------------------------------------------
+
+MOS_LIBRARY = "libs.tech/ngspice/models/cornerMOShv.lib"
+CAP_LIBRARY = "libs.tech/ngspice/models/cornerCAP.lib"
+RES_LIBRARY = "libs.tech/ngspice/models/cornerRES.lib"
+HBT_LIBRARY = "libs.tech/ngspice/models/cornerHBT.lib"
+DIO_LIBRARY = "libs.tech/ngspice/models/cornerDIO.lib"
+
+# Bench corners as locked: temperature (C), supply (V) and library sections.
+# The lock names no diode corner, so the diodes follow the transistors.
+CORNERS = {
+    #             temp    supply  sections
+    "typical":   (27.0,   1.20,   ((MOS_LIBRARY, "mos_tt"), (CAP_LIBRARY, "cap_typ"), (RES_LIBRARY, "res_typ"),
+                                   (HBT_LIBRARY, "hbt_typ"), (DIO_LIBRARY, "dio_tt")), ()),
+    "slow_cold": (-40.0,  1.08,   ((MOS_LIBRARY, "mos_ss"), (CAP_LIBRARY, "cap_bcs"), (RES_LIBRARY, "res_wcs"),
+                                   (HBT_LIBRARY, "hbt_wcs"), (DIO_LIBRARY, "dio_ss")), ()),
+    "fast_hot":  (125.0,  1.32,   ((MOS_LIBRARY, "mos_ff"), (CAP_LIBRARY, "cap_wcs"), (RES_LIBRARY, "res_bcs"),
+                                   (HBT_LIBRARY, "hbt_bcs"), (DIO_LIBRARY, "dio_ff")), ()),
+}
+
+# compiled models that the kit's own .spiceinit loads
+OSDI = (
+    "libs.tech/ngspice/osdi/psp103.osdi",
+    "libs.tech/ngspice/osdi/psp103_nqs.osdi",
+    "libs.tech/ngspice/osdi/r3_cmc.osdi",
+    "libs.tech/ngspice/osdi/mosvar.osdi",
+)
+
+# Junction currents of a stage device: letter of the inner instance, drain and
+# source values, and the value that flags a swapped channel. PSP reports ijd
+# and ijs at its inner drain and source, which trade places when sdint is -1.
+JUNCTION_VALUES = ("n", "ijd", "ijs", "sdint")

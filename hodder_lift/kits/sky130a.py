@@ -215,3 +215,31 @@ def mim_capacitance(width, length):
 def mim_capacitance_low(width, length):
     """Capacitance (F) of the same MiM at the cap low corner."""
     return MIM_LOW_AREA_F_PER_UM2 * (width + MIM_LOW_DW_UM) * (length + MIM_LOW_DW_UM)
+
+
+# ---------------------------------------------------------------------------
+# Simulation
+# ---------------------------------------------------------------------------
+
+# Bench corners as locked: temperature (C), supply (V), library sections and
+# model file swaps. Each swap replaces a file of the section by its corner twin.
+CORNERS = {
+    #             temp    supply  sections                    swaps
+    "typical":   (27.0,   1.80,   ((MODEL_LIBRARY, "tt"),),   ()),
+    "slow_cold": (-40.0,  1.62,   ((MODEL_LIBRARY, "ss"),),
+                  (("parameters_res_nom",       "parameters_res_high"),
+                   ("parameters_cap_nom",       "parameters_cap_low"),
+                   ("res_typical__cap_typical", "res_high__cap_low"))),
+    "fast_hot":  (125.0,  1.98,   ((MODEL_LIBRARY, "ff"),),
+                  (("parameters_res_nom",       "parameters_res_low"),
+                   ("parameters_cap_nom",       "parameters_cap_high"),
+                   ("res_typical__cap_typical", "res_low__cap_high"))),
+}
+
+# no compiled models
+OSDI = ()
+
+# Junction currents of a stage device: letter of the inner instance, drain and
+# source values, and the value that flags a swapped channel (None for BSIM4,
+# which reports each junction at its own terminal)
+JUNCTION_VALUES = ("m", "ibd", "ibs", None)
