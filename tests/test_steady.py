@@ -468,6 +468,51 @@ def test_boost_energy_by_hand(figures, kit, name, corner):
     assert result["eboost_pj"] != pytest.approx(2 * hand, rel=ENERGY_MATCH)
 
 
+# While its clock is high a node's capacitor takes C (1 - coupling) VDD at the
+# edge and coupling times the charge that leaves through the transfer.
+CLOCK_MATCH = 0.05
+
+
+def hand_clock_charge(result, net, coupling=None):
+    level    = result["levels"]
+    coupling = result[f"coupling_{net}"] if coupling is None else coupling
+    charge   = result["iout_ua"] * 1e-6 * level.period
+    return (coupling * charge + level.pump * (1 - coupling) * level.supply) * 1e15
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name", steady.STAGES)
+@pytest.mark.parametrize("net", ["low", "high"])
+def test_clock_charge_by_hand(figures, kit, name, net):
+    result = figures[(kit, name, "typical")]
+    assert result["qclock_fc"][net] == pytest.approx(hand_clock_charge(result, net), rel=CLOCK_MATCH)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name", steady.STAGES)
+def test_clock_charge_of_the_other_node_is_caught(figures, kit, name):
+    result = figures[(kit, name, "typical")]
+    weak   = "low" if result["coupling_low"] < result["coupling_high"] else "high"
+    strong = "high" if weak == "low" else "low"
+    hand   = hand_clock_charge(result, weak, coupling=result[f"coupling_{strong}"])
+    assert result["qclock_fc"][weak] != pytest.approx(hand, rel=CLOCK_MATCH)
+
+
+@pytest.mark.parametrize("charge", [0.0, -1e-15])
+def test_clock_charge_of_wrong_sense_fails(charge):
+    with pytest.raises(ngspice.SimulationError, match="not a charge into the stage"):
+        steady.clock_charge({"qclock_low_0": charge, "qclock_low_1": 0.0}, "low")
+
+
+def test_clock_spans_cover_the_high_phase():
+    spans = steady.clock_high_spans("n")
+    assert spans["low"] == [(steady.N_LOW_RISE, 1.0), (0.0, steady.N_LOW_FALL)]
+    assert spans["high"] == [(steady.N_HIGH_RISE, steady.N_HIGH_FALL)]
+    spans = steady.clock_high_spans("p")
+    assert spans["low"] == [(0.0, steady.N_HIGH_RISE)]
+    assert spans["high"] == [(steady.N_LOW_FALL, steady.N_LOW_RISE)]
+
+
 def quiet_values(node=(1.8, 0.7), clock=(1.2, 0.0)):
     return {"low_quiet_before": node[0], "low_quiet_after": node[1],
             "clock_low_quiet_before": clock[0], "clock_low_quiet_after": clock[1]}

@@ -233,6 +233,24 @@ def rail_windows(polarity):
     return (0.0, BOOST_START), (BOOST_END, 1.0)
 
 
+def clock_high_spans(polarity):
+    """Spans (fractions of period) in which each pump clock is at or rising to
+    VDD, from the start of its rising edge to the start of its falling edge,
+    split at the period's end."""
+    if polarity == "n":
+        rise = {"low": N_LOW_RISE, "high": N_HIGH_RISE}
+        fall = {"low": N_LOW_FALL, "high": N_HIGH_FALL}
+    else:
+        rise = {"low": N_HIGH_FALL, "high": N_LOW_FALL}
+        fall = {"low": N_HIGH_RISE, "high": N_LOW_RISE}
+
+    spans = {}
+    for net in ("low", "high"):
+        start, end = rise[net] % 1.0, fall[net] % 1.0 or 1.0
+        spans[net] = [(start, end)] if start < end else [(start, 1.0), (0.0, end)]
+    return spans
+
+
 def initial(polarity, level):
     """Node voltages at the start of a period, near the periodic state."""
     vdd  = level.supply
@@ -258,6 +276,8 @@ def measures():
         names += [f"{node}_quiet_before", f"{node}_quiet_after",
                   f"clock_{node}_quiet_before", f"clock_{node}_quiet_after"]
     names += ["gate_boost_before", "gate_boost_after"]
+    for node in ("low", "high"):
+        names += [f"qclock_{node}_{index}" for index in range(2)]
     return tuple(names)
 
 
@@ -307,7 +327,7 @@ def deck(name, polarity, header, level, currents, saved, wells_found, steps=STEP
         ".ic " + " ".join(f"{node[net]}={value:.6g}" for net, value in start.items()),
         "",
         ".control",
-        "save vss low high boost clockl clockh x1.gate x1.body i(vin) i(vout) i(vboost) i(v.x1.vtransfer) "
+        "save vss low high boost clockl clockh x1.gate x1.body i(vin) i(vout) i(vboost) i(vclockl) i(vclockh) i(v.x1.vtransfer) "
         + " ".join(dict.fromkeys(saved)),
         f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic"]
 
@@ -346,6 +366,19 @@ def deck(name, polarity, header, level, currents, saved, wells_found, steps=STEP
     for label, (first, second) in zip(("first", "second"), rail_windows(polarity)):
         lines.append(f"meas tran qrail_{label} integ boost_out "
                      f"from={(last + first) * T:.6g} to={(last + second) * T:.6g}")
+
+    # Charge each pump clock gives out while at or rising to VDD, which a
+    # driver draws from the supply; a span that does not wrap is split in two.
+    for net, source in (("low", "vclockl"), ("high", "vclockh")):
+        lines.append(f"let clock_out_{net} = -i({source})")
+        spans = clock_high_spans(polarity)[net]
+        if len(spans) == 1:
+            first, second = spans[0]
+            middle = (first + second) / 2
+            spans = [(first, middle), (middle, second)]
+        for index, (first, second) in enumerate(spans):
+            lines.append(f"meas tran qclock_{net}_{index} integ clock_out_{net} "
+                         f"from={(last + first) * T:.6g} to={(last + second) * T:.6g}")
 
     # each node and its clock across the node's quiet edge
     clock = {"low": "v(clockl)", "high": "v(clockh)"}
@@ -409,6 +442,15 @@ def boost_charge(values):
     return charge
 
 
+def clock_charge(values, net):
+    """Charge (C) that the supply gives the pump clock of a node over one period."""
+    charge = values[f"qclock_{net}_0"] + values[f"qclock_{net}_1"]
+    if charge <= 0:
+        raise ngspice.SimulationError(f"the {net.upper()} clock gave {charge * 1e15:.2f} fC while high, "
+                                      "not a charge into the stage")
+    return charge
+
+
 def boost_energy(values, level):
     """Energy (J) that a 2 VDD rail gives the boost net over one period."""
     charge = values["qrail_first"] + values["qrail_second"]
@@ -464,6 +506,7 @@ def characterise(netlist, gds, polarity, corner_name, design_path=None, kit_name
         "qboost_fc":     boost_charge(values) * 1e15,
         "eboost_pj":     boost_energy(values, level) * 1e12,
         "gate_boost_v":  values["gate_boost_after"] - values["gate_boost_before"],
+        "qclock_fc":     {net: clock_charge(values, net) * 1e15 for net in ("low", "high")},
         "drift_mv":      {net: value * 1e3 for net, value in drifts.items()},
         "levels":        level,
     }
@@ -526,6 +569,8 @@ def main(argv=None):
             print(f"coupling_low = {figures['coupling_low']:.4f} ({where}, LOW over its clock, quiet edge)")
             print(f"coupling_high = {figures['coupling_high']:.4f} ({where}, HIGH over its clock, quiet edge)")
             print(f"qboost_fc = {figures['qboost_fc']:.4g} ({where}, boost edge that opens the transfer device)")
+            for net in ("low", "high"):
+                print(f"qclock_fc = {figures['qclock_fc'][net]:.4g} ({where}, {net.upper()} clock while high)")
             print(f"eboost_pj = {figures['eboost_pj']:.4g} ({where}, drawn from a 2 VDD rail by the boost net)")
             misses = over(figures["vfwd_mv"])
             for net, value in misses.items():
