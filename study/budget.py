@@ -69,7 +69,10 @@ def branch(pump):
 # ---------------------------------------------------------------------------
 
 def chain(pump, stage_n, stage_p):
-    """The N stages of one branch: N - 1 of its own type and one of the other."""
+    """The N nodes of each branch, each taken with the stage that empties it:
+    the lower branch's N - 1 N-stages and its P output stage, the upper
+    branch's N P-stages with the first node's coupling set by its N input
+    stage."""
     positive("stages", pump.stages)
     lower = [stage_n] * (pump.stages - 1) + [stage_p]
     upper = [stage_p] * (pump.stages - 1) + [stage_n]
@@ -150,10 +153,13 @@ def period_charges(pump, stage_n, stage_p, output, shared_boost=True, driver_sha
             raise BudgetError(f"open-circuit output {swing:.3f} V does not reach {output:.3f} V")
         delivered += current / pump.frequency
 
-    # input switch, clocks of every stage, bottom plates, boost and drivers
+    # Input, the clock of every node, bottom plates, boost and drivers. Each
+    # branch has N nodes and N + 1 stage cells, so a slice holds N + 1 of each
+    # stage type, each with its own boost net.
     clocks = pump.stages * (stage_n.clock + stage_p.clock)
     bottom = pump.stages * pump.alpha * 2 * branch(pump) * pump.supply
-    boost  = pump.stages * (stage_n.boost + stage_p.boost) * DOUBLER * (BOOST_SHARED if shared_boost else 1.0)
+    boost  = ((pump.stages + 1) * (stage_n.boost + stage_p.boost) * DOUBLER
+              * (BOOST_SHARED if shared_boost else 1.0))
     driver = driver_share * (clocks + bottom)
     return {"delivered": delivered, "input": delivered, "clocks": clocks, "bottom": bottom,
             "boost": boost, "drivers": driver}
