@@ -20,7 +20,7 @@ $(error no sign-off configuration $(SIGNOFF_$(KIT)) yet)
 endif
 endif
 
-.PHONY: all build check test signoff clean
+.PHONY: all build check test signoff study clean
 
 all: check
 
@@ -52,6 +52,10 @@ test:
 
 signoff: check
 	signoff run $(SIGNOFF_$(KIT))
+
+# Sizing study figures of both kits, written to build/study/KIT.txt
+study:
+	$(PYTHON) -m study.run --out build/study
 
 clean:
 	rm -rf build

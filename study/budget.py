@@ -156,13 +156,16 @@ def period_charges(pump, stage_n, stage_p, output, shared_boost=True, driver_sha
     # Input, the clock of every node, bottom plates, boost and drivers. Each
     # branch has N nodes and N + 1 stage cells, so a slice holds N + 1 of each
     # stage type, each with its own boost net.
+    # The clocks move the delivered charge once through every node; what they
+    # give beyond that charges the loads on the nodes (Cg, wells, wiring).
     clocks = pump.stages * (stage_n.clock + stage_p.clock)
+    ideal  = pump.stages * delivered
     bottom = pump.stages * pump.alpha * 2 * branch(pump) * pump.supply
     boost  = ((pump.stages + 1) * (stage_n.boost + stage_p.boost) * DOUBLER
               * (BOOST_SHARED if shared_boost else 1.0))
     driver = driver_share * (clocks + bottom)
-    return {"delivered": delivered, "input": delivered, "clocks": clocks, "bottom": bottom,
-            "boost": boost, "drivers": driver}
+    return {"delivered": delivered, "input": delivered, "clocks": ideal, "node_loads": clocks - ideal,
+            "bottom": bottom, "boost": boost, "drivers": driver}
 
 
 def efficiency(pump, stage_n, stage_p, output, load, divider, fixed, shared_boost=True,

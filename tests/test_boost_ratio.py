@@ -12,7 +12,8 @@ from hodder_lift.characterise import boost, ngspice
 
 KIT       = "sky130A"
 SG13G2    = "ihp-sg13g2"
-FLOOR     = 0.80
+# The sizing holds the design file's ratio with the MiM at its low corner
+FLOOR     = design.load(KIT).boost_ratio
 TOLERANCE = 0.10
 POLARITY  = {polarity: name for name, polarity in boost.STAGES.items()}
 
@@ -75,7 +76,7 @@ def test_ratio_floor(ratios, polarity):
     assert meets_floor(ratios[polarity]), f"{POLARITY[polarity]}: {ratios[polarity]:.4f} under {FLOOR}"
 
 
-@pytest.mark.parametrize("value, passed", [(0.7999, False), (0.80, True), (0.8001, True)])
+@pytest.mark.parametrize("value, passed", [(FLOOR - 1e-4, False), (FLOOR, True), (FLOOR + 1e-4, True)])
 def test_floor_edge(value, passed):
     assert meets_floor(value) == passed
 

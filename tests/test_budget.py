@@ -166,3 +166,15 @@ def test_stray_efficiency_matches_the_ideal_pump(kit):
 def test_stray_efficiency_without_the_edge_charge_misses(kit):
     eta, measured = stray_case(kit, drop_stray_term=True)
     assert abs(eta - measured.efficiency) > POINTS
+
+
+def test_node_loads_hold_what_the_stray_takes():
+    p = pump(alpha=0.05)
+    charges = budget.period_charges(p, ideal_clock(p, 5.0), ideal_clock(p, 5.0), 5.0, driver_share=0.0)
+    assert charges["node_loads"] == pytest.approx(0.0, abs=1e-20)
+    stage = budget.ideal_stage(p, 0.9, 5.0)
+    charges = budget.period_charges(p, stage, stage, 5.0, driver_share=0.0)
+    # each of the 2 N nodes: C (1 - r) VDD less (1 - r) of the delivered charge
+    branch_charge = charges["delivered"] / 2
+    hand = 2 * 4 * (1.2e-12 * 0.1 * 1.8 - 0.1 * branch_charge)
+    assert charges["node_loads"] == pytest.approx(hand, rel=1e-9)

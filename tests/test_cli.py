@@ -125,7 +125,8 @@ def test_bad_input_writes_nothing(run_cli, out, arguments, cause):
 
 def test_tile_mismatch_writes_nothing(run_cli, out):
     before = contents(out)
-    result = run_cli("build", "--kit", "ihp-sg13g2", "--out", out, "--set", "slices=8")
+    result = run_cli("build", "--kit", "ihp-sg13g2", "--out", out, "--set", "slices=8",
+                     "--set", "pump_capacitance=4.2 pF", "--set", "reservoir=40 pF")
     rejected(result.returncode, result.stdout, result.stderr,
              r"pump_capacitance, slices and reservoir: no MiM tile divides 0\.263 pF and 40\.000 pF")
     assert contents(out) == before

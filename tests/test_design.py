@@ -56,12 +56,16 @@ def test_sky130_design():
     assert block.kit == "sky130A"
     assert block.supply == pytest.approx(1.80)
     assert block.target_output == pytest.approx(5.00)
-    assert block.pump_capacitance == pytest.approx(2.4e-12)
+    assert block.pump_capacitance == pytest.approx(6.0e-12)
     assert block.clock_frequency == pytest.approx(10e6)
     assert block.load_current == pytest.approx(10e-6)
     assert block.load_capacitance == pytest.approx(20e-12)
-    assert block.reservoir == pytest.approx(40e-12)
-    assert (block.stages, block.slices, block.trim_width) == (4, 2, 5)
+    assert block.reservoir == pytest.approx(60e-12)
+    assert (block.stages, block.slices, block.trim_width) == (3, 2, 5)
+    assert block.boost_ratio == pytest.approx(0.70)
+    assert (block.body_width_n, block.body_width_p) == pytest.approx((3.36e-6, 3.36e-6))
+    assert (block.aux_width_n, block.aux_width_p) == pytest.approx((1.68e-6, 2.40e-6))
+    assert block.clock_edge == pytest.approx(2e-9)
 
 
 def test_sg13g2_design():
@@ -69,7 +73,11 @@ def test_sg13g2_design():
     assert block.kit == "ihp-sg13g2"
     assert block.supply == pytest.approx(1.20)
     assert block.target_output == pytest.approx(3.60)
-    assert block.pump_capacitance == pytest.approx(4.2e-12)
+    assert block.pump_capacitance == pytest.approx(4.8e-12)
+    assert block.reservoir == pytest.approx(60e-12)
+    assert (block.stages, block.slices) == (4, 1)
+    assert (block.body_width_n, block.body_width_p) == pytest.approx((2.40e-6, 3.36e-6))
+    assert (block.aux_width_n, block.aux_width_p) == pytest.approx((1.68e-6, 4.20e-6))
 
 
 @pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])

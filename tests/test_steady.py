@@ -231,10 +231,11 @@ def test_delivered_current_by_hand(figures, kit, name):
 def test_levels_by_hand():
     block = design.load(KIT)
     level = steady.levels(block, "p", 1.8)
-    assert level.gain   == pytest.approx((5.0 - 1.8) / 4)
-    assert level.source == pytest.approx(1.8 + 0.8)
-    assert level.load   == pytest.approx(1.8 + 3 * 0.8)
-    assert level.pump   == pytest.approx(0.6e-12)
+    gain  = (5.0 - 1.8) / 3
+    assert level.gain   == pytest.approx(gain)
+    assert level.source == pytest.approx(1.8 + gain)
+    assert level.load   == pytest.approx(1.8 + 3 * gain)
+    assert level.pump   == pytest.approx(6.0e-12 / 4)
     assert level.period == pytest.approx(100e-9)
     assert level.edge   == pytest.approx(block.clock_edge)
 

@@ -51,11 +51,11 @@ SG13G2_RAMP   = 3.0
 SG13G2_VOLTAGE = (0.05, 1.0, 2.0, 3.0)
 
 # SG13G2 well capacitance over 1 V to 3 V reverse (F)
-SG13G2_BAND = {"pump_stage_n": (20e-15, 45e-15), "pump_stage_p": (18e-15, 40e-15)}
+SG13G2_BAND = {"pump_stage_n": (25e-15, 50e-15), "pump_stage_p": (27e-15, 55e-15)}
 
 # Well capacitance to VSS over 0 V to a few volts reverse, from the kit's
 # diode models on the drawn areas and perimeters (F)
-BAND = {"pump_stage_n": (45e-15, 84e-15), "pump_stage_p": (35e-15, 68e-15)}
+BAND = {"pump_stage_n": (50e-15, 100e-15), "pump_stage_p": (45e-15, 95e-15)}
 BAND_VOLTAGE = (1.0, 3.3, 5.0)
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"

@@ -324,12 +324,14 @@ def deck(name, polarity, header, level, currents, saved, wells_found, steps=STEP
         "SIN  SOURCE_SWITCH LOW  WINDOW 0 neighbour",
         "SOUT HIGH LOAD_SWITCH   WINDOW 0 neighbour",
         "",
+        # The .ic values pin the operating point that starts the run; with uic
+        # instead, the SG13G2 P-stage at slow_cold stalls in the first step.
         ".ic " + " ".join(f"{node[net]}={value:.6g}" for net, value in start.items()),
         "",
         ".control",
         "save vss low high boost clockl clockh x1.gate x1.body i(vin) i(vout) i(vboost) i(vclockl) i(vclockh) i(v.x1.vtransfer) "
         + " ".join(dict.fromkeys(saved)),
-        f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic"]
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"]
 
     # forward bias and forward junction current of each node, and of the wells to the substrate
     for net in NODES + (WELL,):

@@ -88,8 +88,9 @@ MIM_PERIMETER_F_PER_UM  = 40e-18
 MIM_MODEL_FILE          = "libs.tech/ngspice/models/capacitors_mod.lib"
 
 MODEL_LIBRARY = "libs.tech/ngspice/models/cornerMOShv.lib"
-# first cut of the bcs corner, as a share of nominal
-MIM_LOW_SHARE = 0.9
+# bcs and wcs corners of cornerCAP.lib, as shares of nominal
+MIM_LOW_SHARE  = 0.9
+MIM_HIGH_SHARE = 1.1
 
 # ---------------------------------------------------------------------------
 # Cuts: size, spacing, enclosure by the lower and upper layer (um)
@@ -143,9 +144,12 @@ RULES = {
     "cap_island":         1.64,    # TM1.a
 }
 
-# Thick-oxide gate facts used for first-cut sizing only; the sizing study
-# replaces them with simulated figures.
-GATE_OXIDE_F_PER_UM2  = 4.5e-15
+# Gate node load of a stage. The oxide term is an effective one, fitted to
+# the boost ratios that the boost bench gives on the extracted stages of the
+# sizing study at slow_cold (19.1 fF N, 35.1 fF P against 26.8 fF and 51.5 fF
+# with the drawn oxide's 4.5 fF/um2); the boosted gate does not see its whole
+# oxide.
+GATE_OXIDE_F_PER_UM2  = 2.95e-15
 GATE_OVERLAP_F_PER_UM = 0.4e-15
 JUNCTION_F_PER_UM2    = 1.0e-15
 GATE_WIRING_F         = 6.0e-15
@@ -178,6 +182,11 @@ def mim_capacitance(width, length):
 def mim_capacitance_low(width, length):
     """Capacitance (F) of the same MiM at the low corner, first cut."""
     return MIM_LOW_SHARE * mim_capacitance(width, length)
+
+
+def mim_capacitance_high(width, length):
+    """Capacitance (F) of the same MiM at the wcs corner."""
+    return MIM_HIGH_SHARE * mim_capacitance(width, length)
 
 
 # ---------------------------------------------------------------------------

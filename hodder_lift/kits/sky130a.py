@@ -162,13 +162,18 @@ MIM_MODEL_FILE     = "libs.tech/combined/continuous/parameters_cap_nom.spice"
 # cap low corner (parameters_cap_low.spice): CA 1.78 fF/um2, DW 0.055 um
 MIM_LOW_AREA_F_PER_UM2 = 1.78e-15
 MIM_LOW_DW_UM          = 0.055
+# cap high corner (parameters_cap_high.spice): CA 2.23 fF/um2, DW 0.245 um
+MIM_HIGH_AREA_F_PER_UM2 = 2.23e-15
+MIM_HIGH_DW_UM          = 0.245
 
-# Thick-oxide gate facts used for first-cut sizing only; the sizing study
-# replaces them with simulated figures.
-GATE_OXIDE_F_PER_UM2 = 3.0e-15
+# Gate node load of a stage. The wiring term is fitted to the boost ratios
+# that the boost bench gives on the extracted stages of the sizing study at
+# slow_cold (16.3 fF N, 26.5 fF P against 20.5 fF and 31.1 fF with the first
+# cut's 6 fF).
+GATE_OXIDE_F_PER_UM2  = 3.0e-15
 GATE_OVERLAP_F_PER_UM = 0.4e-15
-JUNCTION_F_PER_UM2   = 1.0e-15
-GATE_WIRING_F        = 6.0e-15
+JUNCTION_F_PER_UM2    = 1.0e-15
+GATE_WIRING_F         = 3.0e-15
 KN_PRIME_SLOW        = 60e-6
 KP_PRIME_SLOW        = 24e-6
 VTH_N_SLOW           = 1.19
@@ -215,6 +220,11 @@ def mim_capacitance(width, length):
 def mim_capacitance_low(width, length):
     """Capacitance (F) of the same MiM at the cap low corner."""
     return MIM_LOW_AREA_F_PER_UM2 * (width + MIM_LOW_DW_UM) * (length + MIM_LOW_DW_UM)
+
+
+def mim_capacitance_high(width, length):
+    """Capacitance (F) of the same MiM at the cap high corner."""
+    return MIM_HIGH_AREA_F_PER_UM2 * (width + MIM_HIGH_DW_UM) * (length + MIM_HIGH_DW_UM)
 
 
 # ---------------------------------------------------------------------------

@@ -1,0 +1,634 @@
+# ---------------------------------------------------------------------------
+# chain.py: dual pump of extracted stages on ideal clocks
+# ---------------------------------------------------------------------------
+
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+from hodder_lift import design, kits, sizing
+from hodder_lift.characterise import ngspice, probes, steady, wells
+from hodder_lift.characterise.boost import read_stage
+from study import budget
+
+NAMES    = {"n": "pump_stage_n", "p": "pump_stage_p"}
+BRANCHES = ("lower", "upper")
+
+# The run starts this share of a period before the phase origin, so that the
+# operating point that the .ic values pin is taken with no clock edge moving.
+SHIFT = 0.03
+
+# run length in periods, time steps a period
+SETTLE  = 16
+MEASURE = 4
+STEPS   = 2000
+
+# delivered charge of the last two periods, worst branch
+PERIODIC_SHARE = 0.02
+
+# Budget against the chain. A factor of 2 in C or N + 1 nodes in place of N
+# moves the current by 24 % or more on both kits.
+TOLERANCE = 0.15
+
+# bottom-plate capacitance of each pump capacitor, as a share of it
+ALPHA = 0.05
+
+# The pump capacitors are ideal, so they take the MiM corner as a share of
+# nominal. The fast_hot shares are assumptions of the study (cap high on
+# SKY130 and wcs on SG13G2), since the kit modules give no high corner yet.
+FAST_SHARE = {"sky130A": 1.11, "ihp-sg13g2": 1.10}
+
+# ---------------------------------------------------------------------------
+# Phases
+# ---------------------------------------------------------------------------
+
+# Clock waveforms, rise and fall as fractions of the period at the start of
+# each edge. clk1 to clk4 are the N-set of the lower branch, the primed set
+# its complement for the upper branch. clk1 and clk2 are the steady bench's
+# N-stage LOW and HIGH clocks, clk3 its N boost, clk3' its P boost; clk4 and
+# clk4' are clk3 and clk3' half a period later.
+HALF = 0.5
+
+#            rise                          fall                          high level
+WAVES = {
+    "clk1":  (steady.N_LOW_RISE,           steady.N_LOW_FALL,            "pump"),
+    "clk2":  (steady.N_HIGH_RISE,          steady.N_HIGH_FALL % 1.0,     "pump"),
+    "clk1'": (steady.N_LOW_FALL,           steady.N_LOW_RISE,            "pump"),
+    "clk2'": (steady.N_HIGH_FALL % 1.0,    steady.N_HIGH_RISE,           "pump"),
+    "clk3":  (steady.BOOST_START,          steady.BOOST_END,             "boost"),
+    "clk4":  (steady.BOOST_START + HALF,   steady.BOOST_END + HALF,      "boost"),
+    "clk3'": (steady.BOOST_END,            steady.BOOST_START,           "boost"),
+    "clk4'": (steady.BOOST_END + HALF,     steady.BOOST_START + HALF,    "boost"),
+}
+
+# Pump clock of node k by branch and k modulo 2. The two branches are in
+# antiphase, so node k of one is charge-shared with node k of the other.
+NODE_CLOCK = {
+    ("lower", 1): "clk1",
+    ("lower", 0): "clk2",
+    ("upper", 1): "clk1'",
+    ("upper", 0): "clk2'",
+}
+
+# Half of the period in which stage s (node s to node s + 1) transfers, by
+# branch and s modulo 2: 0 the steady bench's half, 1 the other.
+TRANSFER_HALF = {
+    ("lower", 1): 0,
+    ("lower", 0): 1,
+    ("upper", 0): 0,
+    ("upper", 1): 1,
+}
+
+# boost clock of a stage cell by type and transfer half
+BOOST_CLOCK = {
+    ("n", 0): "clk3",
+    ("n", 1): "clk4",
+    ("p", 0): "clk3'",
+    ("p", 1): "clk4'",
+}
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    branch:     str
+    index:      int
+    polarity:   str
+    low:        str
+    high:       str
+    low_clock:  str
+    high_clock: str
+    boost:      str
+    half:       int
+
+    @property
+    def instance(self):
+        return f"x{self.branch[0]}{self.index}"
+
+    @property
+    def boost_net(self):
+        return f"b{self.branch[0]}{self.index}"
+
+
+def polarity(branch, index, stages):
+    """Stage type: N-stages and a P output stage below, an N input stage and P-stages above."""
+    if branch == "lower":
+        return "p" if index == stages else "n"
+    return "n" if index == 0 else "p"
+
+
+def node(branch, index, stages):
+    """Net of node k of a branch; node 0 is its input and node N + 1 its output."""
+    if index == 0:
+        return f"in{branch[0]}"
+    if index == stages + 1:
+        return f"out{branch[0]}"
+    return f"{branch[0]}{index}"
+
+
+def node_clock(branch, index, stages):
+    """Pump clock of node k, None at the input and the output."""
+    if index in (0, stages + 1):
+        return None
+    return NODE_CLOCK[(branch, index % 2)]
+
+
+def cells(branch, stages):
+    """The N + 1 stage cells of one branch, input first."""
+    if branch not in BRANCHES:
+        raise ValueError(f"branch {branch!r} must be lower or upper")
+    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 2:
+        raise ValueError(f"stage count {stages!r} must be an integer of 2 or more")
+    found = []
+    for index in range(stages + 1):
+        kind = polarity(branch, index, stages)
+        half = TRANSFER_HALF[(branch, index % 2)]
+        found.append(Cell(branch, index, kind, node(branch, index, stages), node(branch, index + 1, stages),
+                          node_clock(branch, index, stages), node_clock(branch, index + 1, stages),
+                          BOOST_CLOCK[(kind, half)], half))
+    return found
+
+
+def high_at(wave, at):
+    """Whether a waveform is at or rising to its high level at a fraction of the period."""
+    rise, fall, _ = WAVES[wave]
+    at = at % 1.0
+    return rise <= at < fall if rise < fall else not fall <= at < rise
+
+
+def steady_at(wave, at, edge):
+    """Whether a waveform sits at its high level (True) or low level (False)
+    at a fraction of the period, or None while an edge moves it."""
+    rise, fall, _ = WAVES[wave]
+    for start in (rise, fall):
+        if 0 <= (at - start) % 1.0 < edge:
+            return None
+    return high_at(wave, at)
+
+
+# ---------------------------------------------------------------------------
+# Conditions
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Conditions:
+    kit:       str
+    corner:    str
+    stages:    int
+    supply:    float
+    output:    float
+    period:    float
+    edge:      float
+    branch:    float
+    cap_share: float
+    alpha:     float
+    slices:    int
+    nominal:   float
+
+
+def mim_share(kit, block, corner_name):
+    """Pump capacitance at the corner over its nominal value."""
+    if corner_name == "typical":
+        return 1.0
+    if corner_name == "slow_cold":
+        side, _ = sizing.tile(block, kit)
+        return kit.mim_capacitance_low(side, side) / kit.mim_capacitance(side, side)
+    if corner_name == "fast_hot":
+        return FAST_SHARE[kit.NAME]
+    raise ngspice.SimulationError(f"no MiM share for the corner {corner_name!r}")
+
+
+def conditions(kit_name, corner_name, output, design_path=None, overrides=(), alpha=ALPHA):
+    kit    = kits.load(kit_name)
+    corner = ngspice.corner(kit, corner_name)
+    block  = design.load(kit_name, design_path, overrides)
+
+    if isinstance(output, bool) or not isinstance(output, (int, float)) or not math.isfinite(output):
+        raise ngspice.SimulationError(f"output level {output!r} is not a number")
+    if output <= corner.supply:
+        raise ngspice.SimulationError(f"output level of {output:.3f} V is not above the {corner.supply:.2f} V "
+                                      "supply, so the pump has nothing to deliver into")
+    if isinstance(alpha, bool) or not isinstance(alpha, (int, float)) or not 0 <= alpha < 1:
+        raise ngspice.SimulationError(f"bottom-plate share {alpha!r} is not between 0 and 1")
+
+    # the steady bench's own check of the edge against the period
+    level = steady.levels(block, "n", corner.supply)
+    share = mim_share(kit, block, corner_name)
+    return Conditions(kit_name, corner_name, block.stages, corner.supply, float(output), level.period,
+                      level.edge, level.pump * share, share, alpha, block.slices, level.pump)
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def safe(wave):
+    return wave.replace("'", "b")
+
+
+def pulse(wave, high, condition):
+    """PULSE of a waveform from 0 to high; one high at the start of the period
+    starts there, so the first period already follows the periodic pattern."""
+    rise, fall = ((at + SHIFT) % 1.0 for at in WAVES[wave][:2])
+    T, edge = condition.period, condition.edge
+    if rise < fall:
+        first, second, at, width = 0.0, high, rise, fall - rise
+    else:
+        first, second, at, width = high, 0.0, fall, rise - fall
+    return (f"PULSE({first:.6g} {second:.6g} {at * T:.6g} {edge:.6g} {edge:.6g} "
+            f"{width * T - edge:.6g} {T:.6g})")
+
+
+def start_level(wave):
+    """High (True) or low (False) at the start of the run."""
+    return high_at(wave, -SHIFT)
+
+
+def relocated(expression, instance):
+    """Probe path of the steady bench's X1 moved to another stage instance."""
+    return re.sub(r"@(\w)\.x1\.", rf"@\1.{instance}.", expression)
+
+
+@dataclasses.dataclass(frozen=True)
+class Stage:
+    """One stage type read once: subcircuit text with the ammeter and well
+    diodes, its name, and its junction probes as the steady bench writes them."""
+    name:     str
+    text:     str
+    currents: dict
+    saved:    tuple
+
+
+def stage(netlist, gds, kind, kit_name):
+    text, name = read_stage(netlist)
+    kit   = kits.load(kit_name)
+    extra = wells.cards(wells.measure(gds, kit), anode="VSS", cathode=steady.BODY)
+    cell, found = steady.probed(text, netlist, kind, extra, kit_name)
+    model = probes.device(kit, kind)
+
+    currents = {net: [] for net in steady.NODES}
+    saved    = []
+    for instance, terminal, net in steady.junctions(found):
+        expression, vectors = probes.junction(kit, instance, model, terminal)
+        currents[net].append(expression)
+        saved += vectors
+
+    # The diode's id holds its charging current too, so capcur is taken off to leave the junction current.
+    diodes = steady.diodes(extra)
+    currents[steady.WELL] = [f"{diode}[id] - {diode}[capcur]" for diode in diodes]
+    saved += [f"{diode}[{part}]" for diode in diodes for part in ("id", "capcur")]
+    return Stage(name, cell, currents, tuple(dict.fromkeys(saved)))
+
+
+def initial(condition):
+    """Node voltages at the start of the run: node k of a branch at
+    VDD + (k - 1) (VOUT - VDD) / N in its low phase, as the steady bench puts
+    LOW, and a VDD higher when its clock starts high; gate and body as the
+    steady bench sets them."""
+    vdd, stages = condition.supply, condition.stages
+    gain  = (condition.output - vdd) / stages
+    start = {}
+    for branch in BRANCHES:
+        for index in range(1, stages + 1):
+            wave  = node_clock(branch, index, stages)
+            level = vdd + (index - 1) * gain + (vdd if start_level(wave) else 0.0)
+            start[f"v({node(branch, index, stages)})"] = level
+
+    levels = dict(start)
+    for branch in BRANCHES:
+        levels[f"v({node(branch, 0, stages)})"] = vdd
+        levels[f"v({node(branch, stages + 1, stages)})"] = condition.output
+    for cell in cells("lower", stages) + cells("upper", stages):
+        low, high = levels[f"v({cell.low})"], levels[f"v({cell.high})"]
+        if cell.polarity == "n":
+            gate, body = low, min(low, high)
+        else:
+            gate, body = high, max(low, high)
+        start[f"v({cell.instance}.{steady.GATE})"] = gate
+        start[f"v({cell.instance}.{steady.BODY})"] = body
+    return start
+
+
+def sources(condition):
+    """(source, net, wave, high level) of every pump clock and boost net."""
+    found = []
+    for branch in BRANCHES:
+        for index in range(1, condition.stages + 1):
+            net = node(branch, index, condition.stages)
+            found.append((f"vk{net}", f"k{net}", node_clock(branch, index, condition.stages), condition.supply))
+        for cell in cells(branch, condition.stages):
+            found.append((f"v{cell.boost_net}", cell.boost_net, cell.boost, 2 * condition.supply))
+    return found
+
+
+def capacitance(condition, branch, index, weak=None):
+    """Pump capacitor of node k of a branch, weak as (branch, node, scale)."""
+    value = condition.branch
+    if weak is not None and (weak[0], weak[1]) == (branch, index):
+        value *= weak[2]
+    return value
+
+
+def measures(condition):
+    names = []
+    for branch in BRANCHES:
+        letter = branch[0]
+        names += [f"qout_{letter}", f"qout_{letter}_last", f"qout_{letter}_before", f"qin_{letter}"]
+    names += [f"q_{source}" for source, _, _, _ in sources(condition)]
+    for cell in cells("lower", condition.stages) + cells("upper", condition.stages):
+        for net in steady.NODES + (steady.WELL,):
+            names += [f"vfwd_{cell.instance}_{net}", f"qfwd_{cell.instance}_{net}"]
+    return tuple(names)
+
+
+def deck(condition, parts, weak=None, settle=SETTLE, measure=MEASURE, steps=STEPS, header=""):
+    """Deck of one slice: both branches, every node clocked, VOUT held."""
+    T      = condition.period
+    total  = settle + measure
+    stop   = total * T
+    step   = T / steps
+    stages = condition.stages
+    every  = cells("lower", stages) + cells("upper", stages)
+
+    lines = [
+        f"* dual pump chain of {parts['n'].name} and {parts['p'].name}, {stages} nodes a branch",
+        header,
+        '.include "cell_n.spice"',
+        '.include "cell_p.spice"',
+        "",
+        "VSS   VSS  0 0",
+        f"VHOLD vout 0 {condition.output:.6g}"]
+
+    # branches
+    for branch in BRANCHES:
+        letter = branch[0]
+        lines += ["", f"* {branch} branch",
+                  f"VIN{letter.upper()} {node(branch, 0, stages)} 0 {condition.supply:.6g}",
+                  f"VSENSE{letter.upper()} {node(branch, stages + 1, stages)} vout 0"]
+        for cell in cells(branch, stages):
+            lines.append(f"{cell.instance} {cell.low} {cell.high} {cell.boost_net} VSS {parts[cell.polarity].name}")
+        for index in range(1, stages + 1):
+            net   = node(branch, index, stages)
+            value = capacitance(condition, branch, index, weak)
+            lines.append(f"c{net} {net} k{net} {value:.6g}")
+            lines.append(f"cb{net} k{net} 0 {condition.alpha * value:.6g}")
+
+    # clocks
+    lines += ["", "* pump clocks of VDD swing, boost clocks of 2 VDD"]
+    for source, net, wave, high in sources(condition):
+        lines.append(f"{source} {net} 0 {pulse(wave, high, condition)}")
+
+    lines += ["", ".ic " + " ".join(f"{net}={value:.6g}" for net, value in initial(condition).items())]
+
+    # saved vectors
+    saved = ["vout", "vss"]
+    for branch in BRANCHES:
+        saved += [node(branch, index, stages) for index in range(stages + 2)]
+        saved += [f"i(vsense{branch[0]})", f"i(vin{branch[0]})"]
+    saved += [f"i({source})" for source, _, _, _ in sources(condition)]
+    for cell in every:
+        saved += [f"{cell.instance}.{steady.GATE}", f"{cell.instance}.{steady.BODY}"]
+        saved += [relocated(vector, cell.instance) for vector in parts[cell.polarity].saved]
+
+    lines += ["", ".control",
+              "save " + " ".join(dict.fromkeys(saved)),
+              f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"]
+
+    # delivered and input charge over the measuring window, and the last two periods
+    window = f"from={settle * T:.6g} to={stop:.6g}"
+    for branch in BRANCHES:
+        letter = branch[0]
+        lines += [
+            f"let supply_{letter} = -i(vin{letter})",
+            f"meas tran qout_{letter} integ i(vsense{letter}) {window}",
+            f"meas tran qout_{letter}_last integ i(vsense{letter}) {steady.window(total - 1, T)}",
+            f"meas tran qout_{letter}_before integ i(vsense{letter}) {steady.window(total - 2, T)}",
+            f"meas tran qin_{letter} integ supply_{letter} {window}"]
+
+    # Charge each clock source gives out while at or rising to its high level,
+    # which a driver or a 2 VDD rail would supply. The masks are built from the
+    # time axis, because mask sources with sharp edges cut the time step.
+    lines.append(f"let shifted = time / {T:.6g} - {SHIFT:g}")
+    lines.append("let phase = shifted - floor(shifted)")
+    for wave, (rise, fall, _) in WAVES.items():
+        joined = "*" if rise < fall else "+"
+        lines.append(f"let mask_{safe(wave)} = (phase ge {rise:.6g}) {joined} (phase lt {fall:.6g})")
+    for source, _, wave, _ in sources(condition):
+        lines.append(f"let out_{source} = -i({source}) * mask_{safe(wave)}")
+        lines.append(f"meas tran q_{source} integ out_{source} {window}")
+
+    # forward bias and forward junction charge of every stage over the last period
+    last = steady.window(total - 1, T)
+    for cell in every:
+        part   = parts[cell.polarity]
+        body   = f"v({cell.instance}.{steady.BODY})"
+        nodes  = {"low": f"v({cell.low})", "high": f"v({cell.high})",
+                  steady.GATE: f"v({cell.instance}.{steady.GATE})", steady.WELL: "v(vss)"}
+        for net in steady.NODES + (steady.WELL,):
+            if net == steady.WELL:
+                forward = f"{nodes[net]} - {body}"
+            elif cell.polarity == "n":
+                forward = f"{body} - {nodes[net]}"
+            else:
+                forward = f"{nodes[net]} - {body}"
+            label   = f"{cell.instance}_{net}"
+            clipped = [f"(({relocated(probe, cell.instance)}) + abs({relocated(probe, cell.instance)}))/2"
+                       for probe in part.currents[net]]
+            lines += [f"let forward_{label} = {forward}",
+                      f"let junction_{label} = " + " + ".join(clipped),
+                      f"meas tran vfwd_{label} max forward_{label} {last}",
+                      f"meas tran qfwd_{label} integ junction_{label} {last}"]
+
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def bench(extracted, built, kit_name, corner_name, output, design_path=None, overrides=(), alpha=ALPHA,
+          weak=None, settle=SETTLE, measure=MEASURE, steps=STEPS):
+    """Deck, its files and the conditions of one chain run."""
+    for count, label in ((settle, "settling"), (measure, "measuring")):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 2:
+            raise ngspice.SimulationError(f"{label} window of {count!r} periods must be a whole count of 2 or more")
+    condition = conditions(kit_name, corner_name, output, design_path, overrides, alpha)
+    if weak is not None and not (weak[0] in BRANCHES and 1 <= weak[1] <= condition.stages and weak[2] > 0):
+        raise ngspice.SimulationError(f"weak capacitor {weak!r} names no node of the chain")
+
+    parts = {kind: stage(Path(extracted) / f"{name}.spice", Path(built) / f"{name}.gds", kind, kit_name)
+             for kind, name in NAMES.items()}
+    kit   = kits.load(kit_name)
+    text  = deck(condition, parts, weak, settle, measure, steps,
+                 ngspice.header(kit, ngspice.corner(kit, corner_name)))
+    files = {"cell_n.spice": parts["n"].text, "cell_p.spice": parts["p"].text}
+    return text, files, condition
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def periodic(values, share=PERIODIC_SHARE):
+    """Change of each branch's delivered charge over the last two periods; an
+    error when the worst change is over share or a branch delivers nothing."""
+    changes = {}
+    for branch in BRANCHES:
+        letter = branch[0]
+        last, before = values[f"qout_{letter}_last"], values[f"qout_{letter}_before"]
+        if last <= 0:
+            raise ngspice.SimulationError(f"the {branch} branch delivered {last * 1e15:.1f} fC in the last "
+                                          "period, not a positive charge")
+        changes[branch] = abs(last - before) / last
+    worst = max(changes, key=changes.get)
+    if changes[worst] > share:
+        raise ngspice.SimulationError(f"not periodic: the {worst} branch's delivered charge changed by "
+                                      f"{changes[worst] * 100:.1f} % over the last two periods")
+    return changes
+
+
+def figures(values, condition, measure=MEASURE):
+    """Currents (A), supply charges a period (C), efficiency and forward bias (mV)."""
+    missing = [name for name in measures(condition) if name not in values]
+    if missing:
+        raise ngspice.SimulationError(f"no value for the measure {', '.join(missing[:4])}"
+                                      + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+    changes = periodic(values)
+    T = condition.period
+    current = {branch: values[f"qout_{branch[0]}"] / (measure * T) for branch in BRANCHES}
+
+    charges = {"input": sum(values[f"qin_{branch[0]}"] for branch in BRANCHES) / measure,
+               "clocks": 0.0, "boost": 0.0}
+    for source, _, wave, _ in sources(condition):
+        charges["clocks" if WAVES[wave][2] == "pump" else "boost"] += values[f"q_{source}"] / measure
+    for name, charge in charges.items():
+        if charge <= 0:
+            raise ngspice.SimulationError(f"the {name} sources gave {charge * 1e15:.2f} fC a period, "
+                                          "not a charge into the pump")
+
+    total  = sum(current.values())
+    energy = condition.supply * (charges["input"] + charges["clocks"]) + 2 * condition.supply * charges["boost"]
+    vfwd   = {}
+    qfwd   = {}
+    for cell in cells("lower", condition.stages) + cells("upper", condition.stages):
+        vfwd[cell.instance] = {net: values[f"vfwd_{cell.instance}_{net}"] * 1e3
+                               for net in steady.NODES + (steady.WELL,)}
+        qfwd[cell.instance] = {net: values[f"qfwd_{cell.instance}_{net}"] * 1e15
+                               for net in steady.NODES + (steady.WELL,)}
+    return {
+        "current":    total,
+        "branches":   current,
+        "charges":    charges,
+        "efficiency": condition.output * total * T / energy,
+        "vfwd_mv":    vfwd,
+        "qfwd_fc":    qfwd,
+        "change":     changes,
+        "conditions": condition,
+    }
+
+
+def run(extracted, built, kit_name, corner_name, output, design_path=None, overrides=(), alpha=ALPHA,
+        weak=None, settle=SETTLE, measure=MEASURE, steps=STEPS, timeout=None):
+    """Figures of one chain run in periodic steady state."""
+    text, files, condition = bench(extracted, built, kit_name, corner_name, output, design_path, overrides,
+                                   alpha, weak, settle, measure, steps)
+    names  = measures(condition)
+    values = ngspice.run(text, names, files=files, timeout=timeout, kit=kits.load(kit_name))
+    return figures(values, condition, measure)
+
+
+# ---------------------------------------------------------------------------
+# Prediction
+# ---------------------------------------------------------------------------
+
+def budget_stage(result):
+    """Budget view of one steady bench result.
+
+    The bench lifts LOW by coupling_low VDD and lowers HIGH by coupling_high
+    VDD before the transfer, and the neighbours reset both to levels 2 gain
+    apart, so ideal switches would move C (VDD - 2 gain / (coupling_low +
+    coupling_high)) a period. The transfer share is the delivered charge over
+    that. A chain node carries both sides of a stage, so its coupling adds the
+    losses of LOW and HIGH. Each clock gives the transfer charge while high,
+    so the two clocks less one delivered charge leave one node's clock charge.
+    """
+    level  = result["levels"]
+    low    = result["coupling_low"]
+    high   = result["coupling_high"]
+    charge = result["iout_ua"] * 1e-6 * level.period
+    ideal  = level.pump * (level.supply - 2 * level.gain / (low + high))
+    if ideal <= 0:
+        raise budget.BudgetError(f"ideal switches move no charge between the bench levels "
+                                 f"(gain {level.gain:.3f} V at {level.supply:.2f} V)")
+    clock = sum(result["qclock_fc"].values()) * 1e-15 - charge
+    return budget.Stage(coupling=1 / (1 / low + 1 / high - 1), transfer=charge / ideal,
+                        clock=clock, boost=result["qboost_fc"] * 1e-15)
+
+
+def pump(condition, stages=None):
+    """Budget pump of one slice at the chain's conditions."""
+    return budget.Pump(stages=stages or condition.stages, capacitance=2 * condition.nominal, slices=1,
+                       frequency=1 / condition.period, supply=condition.supply, alpha=condition.alpha,
+                       cap_share=condition.cap_share)
+
+
+def prediction(condition, stage_n, stage_p, stages=None):
+    """Current (A), supply charges a period (C) and efficiency of one slice by
+    the budget, with every period pumped and nothing else drawing."""
+    model   = pump(condition, stages)
+    output  = condition.output
+    current = budget.drive(model, stage_n, stage_p, output)
+    parts   = budget.period_charges(model, stage_n, stage_p, output, shared_boost=False, driver_share=0.0)
+    none    = budget.Fixed(oscillator=0.0, logic=0.0, comparator=0.0, leakage=0.0)
+    own, _, _ = budget.efficiency(model, stage_n, stage_p, output, current, 0.0, none,
+                                  shared_boost=False, driver_share=0.0)
+
+    # The chain counts the boost charge at 2 VDD, the budget through its
+    # doubler. Every other part but the input is drawn by the pump clocks.
+    boost   = parts["boost"] / budget.DOUBLER
+    clocks  = sum(charge for name, charge in parts.items()
+                  if name not in ("delivered", "input", "boost", "drivers"))
+    charges = {"input": parts["input"], "clocks": clocks, "boost": boost}
+    energy  = condition.supply * (charges["input"] + charges["clocks"]) + 2 * condition.supply * boost
+    return {"current": current, "charges": charges,
+            "efficiency": output * current * condition.period / energy, "budget_efficiency": own}
+
+
+def weak_current(condition, stage_n, stage_p, weak):
+    """Current (A) of one slice by the budget with one node's capacitor scaled,
+    weak as (branch, node, scale): the node's drop grows by 1 / scale and its
+    stray share by the same factor."""
+    branch, index, scale = weak
+    model = pump(condition)
+    total = 0.0
+    for name, stages in zip(BRANCHES, budget.chain(model, stage_n, stage_p)):
+        stages = list(stages)
+        if name == branch:
+            node = stages[index - 1]
+            stages[index - 1] = dataclasses.replace(node, transfer=node.transfer * scale,
+                                                    coupling=1 / (1 + (1 / node.coupling - 1) / scale))
+        current, _, _ = budget.branch_current(model, stages, condition.output)
+        total += max(current, 0.0)
+    return total
+
+
+def error(predicted, measured):
+    """Relative error of a prediction against the chain."""
+    if measured == 0:
+        raise ValueError("no measured figure to compare against")
+    return predicted / measured - 1
+
+
+def mismatch(predicted, measured, tolerance=TOLERANCE):
+    """Description of the disagreement when over tolerance, else None."""
+    miss = error(predicted, measured)
+    if abs(miss) > tolerance:
+        return f"predicted {predicted:.4g} against {measured:.4g}, {miss:+.1%}"
+    return None
+
+
+def describe(condition, weak=None, settle=SETTLE, measure=MEASURE):
+    """What the bench did, in one sentence."""
+    fault = "" if weak is None else f", {weak[0]} node {weak[1]} at {weak[2]:g} of its capacitor"
+    return (f"{condition.kit} at {condition.corner}, {condition.supply:.2f} V, one slice of two branches of "
+            f"{condition.stages} nodes and {condition.stages + 1} extracted stage cells, inputs at VDD, "
+            f"VOUT held at {condition.output:.3f} V, ideal clocks of {condition.edge * 1e9:g} ns edges, "
+            f"boost at 2 VDD, {condition.branch * 1e12:.3f} pF pump capacitors, alpha {condition.alpha:g}"
+            f"{fault}, {measure} periods after {settle}")

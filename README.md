@@ -124,7 +124,7 @@ The block parameters of each kit are held in designs/sky130A.toml and designs/ih
 
 A physical value is a text holding a number and the key's unit, with an optional SI prefix (f, p, n, u, m, k, M or G), for example `"2.4 pF"`. A count is a TOML integer, and a ratio a TOML number without quotes. A device width under the kit's least high-voltage gate width (0.42 um on sky130A, 0.30 um on ihp-sg13g2) is refused by the build with an error that names the key. A missing key, an unknown key, a value without its unit or with the wrong unit, a value outside its range, and a file made for another kit are rejected with an error that names the key. The error for a value outside its range also gives the range. Overrides given with `--set key=value` follow the same rules, and the target output must be above the supply once they are applied.
 
-A branch capacitor holds the pump capacitance divided by twice the number of slices. It and the reservoir are built from whole MiM tiles of one size, which must divide both values in whole femtofarads and lie between 20 fF and 250 fF. Values that find no such tile are rejected with an error that names pump_capacitance, slices and reservoir. The ihp-sg13g2 design with 8 slices is one such case, as its branch capacitor of 262.5 fF shares no tile with the reservoir of 40 pF.
+A branch capacitor holds the pump capacitance divided by twice the number of slices. It and the reservoir are built from whole MiM tiles of one size, which must divide both values in whole femtofarads and lie between 20 fF and 250 fF. Values that find no such tile are rejected with an error that names pump_capacitance, slices and reservoir. A pump capacitance of 4.2 pF in 8 slices is one such case, as its branch capacitor of 262.5 fF shares no tile with a reservoir of 40 pF.
 
 ## 5 Sign-off
 
