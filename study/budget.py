@@ -27,6 +27,7 @@ class Stage:
     transfer: float
     clock:    float
     boost:    float
+    well:     float = 0.0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -132,40 +133,41 @@ def setup_time(pump, stage_n, stage_p, load, output, target, capacitance):
 def ideal_stage(pump, coupling, output):
     """Stage of ideal switches whose node keeps coupling of the clock swing.
 
-    The clock lifts its node by coupling VDD, so it puts C (1 - coupling) VDD
-    into the capacitor at the edge and coupling times the transferred charge
-    while high; the stray carries the rest and is refilled from the stage
-    before.
+    The clock lifts its node by coupling VDD, so beyond coupling times the
+    transferred charge it puts C (1 - coupling) VDD into the capacitor at each
+    edge; the stray carries the rest of the transfer and is refilled from the
+    stage before.
     """
-    stage = Stage(coupling=coupling, transfer=1.0, clock=0.0, boost=0.0)
-    current, _, _ = branch_current(pump, [stage] * pump.stages, output)
-    charge = current / pump.frequency
     return Stage(coupling=coupling, transfer=1.0,
-                 clock=coupling * charge + branch(pump) * (1 - coupling) * pump.supply, boost=0.0)
+                 clock=branch(pump) * (1 - coupling) * pump.supply, boost=0.0)
 
 
 def period_charges(pump, stage_n, stage_p, output, shared_boost=True, driver_share=DRIVER_SHARE):
-    """Delivered and supply charges (C) of one pumped period of one slice."""
-    delivered = 0.0
+    """Delivered and supply charges (C) of one pumped period of one slice.
+
+    A node's clock gives coupling times the charge that passes the node, and
+    beyond that the stage's clock term: the edge charge of the node's stray,
+    the well swing and the other loads on the node.
+    """
+    delivered, ideal = 0.0, 0.0
     for stages in chain(pump, stage_n, stage_p):
         current, swing, _ = branch_current(pump, stages, output)
         if current <= 0:
             raise BudgetError(f"open-circuit output {swing:.3f} V does not reach {output:.3f} V")
         delivered += current / pump.frequency
+        ideal     += sum(stage.coupling for stage in stages) * current / pump.frequency
 
     # Input, the clock of every node, bottom plates, boost and drivers. Each
     # branch has N nodes and N + 1 stage cells, so a slice holds N + 1 of each
     # stage type, each with its own boost net.
-    # The clocks move the delivered charge once through every node; what they
-    # give beyond that charges the loads on the nodes (Cg, wells, wiring).
-    clocks = pump.stages * (stage_n.clock + stage_p.clock)
-    ideal  = pump.stages * delivered
+    loads  = pump.stages * (stage_n.clock + stage_p.clock)
+    wells  = pump.stages * (stage_n.well + stage_p.well)
     bottom = pump.stages * pump.alpha * 2 * branch(pump) * pump.supply
     boost  = ((pump.stages + 1) * (stage_n.boost + stage_p.boost) * DOUBLER
               * (BOOST_SHARED if shared_boost else 1.0))
-    driver = driver_share * (clocks + bottom)
-    return {"delivered": delivered, "input": delivered, "clocks": ideal, "node_loads": clocks - ideal,
-            "bottom": bottom, "boost": boost, "drivers": driver}
+    driver = driver_share * (ideal + loads + bottom)
+    return {"delivered": delivered, "input": delivered, "clocks": ideal, "wells": wells,
+            "node_loads": loads - wells, "bottom": bottom, "boost": boost, "drivers": driver}
 
 
 def efficiency(pump, stage_n, stage_p, output, load, divider, fixed, shared_boost=True,

@@ -35,8 +35,8 @@ TOLERANCE = 0.15
 ALPHA = 0.05
 
 # The pump capacitors are ideal, so they take the MiM corner as a share of
-# nominal. The fast_hot shares are assumptions of the study (cap high on
-# SKY130 and wcs on SG13G2), since the kit modules give no high corner yet.
+# nominal. The fast_hot shares (cap high on SKY130, wcs on SG13G2) are
+# assumed values, not read from the kit modules.
 FAST_SHARE = {"sky130A": 1.11, "ihp-sg13g2": 1.10}
 
 # ---------------------------------------------------------------------------
@@ -62,8 +62,9 @@ WAVES = {
     "clk4'": (steady.BOOST_END + HALF,     steady.BOOST_START + HALF,    "boost"),
 }
 
-# Pump clock of node k by branch and k modulo 2. The two branches are in
-# antiphase, so node k of one is charge-shared with node k of the other.
+# Pump clock of node k by branch and k modulo 2. Node k of the upper branch
+# takes the complement of node k of the lower branch, the pair that the
+# drivers charge-share.
 NODE_CLOCK = {
     ("lower", 1): "clk1",
     ("lower", 0): "clk2",
@@ -227,8 +228,8 @@ def safe(wave):
 
 
 def pulse(wave, high, condition):
-    """PULSE of a waveform from 0 to high; one high at the start of the period
-    starts there, so the first period already follows the periodic pattern."""
+    """PULSE of a waveform from 0 to high; a waveform that is high at the
+    start of the run starts high, so the first period follows the pattern."""
     rise, fall = ((at + SHIFT) % 1.0 for at in WAVES[wave][:2])
     T, edge = condition.period, condition.edge
     if rise < fall:

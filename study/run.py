@@ -58,28 +58,33 @@ DEVICES = {
                    "aux_width_n=1.68 um", "aux_width_p=4.20 um", "clock_edge=2 ns"),
 }
 
+# Values of the plan's first cut
+FIRST_CUT = {
+    "sky130A":    ("stages=4", "slices=2", "pump_capacitance=2.4 pF", "reservoir=40 pF", "boost_ratio=0.85",
+                   "body_width_n=0.42 um", "body_width_p=0.42 um", "aux_width_n=0.42 um",
+                   "aux_width_p=0.60 um", "clock_edge=1 ns"),
+    "ihp-sg13g2": ("stages=4", "slices=2", "pump_capacitance=4.2 pF", "reservoir=40 pF", "boost_ratio=0.85",
+                   "body_width_n=0.30 um", "body_width_p=0.42 um", "aux_width_n=0.42 um",
+                   "aux_width_p=1.05 um", "clock_edge=1 ns"),
+}
+
 # Candidate designs, each a set of overrides of the design file
 CANDIDATES = {
     "sky130A": {
-        "first cut": (),
-        "N4 S1":     DEVICES["sky130A"] + ("stages=4", "slices=1", "pump_capacitance=2.8 pF",
-                                            "reservoir=60 pF"),
-        "N3 S1":     DEVICES["sky130A"] + ("stages=3", "slices=1", "pump_capacitance=6.0 pF",
-                                            "reservoir=60 pF"),
-        "N3 S2":     DEVICES["sky130A"] + ("stages=3", "slices=2", "pump_capacitance=6.0 pF",
-                                            "reservoir=60 pF"),
+        "first cut":   FIRST_CUT["sky130A"],
+        "N4 S1":       DEVICES["sky130A"] + ("stages=4", "slices=1", "pump_capacitance=2.8 pF",
+                                              "reservoir=60 pF"),
+        "N3 S1":       DEVICES["sky130A"] + ("stages=3", "slices=1", "pump_capacitance=6.0 pF",
+                                              "reservoir=60 pF"),
+        "design file": (),
     },
     "ihp-sg13g2": {
-        "first cut": (),
-        "N4 S2":     DEVICES["ihp-sg13g2"] + ("stages=4", "slices=2", "pump_capacitance=4.8 pF",
-                                               "reservoir=60 pF"),
-        "N4 S1":     DEVICES["ihp-sg13g2"] + ("stages=4", "slices=1", "pump_capacitance=4.8 pF",
-                                               "reservoir=60 pF"),
+        "first cut":   FIRST_CUT["ihp-sg13g2"],
+        "N4 S2":       DEVICES["ihp-sg13g2"] + ("stages=4", "slices=2", "pump_capacitance=4.8 pF",
+                                                 "reservoir=60 pF"),
+        "design file": (),
     },
 }
-
-# The design file's values; the study's last candidate of each kit
-CHOSEN = {"sky130A": "N3 S2", "ihp-sg13g2": "N4 S1"}
 
 
 # ---------------------------------------------------------------------------
@@ -180,18 +185,20 @@ def area(kit, block, built):
 
 
 def quarter_fault(pump, stage_n, stage_p, output):
-    """Drive with one node of one branch at a quarter of its capacitor."""
+    """Drive with the capacitor of one node of one branch of one slice at a
+    quarter of its size; the other slices are whole."""
     lower, upper = budget.chain(pump, stage_n, stage_p)
     weak  = list(lower)
     first = weak[0]
     # a quarter of the capacitor: four times the drop, four times the stray share
     weak[0] = dataclasses.replace(first, transfer=first.transfer / 4,
                                   coupling=1 / (1 + 4 * (1 / first.coupling - 1)))
-    total = 0.0
+    faulty = 0.0
     for branch in (weak, upper):
-        current, swing, _ = budget.branch_current(pump, branch, output)
-        total += max(current, 0.0)
-    return pump.slices * total
+        current, _, _ = budget.branch_current(pump, branch, output)
+        faulty += max(current, 0.0)
+    healthy = budget.drive(pump, stage_n, stage_p, output) / pump.slices
+    return (pump.slices - 1) * healthy + faulty
 
 
 def candidate(kit, name, overrides, root, report, edges=(None,)):

@@ -50,6 +50,8 @@ def to_stage(figures):
     the delivered charge over that of ideal switches between the same levels:
     LOW lifted by coupling_low VDD meets HIGH lowered by coupling_high VDD, each
     capacitor C / coupling with its stray, so C (VDD - 2 gain / (rl + rh)).
+    The clock term keeps what each clock gives beyond coupling times the
+    transferred charge, which does not follow the bench's levels.
     """
     level  = figures["levels"]
     low    = figures["coupling_low"]
@@ -59,9 +61,11 @@ def to_stage(figures):
     if ideal <= 0:
         raise budget.BudgetError(f"ideal switches move no charge between the bench levels "
                                  f"(gain {level.gain:.3f} V at {level.supply:.2f} V)")
-    clock = sum(figures["qclock_fc"].values()) * 1e-15 - charge
+    # the clock charge beyond coupling times the transferred charge, each side
+    clock = (figures["qclock_fc"]["low"] * 1e-15 - low * charge
+             + figures["qclock_fc"]["high"] * 1e-15 - high * charge)
     return budget.Stage(coupling=1 / (1 / low + 1 / high - 1), transfer=charge / ideal,
-                        clock=clock, boost=figures["qboost_fc"] * 1e-15)
+                        clock=clock, boost=figures["qboost_fc"] * 1e-15, well=figures["qwell_fc"] * 1e-15)
 
 
 def run_one(kit, extracted, built, build_overrides, bench_overrides, polarity, corner, edge):

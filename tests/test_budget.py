@@ -144,8 +144,7 @@ def stray_case(kit, drop_stray_term=False):
     p = pump(supply=supply, capacitance=capacitance, alpha=0.05)
     stage = budget.ideal_stage(p, 1 / (1 + BETA), target)
     if drop_stray_term:
-        stage = budget.Stage(coupling=stage.coupling, transfer=1.0,
-                             clock=stage.clock - budget.branch(p) * (1 - stage.coupling) * supply, boost=0.0)
+        stage = budget.Stage(coupling=stage.coupling, transfer=1.0, clock=0.0, boost=0.0)
     current = budget.drive(p, stage, stage, target)
     eta, _, _ = budget.efficiency(p, stage, stage, target, current, 0.0, NONE, driver_share=0.0)
 
@@ -174,7 +173,18 @@ def test_node_loads_hold_what_the_stray_takes():
     assert charges["node_loads"] == pytest.approx(0.0, abs=1e-20)
     stage = budget.ideal_stage(p, 0.9, 5.0)
     charges = budget.period_charges(p, stage, stage, 5.0, driver_share=0.0)
-    # each of the 2 N nodes: C (1 - r) VDD less (1 - r) of the delivered charge
-    branch_charge = charges["delivered"] / 2
-    hand = 2 * 4 * (1.2e-12 * 0.1 * 1.8 - 0.1 * branch_charge)
+    # each of the 2 N nodes takes C (1 - r) VDD at its edge
+    hand = 2 * 4 * 1.2e-12 * 0.1 * 1.8
     assert charges["node_loads"] == pytest.approx(hand, rel=1e-9)
+    assert charges["clocks"] == pytest.approx(0.9 * 4 * charges["delivered"], rel=1e-9)
+    assert charges["wells"] == 0.0
+
+
+def test_wells_come_out_of_the_node_loads():
+    p = pump(alpha=0.05)
+    stage = budget.ideal_stage(p, 0.9, 5.0)
+    bare  = budget.period_charges(p, stage, stage, 5.0)
+    well  = budget.Stage(coupling=0.9, transfer=1.0, clock=stage.clock, boost=0.0, well=50e-15)
+    split = budget.period_charges(p, well, well, 5.0)
+    assert split["wells"] == pytest.approx(4 * 2 * 50e-15)
+    assert split["node_loads"] + split["wells"] == pytest.approx(bare["node_loads"])

@@ -514,6 +514,33 @@ def test_clock_spans_cover_the_high_phase():
     assert spans["high"] == [(steady.N_LOW_FALL, steady.N_LOW_RISE)]
 
 
+# The body rises and falls twice a period, so the wells take their
+# capacitance at the body's mean level times half the body's total travel.
+WELL_MATCH = 0.15
+
+
+def hand_well_charge(stages, kit, name, result, scale=1.0):
+    diodes = wells.measure(stages[(kit, name)][1], kits.load(kit))
+    mean   = sum(result["body_v"]) / 2
+    return scale * capacitance_at(diodes, mean) * result["body_travel_v"] / 2 * 1e15
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name", steady.STAGES)
+def test_well_charge_by_hand(stages, figures, kit, name):
+    result = figures[(kit, name, "typical")]
+    assert result["qwell_fc"] == pytest.approx(hand_well_charge(stages, kit, name, result), rel=WELL_MATCH)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name", steady.STAGES)
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_well_charge_factor_of_two_is_caught(stages, figures, kit, name, scale):
+    result = figures[(kit, name, "typical")]
+    hand   = hand_well_charge(stages, kit, name, result, scale)
+    assert result["qwell_fc"] != pytest.approx(hand, rel=WELL_MATCH)
+
+
 def quiet_values(node=(1.8, 0.7), clock=(1.2, 0.0)):
     return {"low_quiet_before": node[0], "low_quiet_after": node[1],
             "clock_low_quiet_before": clock[0], "clock_low_quiet_after": clock[1]}

@@ -269,7 +269,8 @@ def measures():
     names = []
     for node in NODES + (WELL,):
         names += [f"vfwd_{node}", f"qfwd_{node}"]
-    names += ["qrev", "qtransfer", "qin", "qout", "qout_before", "qboost", "qrail_first", "qrail_second"]
+    names += ["qrev", "qtransfer", "qin", "qout", "qout_before", "qboost", "qrail_first", "qrail_second",
+              "qwell", "body_max", "body_min", "body_travel"]
     for node in ("low", "high", GATE, BODY):
         names += [f"{node}_start", f"{node}_end"]
     for node in ("low", "high"):
@@ -343,6 +344,17 @@ def deck(name, polarity, header, level, currents, saved, wells_found, steps=STEP
         lines.append(f"let junction_{net} = " + " + ".join(clipped))
         lines.append(f"meas tran vfwd_{net} max forward_{net} {window(last, T)}")
         lines.append(f"meas tran qfwd_{net} integ junction_{net} {window(last, T)}")
+
+    # Charge that swings the wells each way over the period, half the
+    # integral of the magnitude of their charging current
+    lines += [
+        "let well_charging = " + " + ".join(f"{diode}[capcur]" for diode in wells_found),
+        "let well_swing = abs(well_charging) / 2",
+        f"meas tran qwell integ well_swing {window(last, T)}",
+        f"meas tran body_max max {body} {window(last, T)}",
+        f"meas tran body_min min {body} {window(last, T)}",
+        f"let body_speed = abs(deriv({body}))",
+        f"meas tran body_travel integ body_speed {window(last, T)}"]
 
     # transfer device both ways, charge in and out
     lines += [
@@ -509,6 +521,9 @@ def characterise(netlist, gds, polarity, corner_name, design_path=None, kit_name
         "eboost_pj":     boost_energy(values, level) * 1e12,
         "gate_boost_v":  values["gate_boost_after"] - values["gate_boost_before"],
         "qclock_fc":     {net: clock_charge(values, net) * 1e15 for net in ("low", "high")},
+        "qwell_fc":      values["qwell"] * 1e15,
+        "body_v":        (values["body_min"], values["body_max"]),
+        "body_travel_v": values["body_travel"],
         "drift_mv":      {net: value * 1e3 for net, value in drifts.items()},
         "levels":        level,
     }
@@ -573,6 +588,7 @@ def main(argv=None):
             print(f"qboost_fc = {figures['qboost_fc']:.4g} ({where}, boost edge that opens the transfer device)")
             for net in ("low", "high"):
                 print(f"qclock_fc = {figures['qclock_fc'][net]:.4g} ({where}, {net.upper()} clock while high)")
+            print(f"qwell_fc = {figures['qwell_fc']:.4g} ({where}, well to substrate swing, each way)")
             print(f"eboost_pj = {figures['eboost_pj']:.4g} ({where}, drawn from a 2 VDD rail by the boost net)")
             misses = over(figures["vfwd_mv"])
             for net, value in misses.items():
