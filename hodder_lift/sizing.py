@@ -55,9 +55,10 @@ def stage(design, kit, polarity):
     aux_w      = drawn_width(getattr(design, aux_key) * 1e6, rules, aux_key)
     body_w     = drawn_width(getattr(design, body_key) * 1e6, rules, body_key)
 
-    # gate node load: transfer and body gates, auxiliary junction, wiring
-    gate_load = (kit.GATE_OXIDE_F_PER_UM2 * length * (transfer_w + body_w)
-                 + kit.GATE_OVERLAP_F_PER_UM * (transfer_w + body_w + aux_w)
+    # gate node load: transfer gate, auxiliary junction, wiring; the body
+    # devices are gated by the pump nodes
+    gate_load = (kit.GATE_OXIDE_F_PER_UM2 * length * transfer_w
+                 + kit.GATE_OVERLAP_F_PER_UM * (transfer_w + aux_w)
                  + kit.JUNCTION_F_PER_UM2 * 0.5 * aux_w
                  + kit.GATE_WIRING_F)
 

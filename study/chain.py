@@ -11,6 +11,7 @@ from hodder_lift import design, kits, sizing
 from hodder_lift.characterise import ngspice, probes, steady, wells
 from hodder_lift.characterise.boost import read_stage
 from study import budget
+from study.stages import to_stage
 
 NAMES    = {"n": "pump_stage_n", "p": "pump_stage_p"}
 BRANCHES = ("lower", "upper")
@@ -540,27 +541,8 @@ def run(extracted, built, kit_name, corner_name, output, design_path=None, overr
 # ---------------------------------------------------------------------------
 
 def budget_stage(result):
-    """Budget view of one steady bench result.
-
-    The bench lifts LOW by coupling_low VDD and lowers HIGH by coupling_high
-    VDD before the transfer, and the neighbours reset both to levels 2 gain
-    apart, so ideal switches would move C (VDD - 2 gain / (coupling_low +
-    coupling_high)) a period. The transfer share is the delivered charge over
-    that. A chain node carries both sides of a stage, so its coupling adds the
-    losses of LOW and HIGH. Each clock gives the transfer charge while high,
-    so the two clocks less one delivered charge leave one node's clock charge.
-    """
-    level  = result["levels"]
-    low    = result["coupling_low"]
-    high   = result["coupling_high"]
-    charge = result["iout_ua"] * 1e-6 * level.period
-    ideal  = level.pump * (level.supply - 2 * level.gain / (low + high))
-    if ideal <= 0:
-        raise budget.BudgetError(f"ideal switches move no charge between the bench levels "
-                                 f"(gain {level.gain:.3f} V at {level.supply:.2f} V)")
-    clock = sum(result["qclock_fc"].values()) * 1e-15 - charge
-    return budget.Stage(coupling=1 / (1 / low + 1 / high - 1), transfer=charge / ideal,
-                        clock=clock, boost=result["qboost_fc"] * 1e-15)
+    """Budget view of one steady bench result, as the study takes it."""
+    return to_stage(result)
 
 
 def pump(condition, stages=None):

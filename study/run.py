@@ -48,12 +48,12 @@ FIXED = {
 
 # boost ratios and clock edges of the stage grid
 RATIOS     = (0.70, 0.85)
-GRID_EDGES = (1e-9, 2e-9)
+GRID_EDGES = (1e-9, 2e-9, 3e-9)
 
 # Stage devices chosen from the stage grid, the same for every candidate
 DEVICES = {
     "sky130A":    ("boost_ratio=0.70", "body_width_n=3.36 um", "body_width_p=3.36 um",
-                   "aux_width_n=1.68 um", "aux_width_p=2.40 um", "clock_edge=2 ns"),
+                   "aux_width_n=1.68 um", "aux_width_p=2.40 um", "clock_edge=3 ns"),
     "ihp-sg13g2": ("boost_ratio=0.70", "body_width_n=2.40 um", "body_width_p=3.36 um",
                    "aux_width_n=1.68 um", "aux_width_p=4.20 um", "clock_edge=2 ns"),
 }

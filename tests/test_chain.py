@@ -29,17 +29,10 @@ WORKERS = 3
 
 QUANTITIES = ("current", "input", "clocks", "boost", "supply", "efficiency")
 
-# Known misses of the budget, each a row of signoff/pending. The clock term
-# takes each stage's clock charge from the steady bench, whose ideal neighbours
-# draw 557 fC a period at slow_cold where a chain node passes 390 fC, and it
-# counts a gate-loaded side on every node where the chain has 2 N - 2.
-MISSES = {
-    (KIT, "slow_cold", "clocks"):     "budget clock charge 5,228 fC a period against 3,943 fC in the chain (+32.6 %)",
-    (KIT, "slow_cold", "supply"):     "budget supply charge 6,844 fC a period against 5,563 fC in the chain (+23.0 %), "
-                                      "from the clock term",
-    (KIT, "slow_cold", "efficiency"): "budget efficiency 35.3 % against 44.1 % in the chain (-20.1 %), "
-                                      "from the clock term",
-}
+# Known misses of the budget, each a row of signoff/pending. The budget counts
+# a gate-loaded side on every node where the chain has 2 N - 2, which stays
+# inside the tolerance on the design files.
+MISSES = {}
 
 
 # ---------------------------------------------------------------------------

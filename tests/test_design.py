@@ -65,7 +65,7 @@ def test_sky130_design():
     assert block.boost_ratio == pytest.approx(0.70)
     assert (block.body_width_n, block.body_width_p) == pytest.approx((3.36e-6, 3.36e-6))
     assert (block.aux_width_n, block.aux_width_p) == pytest.approx((1.68e-6, 2.40e-6))
-    assert block.clock_edge == pytest.approx(2e-9)
+    assert block.clock_edge == pytest.approx(3e-9)
 
 
 def test_sg13g2_design():

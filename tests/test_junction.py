@@ -20,22 +20,18 @@ WELL_BIAS = 0.35
 # Known forward bias over the limit, each a row of signoff/pending. A row comes
 # off when the design meets the limit, since the strict mark then fails.
 MISSES = {
-    ("slow_cold", "first", "low"):  "1,133 mV, the first LOW edge lifts the well through the LOW junction",
-    ("slow_cold", "first", "high"): "911 mV, the first HIGH edge forward-biases the HIGH junction",
-    ("slow_cold", "third", "high"): "723 mV on a HIGH edge of the third start-up period, LOW and HIGH floating",
-    ("typical",   "first", "low"):  "1,048 mV, the first LOW edge lifts the well through the LOW junction",
-    ("typical",   "first", "high"): "1,020 mV, the first HIGH edge forward-biases the HIGH junction",
-    ("typical",   "third", "high"): "1,020 mV on a HIGH edge of the third start-up period, LOW and HIGH floating",
+    ("slow_cold", "first", "low"):  "1,091 mV, the first LOW edge lifts the well through the LOW junction",
+    ("slow_cold", "first", "high"): "609 mV, the first HIGH edge forward-biases the HIGH junction",
+    ("slow_cold", "third", "high"): "529 mV on a HIGH edge of the third start-up period, LOW and HIGH floating",
+    ("typical",   "first", "low"):  "998 mV, the first LOW edge lifts the well through the LOW junction",
+    ("typical",   "first", "high"): "517 mV, the first HIGH edge forward-biases the HIGH junction",
+    ("typical",   "third", "high"): "527 mV on a HIGH edge of the third start-up period, LOW and HIGH floating",
 }
 
 # Known SG13G2 forward bias over the limit at start-up, each a row of signoff/pending
 SG13G2_MISSES = {
-    ("slow_cold", "first", "low"):  "828 mV, the first LOW edge lifts the well through the LOW junction",
-    ("slow_cold", "first", "high"): "528 mV, the first HIGH edge forward-biases the HIGH junction",
-    ("slow_cold", "third", "high"): "437 mV on a HIGH edge of the third start-up period, LOW and HIGH floating",
-    ("typical",   "first", "low"):  "838 mV, the first LOW edge lifts the well through the LOW junction",
-    ("typical",   "first", "high"): "532 mV, the first HIGH edge forward-biases the HIGH junction",
-    ("typical",   "third", "high"): "605 mV on a HIGH edge of the third start-up period, LOW and HIGH floating",
+    ("slow_cold", "first", "low"):  "657 mV, the first LOW edge lifts the well through the LOW junction",
+    ("typical",   "first", "low"):  "629 mV, the first LOW edge lifts the well through the LOW junction",
 }
 
 NUMBER    = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
@@ -187,11 +183,13 @@ def test_mismatch_limit(simulated, expected, caught):
     assert (mismatch(simulated, expected) is not None) == caught
 
 
-# The gate node rises with the well in the first period but never above it, so
-# its forward bias stays near zero. A swapped sense reads about 1 V here.
+# The gate node rises with the well in the first period and stays within a
+# few tens of millivolts of it (56 mV at typical with the cross-coupled body
+# devices), so its forward bias stays far from a junction's. A swapped sense
+# reads about 1 V here.
 @pytest.mark.parametrize("corner", junction.CORNERS)
 def test_node_below_well_is_not_forward(figures, corner):
-    assert figures[corner]["vfwd_mv"]["first"]["gate"] < 50
+    assert figures[corner]["vfwd_mv"]["first"]["gate"] < 200
 
 
 # ---------------------------------------------------------------------------

@@ -18,29 +18,26 @@ SG13G2 = "ihp-sg13g2"
 KITS   = (KIT, SG13G2)
 
 # Known forward bias over the limit, each a row of signoff/pending. A row comes
-# off when the design meets the limit, since the strict mark then fails.
+# off when the design meets the limit, since the strict mark then fails. The
+# cross-coupled body device conducts only once the node it ties the body to
+# has moved a threshold away from the node that gates it, so the body lags the
+# falling HIGH of an N-stage and the rising LOW of a P-stage by about that
+# much, whatever the body device's width (3 ns edges).
 MISSES = {
-    ("pump_stage_n", "typical",  "low"):  "705 mV forward as LOW falls with its clock, NB cannot pull the body and wells down in 1 ns",
-    ("pump_stage_n", "typical",  "high"): "740 mV forward as HIGH falls with its clock, the body stays up at LOW's level until the boost opens NB2",
-    ("pump_stage_n", "slow_cold", "low"):  "741 mV forward as LOW falls with its clock, NB cannot pull the body and wells down in 1 ns",
-    ("pump_stage_n", "slow_cold", "high"): "483 mV forward as HIGH falls with its clock, the body stays up at LOW's level until the boost opens NB2",
-    ("pump_stage_n", "fast_hot", "low"):  "569 mV forward as LOW falls with its clock, NB cannot pull the body and wells down in 1 ns",
-    ("pump_stage_n", "fast_hot", "high"): "612 mV forward as HIGH falls with its clock, the body stays up at LOW's level until the boost opens NB2",
-    ("pump_stage_p", "typical",  "low"):  "532 mV forward as LOW rises with its clock, PB opens only with the boost",
-    ("pump_stage_p", "typical",  "high"): "1,003 mV forward as HIGH rises with its clock, PB2 cannot lift the body and wells in 1 ns",
-    ("pump_stage_p", "slow_cold", "high"): "1,065 mV forward as HIGH rises with its clock, PB2 cannot lift the body and wells in 1 ns",
-    ("pump_stage_p", "fast_hot", "low"):  "835 mV forward as LOW rises with its clock, PB opens only with the boost",
-    ("pump_stage_p", "fast_hot", "high"): "843 mV forward as HIGH rises with its clock, PB2 cannot lift the body and wells in 1 ns",
+    ("pump_stage_n", "typical",  "high"): "467 mV forward as HIGH falls with its clock, NB opens only once LOW stands a threshold over HIGH",
+    ("pump_stage_n", "slow_cold", "high"): "504 mV forward as HIGH falls with its clock, NB opens only once LOW stands a threshold over HIGH",
+    ("pump_stage_p", "typical",  "low"):  "456 mV forward as LOW rises with its clock, PB opens only once HIGH stands a threshold under LOW",
 }
 
-# The same on SG13G2, 1 ns edges, four-phase clocks, 2 VDD boost
-SG13G2_MISSES = {
-    ("pump_stage_n", "fast_hot", "high"):  "600 mV forward as HIGH falls with its clock, the body stays up at LOW's level until the boost opens NB2",
-    ("pump_stage_p", "typical",  "high"):  "459 mV forward as HIGH rises with its clock, PB2 cannot lift the body and wells in 1 ns",
-    ("pump_stage_p", "slow_cold", "high"): "454 mV forward as HIGH rises with its clock, PB2 cannot lift the body and wells in 1 ns",
-    ("pump_stage_p", "fast_hot", "low"):   "456 mV forward as LOW rises with its clock, PB opens only with the boost",
-    ("pump_stage_p", "fast_hot", "high"):  "458 mV forward as HIGH rises with its clock, PB2 cannot lift the body and wells in 1 ns",
-}
+# The same on SG13G2, 2 ns edges, four-phase clocks, 2 VDD boost
+SG13G2_MISSES = {}
+
+# The healthy stages carry too little forward charge to compare two ways of
+# reading it, so those comparisons run on copies without the body device that
+# ties the body to the falling node; the body then floats a junction's drop
+# over that node every period.
+BODY_TIE = {"n": re.compile(r"^X\S+ HIGH LOW body body .*\n", re.IGNORECASE | re.MULTILINE),
+            "p": re.compile(r"^X\S+ LOW HIGH body body .*\n", re.IGNORECASE | re.MULTILINE)}
 
 # second run of the bench against the first
 STEP_FACTOR   = 2
@@ -48,7 +45,7 @@ PEAK_MATCH_MV = 20
 CHARGE_MATCH  = 0.05
 
 # corner of each kit whose worst node carries a forward charge to compare
-SECOND_RUN = {KIT: "typical", SG13G2: "fast_hot"}
+SECOND_RUN = {KIT: "fast_hot", SG13G2: "fast_hot"}
 
 # delivered current against C (VDD - gain) / T
 CURRENT_MATCH = 0.20
@@ -76,6 +73,27 @@ def stages(extracted, extracted_sg13g2):
     folders = {KIT: extracted, SG13G2: extracted_sg13g2}
     return {(kit, name): (folders[kit] / f"{name}.spice", folders[kit] / f"{name}.gds")
             for kit in KITS for name in steady.STAGES}
+
+
+@pytest.fixture(scope="module")
+def untied(stages, tmp_path_factory):
+    """Copies of every stage without its body tie to the falling node."""
+    folder = tmp_path_factory.mktemp("untied")
+    copies = {}
+    for (kit, name), (netlist, gds) in stages.items():
+        text, count = BODY_TIE[steady.STAGES[name]].subn("", netlist.read_text())
+        assert count == 1, f"{netlist}: {count} body ties found"
+        path = folder / f"{kit}_{name}.spice"
+        path.write_text(text)
+        copies[(kit, name)] = (path, gds)
+    return copies
+
+
+@pytest.fixture(scope="module")
+def untied_figures(untied):
+    return {(kit, name): steady.characterise(*untied[(kit, name)], steady.STAGES[name], SECOND_RUN[kit],
+                                             kit_name=kit)
+            for kit, name in untied}
 
 
 @pytest.fixture(scope="module")
@@ -190,10 +208,10 @@ def positive(values):
 
 @pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("name", steady.STAGES)
-def test_figures_match_second_run(stages, figures, kit, name, tmp_path):
+def test_figures_match_second_run(untied, untied_figures, kit, name, tmp_path):
     corner = SECOND_RUN[kit]
-    time_axis, columns, terminals, currents = waveform(stages, kit, name, corner, tmp_path)
-    result = figures[(kit, name, corner)]
+    time_axis, columns, terminals, currents = waveform(untied, kit, name, corner, tmp_path)
+    result = untied_figures[(kit, name)]
 
     # forward bias with its sense written out: body over n+ node, p+ node over body
     node = {"low": "v(low)", "high": "v(high)", "gate": "v(x1.gate)"}
@@ -471,7 +489,7 @@ def test_boost_energy_by_hand(figures, kit, name, corner):
 
 # While its clock is high a node's capacitor takes C (1 - coupling) VDD at the
 # edge and coupling times the charge that leaves through the transfer.
-CLOCK_MATCH = 0.05
+CLOCK_MATCH = 0.02
 
 
 def hand_clock_charge(result, net, coupling=None):
@@ -641,10 +659,10 @@ def bulk_ammeters(text, kit_name, polarity):
 
 # Over a periodic period the bulk's charging current integrates to nothing,
 # so the charge through the bulk ammeters is the junctions' net charge.
-def test_sg13g2_forward_charge_at_the_bulks(stages, figures):
-    kit, name, corner = SG13G2, "pump_stage_n", "fast_hot"
+def test_sg13g2_forward_charge_at_the_bulks(untied, untied_figures):
+    kit, name, corner = SG13G2, "pump_stage_n", SECOND_RUN[SG13G2]
     polarity = steady.STAGES[name]
-    text, files, level = steady.bench(*stages[(kit, name)], polarity, corner, kit_name=kit)
+    text, files, level = steady.bench(*untied[(kit, name)], polarity, corner, kit_name=kit)
     files["cell.spice"], names = bulk_ammeters(files["cell.spice"], kit, polarity)
 
     last    = steady.PERIODS - 1
@@ -657,7 +675,7 @@ def test_sg13g2_forward_charge_at_the_bulks(stages, figures):
     values   = ngspice.run(text, measures, files=files, kit=kits.load(kit))
 
     bulk   = sum(values[f"qbulk_{instance}"] for instance in names) * 1e15
-    probed = sum(figures[(kit, name, corner)]["qfwd_fc"][net] for net in steady.NODES)
+    probed = sum(untied_figures[(kit, name)]["qfwd_fc"][net] for net in steady.NODES)
     assert probed > 0.1
     assert bulk == pytest.approx(probed, rel=BULK_MATCH)
 

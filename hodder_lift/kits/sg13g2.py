@@ -144,11 +144,11 @@ RULES = {
     "cap_island":         1.64,    # TM1.a
 }
 
-# Gate node load of a stage. The oxide term is an effective one, fitted to
-# the boost ratios that the boost bench gives on the extracted stages of the
-# sizing study at slow_cold (19.1 fF N, 35.1 fF P against 26.8 fF and 51.5 fF
-# with the drawn oxide's 4.5 fF/um2); the boosted gate does not see its whole
-# oxide.
+# Gate node load of a stage. The oxide term is an effective one, lowered
+# from the drawn oxide's 4.5 fF/um2 to fit the boost bench on the extracted
+# stages at slow_cold, since the boosted gate does not see its whole oxide;
+# the hand load of the design file's stages is 17.1 fF (N) and 33.7 fF (P)
+# against 15.2 fF and 27.1 fF simulated.
 GATE_OXIDE_F_PER_UM2  = 2.95e-15
 GATE_OVERLAP_F_PER_UM = 0.4e-15
 JUNCTION_F_PER_UM2    = 1.0e-15

@@ -166,14 +166,14 @@ MIM_LOW_DW_UM          = 0.055
 MIM_HIGH_AREA_F_PER_UM2 = 2.23e-15
 MIM_HIGH_DW_UM          = 0.245
 
-# Gate node load of a stage. The wiring term is fitted to the boost ratios
-# that the boost bench gives on the extracted stages of the sizing study at
-# slow_cold (16.3 fF N, 26.5 fF P against 20.5 fF and 31.1 fF with the first
-# cut's 6 fF).
+# Gate node load of a stage. The wiring term was lowered from the first
+# cut's 6 fF to the figure that the boost bench gives on the extracted stages
+# at slow_cold; the hand load of the design file's stages is 11.6 fF (N) and
+# 22.2 fF (P) against 11.4 fF and 19.9 fF simulated.
 GATE_OXIDE_F_PER_UM2  = 3.0e-15
 GATE_OVERLAP_F_PER_UM = 0.4e-15
 JUNCTION_F_PER_UM2    = 1.0e-15
-GATE_WIRING_F         = 3.0e-15
+GATE_WIRING_F         = 3.5e-15
 KN_PRIME_SLOW        = 60e-6
 KP_PRIME_SLOW        = 24e-6
 VTH_N_SLOW           = 1.19
