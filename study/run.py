@@ -111,27 +111,34 @@ def label(overrides):
 # ---------------------------------------------------------------------------
 
 def stage_grid(kit, root, report):
-    """Both stages of the design file at two boost ratios, the least and the
-    chosen body widths, and edges of 1 ns and 2 ns."""
+    """Both stages of the design file at two boost ratios and the least, the
+    chosen and twice the chosen body widths, at edges of 1, 2 and 3 ns; and
+    the auxiliary devices of the first cut at the design file's edge."""
     chosen = dict(item.split("=") for item in DEVICES[kit])
-    bodies = ((kits.load(kit).RULES["gate_width"],) * 2,
-              (chosen["body_width_n"], chosen["body_width_p"]))
+    least  = width(kits.load(kit).RULES["gate_width"])
+    twice  = [width(2 * float(chosen[key].split()[0])) for key in ("body_width_n", "body_width_p")]
     builds = []
     for ratio in RATIOS:
-        for body_n, body_p in bodies:
-            builds.append((f"boost_ratio={ratio:.2f}", f"body_width_n={width(body_n)}",
-                           f"body_width_p={width(body_p)}"))
+        for body_n, body_p in ((least, least), (chosen["body_width_n"], chosen["body_width_p"])):
+            builds.append((f"boost_ratio={ratio:.2f}", f"body_width_n={body_n}", f"body_width_p={body_p}"))
+    builds.append((f"boost_ratio={RATIOS[0]:.2f}", f"body_width_n={twice[0]}", f"body_width_p={twice[1]}"))
     runs = stages.grid(kit, root, builds, edges=GRID_EDGES)
+
+    first = dict(item.split("=") for item in FIRST_CUT[kit])
+    runs += stages.grid(kit, root, [(f"aux_width_n={first['aux_width_n']}",
+                                     f"aux_width_p={first['aux_width_p']}")])
+
     report.title(f"{kit}: stage grid, steady-state bench on the design file's stages, last of "
                  f"{stages.steady.PERIODS} periods")
     for run in runs:
-        where = (f"{kit} pump_stage_{run.polarity} at {run.corner}, {label(run.overrides)}, "
-                 f"{run.edge * 1e9:g} ns edges")
+        edge = run.edge if run.edge is not None else run.figures["levels"].edge
+        where = f"{kit} pump_stage_{run.polarity} at {run.corner}, {label(run.overrides)}, {edge * 1e9:g} ns edges"
         figures = run.figures
         report.line("iout", figures["iout_ua"], "uA", where + ", into the target level")
         report.line("coupling_low", figures["coupling_low"], "", where)
         report.line("coupling_high", figures["coupling_high"], "", where)
         report.line("qboost", figures["qboost_fc"], "fC", where + ", per period")
+        report.line("qwell", figures["qwell_fc"], "fC", where + ", well swing each way, per period")
         report.line("qrev", figures["qrev_fc"], "fC", where + ", transfer device reverse, per period")
         for net in ("low", "high", "gate"):
             report.line(f"vfwd_{net}", figures["vfwd_mv"][net], "mV", where + ", peak forward")

@@ -24,9 +24,9 @@ KITS   = (KIT, SG13G2)
 # falling HIGH of an N-stage and the rising LOW of a P-stage by about that
 # much, whatever the body device's width (3 ns edges).
 MISSES = {
-    ("pump_stage_n", "typical",  "high"): "467 mV forward as HIGH falls with its clock, NB opens only once LOW stands a threshold over HIGH",
+    ("pump_stage_n", "typical",  "high"): "468 mV forward as HIGH falls with its clock, NB opens only once LOW stands a threshold over HIGH",
     ("pump_stage_n", "slow_cold", "high"): "504 mV forward as HIGH falls with its clock, NB opens only once LOW stands a threshold over HIGH",
-    ("pump_stage_p", "typical",  "low"):  "456 mV forward as LOW rises with its clock, PB opens only once HIGH stands a threshold under LOW",
+    ("pump_stage_p", "typical",  "low"):  "457 mV forward as LOW rises with its clock, PB opens only once HIGH stands a threshold under LOW",
 }
 
 # The same on SG13G2, 2 ns edges, four-phase clocks, 2 VDD boost

@@ -54,12 +54,12 @@ On sky130A, make also runs the HV spacing check `python3 -m hodder_lift.checks.h
 
 ## 3 Cells
 
-The library draws the cells below on both kits from the same generators. Device sizes follow from the block parameters in hodder_lift/sizing.py and are printed in each netlist.
+The library draws the cells below on both kits from the same generators. Device sizes follow from the design file through hodder_lift/sizing.py and are printed in each netlist. The values in the design files come from the sizing study, doc/sizing.rst.
 
 | cell | ports | contents |
 |---|---|---|
-| `pump_stage_n` | LOW HIGH BOOST VSS | N-stage: transfer device N1, auxiliary N2, body devices NB and NB2, boost capacitor Cg from the gate to BOOST |
-| `pump_stage_p` | LOW HIGH BOOST VSS | P-stage: P1, P2, PB and PB2, W about 2.5 times the N-stage's, and Cg |
+| `pump_stage_n` | LOW HIGH BOOST VSS | N-stage: transfer device N1, auxiliary N2, cross-coupled body devices NB (body to HIGH, gated by LOW) and NB2 (body to LOW, gated by HIGH), boost capacitor Cg from the gate to BOOST |
+| `pump_stage_p` | LOW HIGH BOOST VSS | P-stage: P1, P2, PB (body to LOW, gated by HIGH) and PB2 (body to HIGH, gated by LOW), and Cg |
 | `pump_cap` | TOP BOTTOM | one MiM tile; whole tiles build a branch capacitor and the reservoir |
 
 The devices of each kit are listed below.
@@ -71,7 +71,7 @@ The devices of each kit are listed below.
 | MiM (Cg and tile) | cap_mim_m3_1, metal 3 to metal 4 | cap_cmim, Metal5 to TopMetal1 |
 | deep layer under each stage | deep n-well | buried n-layer (nBuLay) |
 
-The N-stage sits in its own p-well inside its own deep n-well (on SG13G2 a p-well over the buried n-layer inside an n-well ring). A p-tap ring inside the isolated p-well and an n-tap ring on the n-well over the deep layer's edge both tie the wells to the stage body, and a p-tap ring to VSS surrounds the whole stage. The P-stage sits in its own n-well over the deep layer, with an n-tap ring to its body and a p-tap ring to VSS. On SKY130 the taps keep the kit's HV spacing of 0.43 um from the HV n-well, and the thick-oxide marker covers the whole stage. On SG13G2 the thick-gate-oxide marker covers only the device row, so the rings follow the kit's thin-oxide well rules, and the isolated p-well's p-taps keep 1.30 um inside the buried n-layer (rule nmosi.b, 1.24 um). Cg is a MiM capacitor whose top plate is the gate node, and it is sized for a boost ratio of 0.85 with the MiM at its low corner. It is placed above the rings, so that no pump-node wiring runs under its plate.
+The N-stage sits in its own p-well inside its own deep n-well (on SG13G2 a p-well over the buried n-layer inside an n-well ring). A p-tap ring inside the isolated p-well and an n-tap ring on the n-well over the deep layer's edge both tie the wells to the stage body, and a p-tap ring to VSS surrounds the whole stage. The P-stage sits in its own n-well over the deep layer, with an n-tap ring to its body and a p-tap ring to VSS. On SKY130 the taps keep the kit's HV spacing of 0.43 um from the HV n-well, and the thick-oxide marker covers the whole stage. On SG13G2 the thick-gate-oxide marker covers only the device row, so the rings follow the kit's thin-oxide well rules, and the isolated p-well's p-taps keep 1.30 um inside the buried n-layer (rule nmosi.b, 1.24 um). Cg is a MiM capacitor whose top plate is the gate node, and it is sized for the design file's boost ratio (0.70) with the MiM at its low corner. It is placed above the rings, so that no pump-node wiring runs under its plate.
 
 Each stage has a boundary box (235/4 on SKY130, prBoundary 189/4 on SG13G2). It holds half the spacing of the deep layer around it (3.15 um of the 6.3 um deep n-well spacing on SKY130, 1.60 um of the 3.20 um buried n-layer spacing of rule NBL.c on SG13G2), so two stages placed boundary to boundary keep the full spacing and no further halo is needed in hv_pump. The pins of the stages lie on the boundary as listed below, and the tile's TOP and BOTTOM are labelled on the MiM's top and bottom metals.
 
@@ -82,22 +82,24 @@ Each stage has a boundary box (235/4 on SKY130, prBoundary 189/4 on SG13G2). It 
 | BOOST | metal 3 | Metal5 | top, from the bottom plate of Cg |
 | VSS | metal 1 | Metal1 | bottom, from the outer p-tap ring |
 
-The SKY130 stages and tile are characterised on their Magic extraction (`signoff extract signoff/hvgen_sky130.toml CELL`), and the tests run each characterisation. The SG13G2 cells are not characterised yet. The commands below print the figures.
+The stages of both kits and the SKY130 tile are characterised on their Magic extraction (`signoff extract signoff/hvgen_sky130.toml CELL`, or the SG13G2 configuration), and the tests run each characterisation. The commands below print the figures.
 
 | command | figure |
 |---|---|
 | `python3 -m hodder_lift.characterise.boost` | boost ratio of each stage at slow_cold, with the MiM at its low corner |
+| `python3 -m hodder_lift.characterise.steady --kit KIT` | junction bias, delivered current, coupling ratios, clock, boost and well charges of both stages in steady pumping |
+| `python3 -m benches.ideal_pump --grid` | ideal-switch dual pump against the hand analysis of hodder_lift/analysis |
+| `make study` | the sizing study's figures of both kits, in build/study/KIT.txt |
 | `python3 -m hodder_lift.characterise.junction` | peak forward voltage and current of the P-stage junctions in the first and third period of a start-up from all nodes at 0 V |
-| `python3 -m hodder_lift.characterise.steady` | peak forward voltage and forward charge a period of every body junction of both stages in steady pumping, reverse charge of the transfer device and delivered current, at typical, slow_cold and fast_hot |
 | `python3 -m hodder_lift.characterise.wells FILE` | area and perimeter of the well junction diodes of a built stage |
 
 The tests in tests/test_mim.py compare the drawn capm plate of the MiM tile with the kit's area and edge figures of cap_mim_m3_1. They also charge the tile's Magic extraction from a constant current in ngspice at tt with BOTTOM at ground, so the simulated figure holds the extracted MiM and every extracted wiring capacitance on TOP. The extraction simulates at 210 fF against the drawn 200 fF, which is outside the 2 % tolerance of the test. Magic adds 8.6 fF from TOP to BOTTOM beside the device, and this miss is listed in the test file and in signoff/pending.
 
-Magic extracts the well and deep n-well capacitance to the substrate as an area term only, so every bench that simulates a stage adds the kit's junction diodes from BODY to VSS (sky130_fd_pr__model__parasitic__diode_ps2dn for the deep n-well and sky130_fd_pr__model__parasitic__diode_pd2nw for the n-well outside it). Their areas and perimeters are measured from the built GDS by hodder_lift/characterise/wells.py. Magic's area term is kept beside them, which counts the area part twice and errs on the side of a slower body. The diodes add 58 fF to 85 fF on the N-stage and 46 fF to 67 fF on the P-stage between 5 V and 0 V of reverse bias, against Magic's 26 fF and 18 fF.
+Magic extracts the SKY130 well and deep n-well capacitance to the substrate as an area term only, and no such term on SG13G2, so every bench that simulates a stage adds the kit's junction diodes from BODY to VSS (sky130_fd_pr__model__parasitic__diode_ps2dn and sky130_fd_pr__model__parasitic__diode_pd2nw on SKY130, ddnwpsub on SG13G2). Their areas and perimeters are measured from the built GDS by hodder_lift/characterise/wells.py. Magic's term is kept beside them, which errs on the side of a slower body. The SG13G2 benches load the kit's PSP models through OSDI.
 
-The junction probe leaves LOW and HIGH on their pump capacitors with no source or load, so it shows the start-up and not steady pumping. Six of its figures miss the project's limit of 400 mV.
+The junction probe leaves LOW and HIGH on their pump capacitors with no source or load, so it shows the start-up and not steady pumping. Eight of its figures miss the project's limit of 400 mV, all on the first or third edge from all nodes at 0 V.
 
-The steady-state bench places one extracted stage between a source and a load. An ideal switch joins LOW to a fixed source in the half period in which the stage before would fill it, and another joins HIGH to a fixed load level in the half period in which the stage after would empty it. The levels follow from the target output, with a gain of (target output minus supply) / stages for each stage. The N-stage is taken as the first stage (LOW filled to VDD) and the P-stage as the second. The pump capacitors are the branch capacitor of 0.6 pF, driven by four-phase clocks of VDD swing with 1 ns edges at 10 MHz, and Cg is driven by the boost clock of 2 VDD. The bench starts from node voltages near the periodic state, runs eight periods and reports the last one, and it fails when any node moves by more than 10 mV over that period or the delivered charge changes by more than 2 % from the period before. Eleven of its 18 forward voltages miss the limit of 400 mV (the N-stage at LOW and HIGH at every corner, and the P-stage at HIGH at every corner and at LOW at typical and fast_hot).
+The steady-state bench places one extracted stage between a source and a load. An ideal switch joins LOW to a fixed source in the half period in which the stage before would fill it, and another joins HIGH to a fixed load level in the half period in which the stage after would empty it. The levels follow from the target output, with a gain of (target output minus supply) / stages for each stage. The N-stage is taken as the first stage (LOW filled to VDD) and the P-stage as the second. The pump capacitors are the design's branch capacitor, driven by four-phase clocks of VDD swing with the design's edge time, and Cg is driven by the boost clock of 2 VDD. The bench starts from node voltages near the periodic state, runs eight periods and reports the last one, and it fails when any node moves by more than 10 mV over that period or the delivered charge changes by more than 2 % from the period before. Three of its 36 forward voltages miss the limit of 400 mV, all on SKY130 (the N-stage at HIGH at typical and slow_cold, and the P-stage at LOW at typical).
 
 The misses of both benches are listed in signoff/pending and in the tests, and they are explained in sections 2 and 3 of the design review.
 
