@@ -34,8 +34,8 @@ same name in hvgen_sg13g2 covers the SG13G2 design.
      - Boost clocks swing 2 VDD from local doublers. Cg is sized from the load
        of the gate node for a boost ratio of 0.85 with the MiM at its low
        corner. Case T1 lowers that target.
-     - tests/test_boost_ratio.py on the extracted SKY130 stages at
-       slow_cold; hodder:bench:sg13g2_stages, hodder:cell:boost_doubler,
+     - tests/test_boost_ratio.py on the extracted stages of both kits at
+       slow_cold; doc/sizing.rst, section 3; hodder:cell:boost_doubler,
        hvgen_sky130:spec:drive
    * - R2
      - With the deep n-well tied to the body, the floating body forward-biases
@@ -68,7 +68,10 @@ same name in hvgen_sg13g2 covers the SG13G2 design.
      - major
      - Sample in the last non-overlap gap, act on the next period, and split
        the pump into two slices.
-     - hodder:cell:slice_control, hvgen_sky130:spec:ripple
+     - the ideal-switch loop of benches/ideal_pump.py and doc/sizing.rst,
+       section 5, which find that a second slice lowers the ripple only on
+       the SKY130 N = 3 pump (listed miss hodder:analysis:ripple_two_slices);
+       hodder:cell:slice_control, hvgen_sky130:spec:ripple
    * - R6
      - The regulate bench would measure the release transient of 84 to
        110 mV after force-and-compare.
@@ -83,7 +86,9 @@ same name in hvgen_sg13g2 covers the SG13G2 design.
      - major
      - Budget with equation 2.15, slow corner paired with low capacitance,
        strength raised through the slices.
-     - hvgen_sky130:spec:setup, hodder:corners:crossings, hodder:study:sizing
+     - equation 2.15 against the ideal-switch pump (tests/test_ideal_pump.py)
+       and the set-up budget of doc/sizing.rst, section 5;
+       hvgen_sky130:spec:setup, hodder:corners:crossings
    * - R8
      - One branch capacitor at a quarter keeps 0.8 of the strength, inside the
        1.25 margin, and a phase swap crashes the set-up measure.
@@ -91,7 +96,8 @@ same name in hvgen_sg13g2 covers the SG13G2 design.
      - Locked drive row of 10 uA into VOUT at the top of the window. The
        startup bench gives no set-up figure when 90 % is never reached (case
        S2), so the run fails without crashing.
-     - hodder:fault:quarter_cap, hodder:fault:phase_swap
+     - doc/sizing.rst, section 8, which expects the chosen margins to hide the
+       quarter capacitor; hodder:fault:quarter_cap, hodder:fault:phase_swap
    * - R9
      - The oscillator trim span of plus and minus 40 % reaches only 9.2 MHz at
        SKY130 slow_cold.
@@ -271,7 +277,8 @@ drawn. The table below gives each finding in the form of section 1.
      - ``python3 -m hodder_lift.characterise.steady`` and
        tests/test_steady.py, misses as rows hodder:steady:STAGE/CORNER/NODE;
        well diodes of hodder_lift/characterise/wells.py and
-       tests/test_wells.py, hodder:pex:well_junctions; hodder:study:sizing
+       tests/test_wells.py, hodder:pex:well_junctions; doc/sizing.rst,
+       section 3, which chose cross-coupled body devices
    * - F2
      - From all nodes at 0 V the LOW junction at slow_cold goes about 1.1 V
        forward in the start-up probe (section 2.1), not the 0.7 V that case
@@ -294,7 +301,8 @@ drawn. The table below gives each finding in the form of section 1.
      - The sizing study counts the boost energy and the Cg load, and wins
        margin with the boost ratio, the branch capacitor at a divided pump
        clock, shared boost clocks, slices and COUT.
-     - hodder:study:sizing, hodder:analysis:equations,
+     - the energy budget of doc/sizing.rst, sections 4 and 6, checked in
+       tests/test_budget.py and tests/test_chain.py;
        hvgen_sky130:spec:efficiency
    * - F4
      - A divider disconnected while disabled by a switch at its foot lets
@@ -455,8 +463,8 @@ arithmetic and otherwise the outcome against the specification.
      - critical
      - A first cut at a boost ratio of about 0.7, which keeps the coupling
        near 0.87. The sizing study sets the ratio from the slow_cold drive and
-       the fast_hot efficiency together. The stages are still sized for 0.85.
-     - hodder:study:sizing, hvgen_sky130:spec:drive,
+       the fast_hot efficiency together. The study chose 0.70.
+     - doc/sizing.rst, section 3; hvgen_sky130:spec:drive,
        hvgen_sky130:spec:setup, hvgen_sky130:spec:efficiency
    * - T2
      - The efficiency budget was not carried to fast_hot. By arithmetic the
@@ -467,8 +475,8 @@ arithmetic and otherwise the outcome against the specification.
      - critical
      - Shared boost clocks in the first cut, a full budget at each corner
        before sizing, and three stages compared with four on SKY130.
-     - hodder:study:sizing, hodder:analysis:equations,
-       hvgen_sky130:spec:efficiency
+     - the per-corner budget of doc/sizing.rst, section 6, which takes
+       three stages on SKY130; hvgen_sky130:spec:efficiency
    * - T3
      - The CI budget fails by the figures of the plan. A regulate sample of
        release, 5 us settling and 20 periods costs 122 s, 30 samples on two
@@ -515,7 +523,8 @@ arithmetic and otherwise the outcome against the specification.
        the edge rate of the drivers is set with it.
      - ``python3 -m hodder_lift.characterise.steady``, which prints the
        reverse charge of the transfer device per period, and
-       tests/test_steady.py; hvgen_sky130:spec:efficiency
+       tests/test_steady.py; doc/sizing.rst, section 3;
+       hvgen_sky130:spec:efficiency
    * - T7
      - The N-stage body forward-biases too. On the rising edge of LOW's clock
        the body rises over GATE (the n+ source of N2), because NB2 pulls the
@@ -527,4 +536,5 @@ arithmetic and otherwise the outcome against the specification.
        junction limit.
      - ``python3 -m hodder_lift.characterise.steady`` on both stage types at
        every corner and tests/test_steady.py, misses as rows
-       hodder:steady:STAGE/CORNER/NODE; hodder:study:sizing
+       hodder:steady:STAGE/CORNER/NODE; doc/sizing.rst, section 3, which
+       finds the SKY130 cases out of reach of sizing
