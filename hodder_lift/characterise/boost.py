@@ -126,22 +126,29 @@ def default_gds(kit_name):
     return Path("build") / kit_name
 
 
+def layouts(options, program):
+    """Layout folder of the options' kit, or None after an error line for an unknown kit."""
+    try:
+        kits.check(options.kit)
+    except kits.KitError as error:
+        print(f"{program}: error: {error}", file=sys.stderr)
+        return None
+    return options.gds or default_gds(options.kit)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hodder_lift.characterise.boost",
                                      description="boost ratio of each extracted pump stage at slow_cold")
     folders(parser)
     options = parser.parse_args(argv)
 
-    try:
-        kits.check(options.kit)
-    except kits.KitError as error:
-        print(f"boost: error: {error}", file=sys.stderr)
+    folder = layouts(options, "boost")
+    if folder is None:
         return 1
-    layouts = options.gds or default_gds(options.kit)
 
     for name, polarity in STAGES.items():
         try:
-            value = ratio(options.extracted / f"{name}.spice", layouts / f"{name}.gds", polarity,
+            value = ratio(options.extracted / f"{name}.spice", folder / f"{name}.gds", polarity,
                           kit_name=options.kit)
         except ngspice.SimulationError as error:
             print(f"boost: error: {error}", file=sys.stderr)

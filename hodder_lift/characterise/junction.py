@@ -8,7 +8,7 @@ import sys
 
 from hodder_lift import kits
 from hodder_lift.characterise import ngspice, probes, wells
-from hodder_lift.characterise.boost import default_gds, folders, read_stage
+from hodder_lift.characterise.boost import folders, layouts, read_stage
 
 KIT     = "sky130A"
 STAGE   = "pump_stage_p"
@@ -174,16 +174,13 @@ def main(argv=None):
                         help="model corner, repeatable (default slow_cold and typical)")
     options = parser.parse_args(argv)
 
-    try:
-        kits.check(options.kit)
-    except kits.KitError as error:
-        print(f"junction: error: {error}", file=sys.stderr)
+    folder = layouts(options, "junction")
+    if folder is None:
         return 1
-    layouts = options.gds or default_gds(options.kit)
 
     for corner in options.corner or CORNERS:
         try:
-            figures = probe(options.extracted / f"{STAGE}.spice", layouts / f"{STAGE}.gds", corner,
+            figures = probe(options.extracted / f"{STAGE}.spice", folder / f"{STAGE}.gds", corner,
                             options.kit)
         except ngspice.SimulationError as error:
             print(f"junction: error: {error}", file=sys.stderr)

@@ -9,7 +9,7 @@ import sys
 
 from hodder_lift import design, kits, sizing
 from hodder_lift.characterise import ngspice, probes, wells
-from hodder_lift.characterise.boost import default_gds, folders, read_stage
+from hodder_lift.characterise.boost import folders, layouts, read_stage
 
 KIT     = "sky130A"
 STAGES  = {"pump_stage_n": "n", "pump_stage_p": "p"}
@@ -555,12 +555,10 @@ def main(argv=None):
                         help="clock edge time in ns (default the design's clock_edge)")
     options = parser.parse_args(argv)
 
-    try:
-        kits.check(options.kit)
-    except kits.KitError as error:
-        print(f"steady: error: {error}", file=sys.stderr)
+    folder = layouts(options, "steady")
+    if folder is None:
         return 2
-    extracted, layouts = options.extracted, options.gds or default_gds(options.kit)
+    extracted = options.extracted
     edge = options.edge * 1e-9 if options.edge is not None else None
 
     count = 0
@@ -568,7 +566,7 @@ def main(argv=None):
         polarity = STAGES[name]
         for corner in options.corner or CORNERS:
             try:
-                figures = characterise(extracted / f"{name}.spice", layouts / f"{name}.gds", polarity,
+                figures = characterise(extracted / f"{name}.spice", folder / f"{name}.gds", polarity,
                                        corner, options.design, options.kit, options.set, edge)
             except (ngspice.SimulationError, design.DesignError) as error:
                 print(f"steady: error: {name} at {corner}: {error}", file=sys.stderr)
