@@ -12,7 +12,8 @@ and build/study/ihp-sg13g2.txt, unless the sentence names another run. That
 target builds each candidate with ``python3 -m hodder_lift build --set ...``,
 extracts its stages with ``signoff extract``, runs the steady-state junction
 bench on them with one thread, and evaluates the budget of study/budget.py. It
-takes about 8 minutes of CPU on three workers.
+takes about 11 minutes of CPU, 4.5 minutes on three workers, and a second
+run gives the same figures.
 
 1 Chosen values
 ---------------
