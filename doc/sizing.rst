@@ -560,52 +560,132 @@ slice a period.
 7 Binding rows
 --------------
 
-The table gives each binding row's budget and margin for the design files at
-the worst locked corner, and the corner where that is. The output, ripple,
-efficiency, set-up and drive figures come from ``make study``; the disabled
-and oscillator rows are budgets that their blocks must meet.
+The tables give each binding row's budget for the design files at every
+locked corner, and the margin at the worst one. The drive and set-up columns
+are taken at 9.85 MHz, the output, ripple and efficiency columns at 10 MHz.
+The ripple is the ideal-switch loop with the design's slices at every corner.
+The output row counts the mean over the set point as half the ripple, which a
+loop that pumps whenever VOUT is under the set point leaves, and half a trim
+step of 0.4 %. The disabled and oscillator rows are budgets that their blocks
+must meet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 26 26
+   :widths: 24 14 14 14 14 20
 
-   * - row
+   * - sky130A
      - limit
-     - sky130A budget and margin
-     - ihp-sg13g2 budget and margin
-   * - output after trim
-     - within 2 % of the target
-     - mean over the set point by half the ripple (20.7 mV) plus half a 0.4 % trim step (10 mV); 69 mV of 100 mV left
-     - 24.8 mV plus 7.2 mV; 40 mV of 72 mV left
-   * - ripple, fast_hot
+     - slow_cold
+     - typical
+     - fast_hot
+     - margin
+   * - output after trim, offset
+     - 100 mV
+     - 21.9 mV
+     - 34.6 mV
+     - 30.7 mV
+     - 65 mV at typical
+   * - ripple
      - 60 mV
-     - 41.3 mV, 18.7 mV left
-     - 49.6 mV, 10.4 mV left
-   * - efficiency, worst corner
+     - 23.8 mV
+     - 49.2 mV
+     - 41.3 mV
+     - 10.8 mV at typical
+   * - efficiency
      - 25 %
-     - 34.3 % at fast_hot, 9.3 points
-     - 32.8 % at fast_hot, 7.8 points
-   * - set-up, slow_cold at 9.85 MHz
+     - 34.6 %
+     - 37.7 %
+     - 34.3 %
+     - 9.3 points at fast_hot
+   * - set-up to 90 %
      - 20 us
-     - 7.4 us, 12.6 us left
-     - 9.0 us, 11.0 us left
-   * - disabled current, fast_hot
-     - 0.5 uA
-     - header 0.15 uA, parked boost nets 0.10 uA, doubler clamps 0.05 uA, other 0.05 uA; 0.15 uA left
-     - header on sg13_hv_pmos 0.10 uA, parked nets 0.10 uA, clamps 0.05 uA, other 0.05 uA; 0.20 uA left
-   * - oscillator after trim
-     - 9.5 MHz to 10.5 MHz
-     - trim steps of 3 % or less leave 1.5 %; 3.5 % left for drift
-     - as SKY130
-   * - drive at the window top, slow_cold
+     - 7.4 us
+     - 4.6 us
+     - 3.3 us
+     - 12.6 us at slow_cold
+   * - drive past the divider
      - 10 uA
-     - 15.3 uA, 14.3 uA past the divider
-     - 16.8 uA, 15.7 uA past the divider
+     - 14.3 uA
+     - 32.2 uA
+     - 53.6 uA
+     - 4.3 uA at slow_cold
+   * - disabled current
+     - 0.5 uA
+     -
+     -
+     - 0.35 uA
+     - 0.15 uA
+   * - oscillator after trim
+     - 5 %
+     - 1.5 %
+     - 1.5 %
+     - 1.5 %
+     - 3.5 % for drift
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 14 14 20
+
+   * - ihp-sg13g2
+     - limit
+     - slow_cold
+     - typical
+     - fast_hot
+     - margin
+   * - output after trim, offset
+     - 72 mV
+     - 20.8 mV
+     - 26.2 mV
+     - 32.0 mV
+     - 40 mV at fast_hot
+   * - ripple
+     - 60 mV
+     - 27.2 mV
+     - 38.0 mV
+     - 49.6 mV
+     - 10.4 mV at fast_hot
+   * - efficiency
+     - 25 %
+     - 41.1 %
+     - 38.2 %
+     - 32.8 %
+     - 7.8 points at fast_hot
+   * - set-up to 90 %
+     - 20 us
+     - 9.0 us
+     - 6.3 us
+     - 4.8 us
+     - 11.0 us at slow_cold
+   * - drive past the divider
+     - 10 uA
+     - 15.7 uA
+     - 24.7 uA
+     - 34.9 uA
+     - 5.7 uA at slow_cold
+   * - disabled current
+     - 0.5 uA
+     -
+     -
+     - 0.30 uA
+     - 0.20 uA
+   * - oscillator after trim
+     - 5 %
+     - 1.5 %
+     - 1.5 %
+     - 1.5 %
+     - 3.5 % for drift
+
+The disabled budget is the header (pfet_01v8_hvt on SKY130, 0.15 uA, and
+sg13_hv_pmos on SG13G2, 0.10 uA), the parked P-set boost nets (0.10 uA), the
+doublers' clamps (0.05 uA) and the rest (0.05 uA), from the leakage table of
+the plan. No disabled bench was run. The oscillator row assumes the trim steps
+of 3 % or less of the plan, so a trimmed clock lies within 1.5 % of 10 MHz.
 
 The budget holds every binding row on both kits. The stretch ripple of 30 mV
-is not met (41.3 mV and 49.6 mV), and the pump area of MiM tiles and stage
-cells, 0.042 mm2 and 0.059 mm2, leaves 0.038 mm2 and 0.021 mm2 of the 0.08
-mm2 stretch row for the drivers, doublers, divider and comparator.
+is not met (49.2 mV on SKY130 at typical, 49.6 mV on SG13G2 at fast_hot). The
+pump area of MiM tiles and stage cells, 0.042 mm2 and 0.059 mm2, leaves
+0.038 mm2 and 0.021 mm2 of the 0.08 mm2 stretch row for the drivers,
+doublers, divider and comparator.
 
 8 Quarter-capacitor fault
 -------------------------
@@ -630,7 +710,7 @@ The chosen values leave the following rows open, each with its pending row.
 - The start-up junction figures of the floating-node probe on both kits
   (hodder:junction and hodder:junction_sg13g2 rows), which wait for the boost
   parking and amplitude ramp of the four-phase generator.
-- The stretch ripple of 30 mV on both kits.
+- The stretch ripple of 30 mV on both kits (49.2 mV and 49.6 mV).
 
 The plan is wrong in four places that this study shows. The one-slice ripple
 budget does not hold for N = 4. Equation 2.16 is 27 % to 34 % short, not

@@ -240,20 +240,19 @@ def candidate(kit, name, overrides, root, report, edges=(None,)):
         report.line("drive_margin", drive / (LOAD + DIVIDER * top / block.target_output), "", at)
         fault = quarter_fault(pump, stage_n, stage_p, top)
         report.line("drive_quarter_cap", fault * 1e6, "uA", at + ", one node of one branch at C/8")
-        if corner == "slow_cold":
-            setup = budget.setup_time(pump, stage_n, stage_p, LOAD + DIVIDER, block.target_output,
-                                      SETUP_SHARE * block.target_output,
-                                      block.load_capacitance + block.reservoir)
-            report.line("setup", setup * 1e6, "us", at + ", equation 2.15 with RL = target / 11 uA")
-            results["setup"] = setup
-            where_ideal = (at + ", ideal-switch pump with C times the transfer share and the node stray, "
-                           f"from 0 V, window of {SETUP_PERIODS} periods")
-            try:
-                results["setup_ideal"] = ideal_setup(pump, stage_n, stage_p, block)
-                report.line("setup_ideal", results["setup_ideal"] * 1e6, "us", where_ideal)
-            except ideal_pump.SetupNotReached as error:
-                results["setup_ideal"] = None
-                print(f"setup_ideal: not reached ({where_ideal}): {error}", file=report.stream, flush=True)
+        setup = budget.setup_time(pump, stage_n, stage_p, LOAD + DIVIDER, block.target_output,
+                                  SETUP_SHARE * block.target_output,
+                                  block.load_capacitance + block.reservoir)
+        report.line("setup", setup * 1e6, "us", at + ", equation 2.15 with RL = target / 11 uA")
+        results[("setup", corner)] = setup
+        where_ideal = (at + ", ideal-switch pump with C times the transfer share and the node stray, "
+                       f"from 0 V, window of {SETUP_PERIODS} periods")
+        try:
+            results[("setup_ideal", corner)] = ideal_setup(pump, stage_n, stage_p, block)
+            report.line("setup_ideal", results[("setup_ideal", corner)] * 1e6, "us", where_ideal)
+        except ideal_pump.SetupNotReached as error:
+            results[("setup_ideal", corner)] = None
+            print(f"setup_ideal: not reached ({where_ideal}): {error}", file=report.stream, flush=True)
         results[("drive", corner)] = drive
 
         # efficiency in regulation at the target and 10 MHz
@@ -279,13 +278,13 @@ def candidate(kit, name, overrides, root, report, edges=(None,)):
         report.line("qrev_n", run_n.figures["qrev_fc"], "fC", at)
         report.line("qrev_p", run_p.figures["qrev_fc"], "fC", at)
 
-        if corner == "fast_hot":
-            for slices in (1, 2):
-                ripple, shares = loop_ripple(pump, stage_n, stage_p, block, slices)
-                report.line(f"ripple_s{slices}", ripple * 1e3, "mV",
-                            at + f", ideal-switch loop, {slices} slice(s), sampled at {SAMPLE_POINT} T, "
-                            f"{LOOP_PERIODS} periods after {LOOP_SETTLE}, shares {shares}")
-                results[("ripple", slices)] = ripple
+        # both slice counts at fast_hot, where the pump is strongest
+        for slices in ((1, 2) if corner == "fast_hot" else (block.slices,)):
+            ripple, shares = loop_ripple(pump, stage_n, stage_p, block, slices)
+            report.line(f"ripple_s{slices}", ripple * 1e3, "mV",
+                        at + f", ideal-switch loop, {slices} slice(s), sampled at {SAMPLE_POINT} T, "
+                        f"{LOOP_PERIODS} periods after {LOOP_SETTLE}, shares {shares}")
+            results[("ripple", slices, corner)] = ripple
     return results
 
 
