@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from hodder_lift import kits
+from hodder_lift import design, kits, sizing
 from hodder_lift.characterise import junction, ngspice, wells
 from test_wells import capacitance_at
 
@@ -20,18 +20,19 @@ WELL_BIAS = 0.35
 # Known forward bias over the limit, each a row of signoff/pending. A row comes
 # off when the design meets the limit, since the strict mark then fails.
 MISSES = {
-    ("slow_cold", "first", "low"):  "1,091 mV, the first LOW edge lifts the well through the LOW junction",
-    ("slow_cold", "first", "high"): "609 mV, the first HIGH edge forward-biases the HIGH junction",
-    ("slow_cold", "third", "high"): "529 mV on a HIGH edge of the third start-up period, LOW and HIGH floating",
-    ("typical",   "first", "low"):  "998 mV, the first LOW edge lifts the well through the LOW junction",
-    ("typical",   "first", "high"): "517 mV, the first HIGH edge forward-biases the HIGH junction",
-    ("typical",   "third", "high"): "527 mV on a HIGH edge of the third start-up period, LOW and HIGH floating",
+    ("slow_cold", "first", "low"):  "1,097 mV, the first LOW edge lifts the well through the LOW junction",
+    ("slow_cold", "first", "high"): "513 mV, the first HIGH edge forward-biases the HIGH junction",
+    ("slow_cold", "third", "high"): "534 mV on a HIGH edge of the third start-up period, LOW and HIGH floating",
+    ("typical",   "first", "low"):  "1,005 mV, the first LOW edge lifts the well through the LOW junction",
+    ("typical",   "first", "high"): "581 mV, the first HIGH edge forward-biases the HIGH junction",
+    ("typical",   "third", "low"):  "425 mV on a LOW edge of the third start-up period, LOW and HIGH floating",
+    ("typical",   "third", "high"): "607 mV on a HIGH edge of the third start-up period, LOW and HIGH floating",
 }
 
 # Known SG13G2 forward bias over the limit at start-up, each a row of signoff/pending
 SG13G2_MISSES = {
-    ("slow_cold", "first", "low"):  "657 mV, the first LOW edge lifts the well through the LOW junction",
-    ("typical",   "first", "low"):  "629 mV, the first LOW edge lifts the well through the LOW junction",
+    ("slow_cold", "first", "low"):  "674 mV, the first LOW edge lifts the well through the LOW junction",
+    ("typical",   "first", "low"):  "650 mV, the first LOW edge lifts the well through the LOW junction",
 }
 
 NUMBER    = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
@@ -61,7 +62,8 @@ def hand_current(netlist, layout, corner_name, well_scale=1.0):
     well *= well_scale
 
     supply = ngspice.corner(kits.load(KIT), corner_name).supply
-    slope  = supply / junction.EDGE * junction.PUMP / (junction.PUMP + well)
+    pump   = sizing.branch_capacitance(design.load(KIT))
+    slope  = supply / junction.EDGE * pump / (pump + well)
     return well * slope * 1e6
 
 
@@ -142,7 +144,7 @@ def test_sg13g2_junctions_read(sg13g2_netlist):
 
 
 def test_sky130_device_not_found_on_sg13g2(netlist):
-    with pytest.raises(ngspice.SimulationError, match="no sg13_hv_pmos junction found"):
+    with pytest.raises(ngspice.SimulationError, match="no sg13_hv_pmos"):
         junction.junctions(netlist.read_text(), netlist, SG13G2)
 
 

@@ -3,11 +3,10 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import re
 import sys
 
-from hodder_lift import kits
-from hodder_lift.characterise import ngspice, probes, wells
+from hodder_lift import design, kits, sizing
+from hodder_lift.characterise import ngspice, probes, steady, wells
 from hodder_lift.characterise.boost import folders, layouts, read_stage
 
 KIT     = "sky130A"
@@ -22,7 +21,6 @@ GATE = "gate"
 PERIOD  = 100e-9
 LEAD    = 5e-9
 EDGE    = 1e-9
-PUMP    = 0.6e-12
 PERIODS = 3
 STEP    = 10e-12
 
@@ -31,9 +29,6 @@ STEP    = 10e-12
 WINDOWS = {"first": 0, "third": 2}
 NODES   = ("low", "high", "gate")
 
-INSTANCE = re.compile(r"^[ \t]*(X\S*)[ \t]+(.*)$", re.IGNORECASE | re.MULTILINE)
-NAME     = re.compile(r"^X[A-Za-z0-9_]+$", re.IGNORECASE)
-
 
 # ---------------------------------------------------------------------------
 # Netlist
@@ -41,27 +36,14 @@ NAME     = re.compile(r"^X[A-Za-z0-9_]+$", re.IGNORECASE)
 
 def junctions(text, path, kit_name=KIT):
     """(instance, terminal, net) of every p+ diffusion of the stage not tied to the well."""
-    device = probes.device(kits.load(kit_name), "p")
-    found  = []
-    wired  = set()
-    for name, rest in INSTANCE.findall(text):
-        fields = rest.split()
-        if device.lower() not in (field.lower() for field in fields):
-            continue
-        if len(fields) < 5 or fields[4].lower() != device.lower():
-            raise ngspice.SimulationError(f"{path}: {name} is not a four-terminal {device} call")
-
-        # Currents are read from the kit's inner device, which has to be reachable by name.
-        if not NAME.fullmatch(name):
-            raise ngspice.SimulationError(f"{path}: cannot probe the junctions of instance {name}")
-        drain, gate, source, bulk = (field.lower() for field in fields[:4])
-        if bulk != WELL:
-            raise ngspice.SimulationError(f"{path}: {name} has its bulk on {bulk}, not on {WELL}")
+    found = []
+    wired = set()
+    for name, drain, gate, source in steady.devices(text, path, "p", kit_name):
         wired |= {drain, gate, source}
-        for terminal, net in (("drain", drain), ("source", source)):
-            if net != WELL:
-                found.append((name.lower(), terminal, net))
+        found += [(name, terminal, net) for terminal, net in (("drain", drain), ("source", source))
+                  if net != WELL]
 
+    device = probes.device(kits.load(kit_name), "p")
     if not found:
         raise ngspice.SimulationError(f"{path}: no {device} junction found")
     if GATE not in wired:
@@ -87,7 +69,7 @@ def measures():
     return tuple(names + [f"ifwd_{part}" for part in WINDOWS])
 
 
-def deck(name, header, supply, terminals, kit):
+def deck(name, header, supply, terminals, kit, pump):
     width = PERIOD / 2 - LEAD - EDGE
     stop  = PERIODS * PERIOD
     node  = {"low": "v(low)", "high": "v(high)", "gate": f"v(x1.{GATE})"}
@@ -107,8 +89,8 @@ def deck(name, header, supply, terminals, kit):
         "* two phase clocks through the pump capacitors, boost parked low",
         f"VCLOCK  CLOCK  0 PULSE(0 {supply:g} {LEAD:g} {EDGE:g} {EDGE:g} {width:g} {PERIOD:g})",
         f"VCLOCKB CLOCKB 0 PULSE(0 {supply:g} {PERIOD / 2 + LEAD:g} {EDGE:g} {EDGE:g} {width:g} {PERIOD:g})",
-        f"CLOW  LOW  CLOCK  {PUMP:g}",
-        f"CHIGH HIGH CLOCKB {PUMP:g}",
+        f"CLOW  LOW  CLOCK  {pump:g}",
+        f"CHIGH HIGH CLOCKB {pump:g}",
         "VBOOST BOOST 0 0",
         "",
         f".ic v(low)=0 v(high)=0 v(x1.{GATE})=0 {well}=0",
@@ -144,7 +126,8 @@ def probe(netlist, gds, corner_name="slow_cold", kit_name=KIT):
     kit    = kits.load(kit_name)
     corner = ngspice.corner(kit, corner_name)
     text   = wells.added(text, gds, kit, netlist)
-    values = ngspice.run(deck(name, ngspice.header(kit, corner), corner.supply, terminals, kit),
+    pump   = sizing.branch_capacitance(design.load(kit_name))
+    values = ngspice.run(deck(name, ngspice.header(kit, corner), corner.supply, terminals, kit, pump),
                          measures(), files={"cell.spice": text}, kit=kit)
 
     return {

@@ -97,7 +97,7 @@ The tests in tests/test_mim.py compare the drawn capm plate of the MiM tile with
 
 Magic extracts the SKY130 well and deep n-well capacitance to the substrate as an area term only, and no such term on SG13G2, so every bench that simulates a stage adds the kit's junction diodes from BODY to VSS (sky130_fd_pr__model__parasitic__diode_ps2dn and sky130_fd_pr__model__parasitic__diode_pd2nw on SKY130, ddnwpsub on SG13G2). Their areas and perimeters are measured from the built GDS by hodder_lift/characterise/wells.py. Magic's term is kept beside them, which errs on the side of a slower body. The SG13G2 benches load the kit's PSP models through OSDI.
 
-The junction probe leaves LOW and HIGH on their pump capacitors with no source or load, so it shows the start-up and not steady pumping. Eight of its figures miss the project's limit of 400 mV, all on the first or third edge from all nodes at 0 V.
+The junction probe leaves LOW and HIGH on the design's branch capacitor with no source or load, so it shows the start-up and not steady pumping. Nine of its figures miss the project's limit of 400 mV, all on the first or third edge from all nodes at 0 V.
 
 The steady-state bench places one extracted stage between a source and a load. An ideal switch joins LOW to a fixed source in the half period in which the stage before would fill it, and another joins HIGH to a fixed load level in the half period in which the stage after would empty it. The levels follow from the target output, with a gain of (target output minus supply) / stages for each stage. The N-stage is taken as the first stage (LOW filled to VDD) and the P-stage as the second. The pump capacitors are the design's branch capacitor, driven by four-phase clocks of VDD swing with the design's edge time, and Cg is driven by the boost clock of 2 VDD. The bench starts from node voltages near the periodic state, runs eight periods and reports the last one, and it fails when any node moves by more than 10 mV over that period or the delivered charge changes by more than 2 % from the period before. Three of its 36 forward voltages miss the limit of 400 mV, all on SKY130 (the N-stage at HIGH at typical and slow_cold, and the P-stage at LOW at typical).
 
