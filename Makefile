@@ -20,7 +20,7 @@ $(error no sign-off configuration $(SIGNOFF_$(KIT)) yet)
 endif
 endif
 
-.PHONY: all build check test signoff study clean
+.PHONY: all build pairs check test signoff study clean
 
 all: check
 
@@ -34,12 +34,20 @@ build:
 # Cells that hold high-voltage devices, whose rings the guard-ring check reads
 HV_CELLS := pump_stage_n pump_stage_p
 
+# Built stages placed boundary to boundary, as neighbours in a branch
+pairs: build
+	$(PYTHON) -m hodder_lift.abutment --kit $(KIT) --out $(OUT)/pairs $(OUT)
+
 # The HV spacing check stands in for SKY130 rules that the sign-off decks
-# lack; the SG13G2 deck holds its own thick-oxide spacings.
-check: build
+# lack, and the buried-layer check for SG13G2 spacings that the decks judge
+# only between nets they can tell apart. Both also read the abutted pairs.
+check: build pairs
 	$(PYTHON) -m hodder_lift.checks.filesize $(OUT)
 ifeq ($(KIT),sky130A)
 	$(PYTHON) -m hodder_lift.checks.hv_spacing --kit $(KIT) $(OUT)
+endif
+ifeq ($(KIT),ihp-sg13g2)
+	$(PYTHON) -m hodder_lift.checks.nbl_spacing --kit $(KIT) $(OUT)
 endif
 	$(PYTHON) -m hodder_lift.checks.guard_ring --kit $(KIT) $(HV_CELLS:%=$(OUT)/%.gds)
 

@@ -398,13 +398,13 @@ def test_make_check_leaves_hv_spacing_out_on_sg13g2():
 
 
 def test_failing_hv_spacing_fails_make(built, tmp_path):
-    # -o build keeps make from rebuilding over the drawn cells in OUT
+    # -o build and -o pairs keep make from building over the drawn cells in OUT
     draw(tmp_path / "old.gds", old_stage_shapes())
-    result = make("-o", "build", "check", "KIT=sky130A", f"OUT={tmp_path}")
+    result = make("-o", "build", "-o", "pairs", "check", "KIT=sky130A", f"OUT={tmp_path}")
     assert result.returncode != 0
     assert "hvdifftap.20" in result.stdout
 
-    result = make("-o", "build", "check", "KIT=sky130A", f"OUT={built}")
+    result = make("-o", "build", "-o", "pairs", "check", "KIT=sky130A", f"OUT={built}")
     assert result.returncode == 0, result.stdout + result.stderr
 
 

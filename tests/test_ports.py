@@ -141,6 +141,27 @@ def test_boundary_holds_half_the_deep_nwell_spacing(layouts, kit, name):
     assert min(gaps) >= need, f"{name}: deep n-well {min(gaps)} nm from the boundary against {need} nm"
 
 
+# Abutted stages keep the marker spacing (TGO.e 0.86 um, hvi.2 0.70 um)
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name", STAGES)
+def test_boundary_holds_half_the_marker_spacing(layouts, kit, name):
+    cell   = layouts[kit, name]
+    marker = cell.region("hvi").bbox()
+    edge   = cell.boundary()
+    need   = -(-int(round(cell.kit.RULES["hvi_space"] * 1000)) // 2)
+    gaps   = (marker.left - edge.left, edge.right - marker.right,
+              marker.bottom - edge.bottom, edge.top - marker.top)
+    assert min(gaps) >= need, f"{name}: marker {min(gaps)} nm from the boundary against {need} nm"
+
+
+def test_marker_covers_the_whole_stage(layouts):
+    # on SG13G2 the rings carry the thick-oxide well rules only under the marker
+    for kit in KITS:
+        for name in STAGES:
+            cell = layouts[kit, name]
+            assert (cell.region("nwell") + cell.region("tap") - cell.region("hvi")).is_empty(), (kit, name)
+
+
 # ---------------------------------------------------------------------------
 # The test's own reading
 # ---------------------------------------------------------------------------

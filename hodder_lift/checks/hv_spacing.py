@@ -5,10 +5,7 @@
 import sys
 from collections import namedtuple
 
-import klayout.db as db
-
-from hodder_lift import kits
-from hodder_lift.checks import inputs
+from hodder_lift.checks import spacing
 from hodder_lift.checks.inputs import CheckError, flat, gds_files, layer_map, read
 
 DEFAULT_KIT = "sky130A"
@@ -26,8 +23,7 @@ RULES = (
 
 LAYERS = ("nwell", "diff", "tap", "hvi")
 
-Violation = namedtuple("Violation", "path cell rule description distance limit box")
-Result    = namedtuple("Result", "path cell hv hv_nwell hv_ndiff violations")
+Result = namedtuple("Result", "path cell hv hv_nwell hv_ndiff violations")
 
 
 # ---------------------------------------------------------------------------
@@ -63,13 +59,8 @@ def check_layout(path, layout, cell, layers, rules):
     dbu = layout.dbu
     violations = []
     for name, rule, first, second, description in RULES:
-        limit = int(round(rules[rule] / dbu))
-        pairs = regions[first].separation_check(regions[second], limit, False, db.Metrics.Euclidian)
-        for pair in pairs.each():
-            box = pair.bbox()
-            violations.append(Violation(path, cell.name, name, description,
-                                        pair.distance() * dbu, rules[rule],
-                                        (box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)))
+        violations += spacing.violations(path, cell.name, dbu, name, description, rules[rule],
+                                         regions[first], regions[second])
 
     violations.sort(key=lambda violation: (violation.rule, violation.box, violation.distance))
     return Result(path, cell.name, True,
@@ -97,20 +88,9 @@ def check(paths, kit):
 def summary(result):
     if not result.hv:
         return f"{result.path}: {result.cell}: no HV layer, rules do not apply"
-
-    verdicts = []
-    for name, *_ in RULES:
-        count = sum(violation.rule == name for violation in result.violations)
-        verdicts.append(f"{name} {'fail (' + str(count) + ')' if count else 'pass'}")
     return (f"{result.path}: {result.cell}: checked {result.hv_nwell} HV n-well and "
-            f"{result.hv_ndiff} HV n+ diffusion polygons; {', '.join(verdicts)}")
-
-
-def line(violation):
-    x1, y1, x2, y2 = violation.box
-    return (f"{violation.path}: {violation.cell}: {violation.rule} {violation.description}: "
-            f"{violation.distance:.3f} um < {violation.limit:.3f} um "
-            f"at ({x1:.3f}, {y1:.3f})-({x2:.3f}, {y2:.3f}) um")
+            f"{result.hv_ndiff} HV n+ diffusion polygons; "
+            f"{spacing.verdicts([name for name, *_ in RULES], result.violations)}")
 
 
 # ---------------------------------------------------------------------------
@@ -118,26 +98,8 @@ def line(violation):
 # ---------------------------------------------------------------------------
 
 def main(argv=None):
-    options = inputs.arguments("hv_spacing", "check the kit's HV n-well and diffusion spacings", DEFAULT_KIT, argv)
-
-    try:
-        kit = kits.load(options.kit)
-        results = check(options.paths, kit)
-    except (kits.KitError, CheckError) as error:
-        print(f"hv_spacing: error: {error}", file=sys.stderr)
-        return 2
-
-    for result in results:
-        print(f"hv_spacing: {summary(result)}")
-        for violation in result.violations:
-            print(f"hv_spacing: {line(violation)}")
-
-    count = sum(len(result.violations) for result in results)
-    if count:
-        print(f"hv_spacing: FAIL, {count} violations in {len(results)} files")
-        return 1
-    print(f"hv_spacing: PASS, no violation in {len(results)} files")
-    return 0
+    return spacing.main("hv_spacing", "check the kit's HV n-well and diffusion spacings", DEFAULT_KIT,
+                        check, summary, argv)
 
 
 if __name__ == "__main__":

@@ -75,10 +75,13 @@ PCELLS = {"n": "nmosHV", "p": "pmosHV", "mim": "cmim"}
 IMPLANT    = {"n": None, "p": "psdm"}
 TAP_LAYERS = ("tap", "met1")
 TAP_CUTS   = ("licon",)
-HV_MARKER  = "devices"
+HV_MARKER  = "cell"
 CAP_BOTTOM = "met5"
 CAP_TOP    = "topmetal1"
 CAP_VIAS   = ("via2", "via3", "via4", "topvia1")
+
+# A width off the PCells' grid is refused, since they draw it without contacts
+OFF_GRID_WIDTH = "refuse"
 
 # MiM capacitance of cap_cmim: C = CA w l + 2 CP (w + l), from the cmim_core
 # model (CJ = cap_carea, CJSW) in libs.tech/ngspice/models/capacitors_mod.lib
@@ -125,6 +128,10 @@ RULES = {
     "nwell_width":        0.62,    # NW.a
     "dnwell_width":       1.00,    # NBL.a
     "dnwell_space":       3.20,    # NBL.c, different nets
+    "dnwell_nwell_space": 2.20,    # NBL.d, different nets
+    "nwell_space_isolated": 1.80,  # NW.b1, different nets
+    "nbl_from_nwell_shrink": 1.495,  # nBuLay the deck derives under wide NWell
+    "nbl_from_nwell_grow":   0.495,
     # MiM capacitor
     "capm_width":         1.14,    # MIM.a
     "cap_bottom_enc":     0.60,    # MIM.c
@@ -134,12 +141,14 @@ RULES = {
     "ring_width":         0.36,
     "ring_cut_enc":       0.10,
     "ring_clear":         0.50,
-    "dnwell_ring_out":    0.40,    # NWell ring beyond nBuLay, as the isolbox PCell
-    "dnwell_ring_in":     0.65,    # NWell ring over nBuLay, as the isolbox PCell
-    "hv_tap_clear":       0.65,    # nmosi.b 1.24 with dnwell_ring_in
-    "well_tap_enc":       0.40,    # NW.e 0.24
+    "dnwell_ring_out":    0.85,    # NWell ring beyond nBuLay, NW.e1 0.62 around its n-tap
+    "dnwell_ring_in":     0.85,    # NWell ring over nBuLay, NW.e1 0.62 around its n-tap
+    "hv_tap_clear":       0.65,    # NW.f1 0.62, and nmosi.b 1.24 with dnwell_ring_in
+    "well_tap_enc":       0.65,    # NW.e1 0.62
     "dnwell_in_nwell":    0.40,
-    "outer_ring_clear":   0.45,    # NW.f 0.24, NBL.f 0.50 with dnwell_ring_out
+    "outer_ring_clear":   0.65,    # NW.f1 0.62, NBL.f 0.50 with dnwell_ring_out
+    "hvi_margin":         0.40,    # TGO.a 0.27 beyond the outer ring
+    "hvi_space":          0.86,    # TGO.e, so that abutted stages keep it
     "cg_ring_clear":      0.60,
     "cap_island":         1.64,    # TM1.a
 }

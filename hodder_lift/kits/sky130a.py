@@ -103,6 +103,7 @@ RULES = {
     # wells and marker
     "hvi_enclosure":       0.18,
     "hvi_width":           0.60,
+    "hvi_space":           0.70,
     "nwell_width":         0.84,
     "nwell_pdiff_enc":     0.33,
     "nwell_ntap_enc":      0.33,
@@ -193,6 +194,9 @@ HV_MARKER  = "cell"
 CAP_BOTTOM = "met3"
 CAP_TOP    = "met4"
 CAP_VIAS   = ("via2", "via3")
+
+# The library draws its own devices, so a width rounds up to the 5 nm grid
+OFF_GRID_WIDTH = "round up"
 
 mosfet = devices.mosfet
 mim    = drawn_mim.mim

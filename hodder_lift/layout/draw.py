@@ -5,6 +5,14 @@
 import klayout.db as db
 
 
+def gds_bytes(layout):
+    """GDS of a layout, without time stamps so that a rebuild gives the same bytes."""
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    return layout.write_bytes(options)
+
+
 def nm(value):
     """um to integer nm."""
     return int(round(value * 1000))

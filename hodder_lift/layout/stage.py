@@ -204,8 +204,9 @@ def layout(name, polarity, sizes, kit):
         well_outer = drawing.box(top, "nwell", inner_ring.grow(rule("well_tap_enc")))
         dnwell     = drawing.box(top, "dnwell", well_outer.grow(-rule("dnwell_in_nwell")))
     outer_ring = tap_ring(drawing, top, "p", well_outer.grow(rule("outer_ring_clear")))
+    marker = None
     if kit.HV_MARKER == "cell":
-        drawing.box(top, "hvi", outer_ring.grow(rule("hvi_margin")))
+        marker = drawing.box(top, "hvi", outer_ring.grow(rule("hvi_margin")))
 
     # body terminals down to the inner ring
     for net, box, side in terminals:
@@ -227,8 +228,11 @@ def layout(name, polarity, sizes, kit):
                   sizes.boost_side, sizes.boost_side)
     drawing.box(top, kit.CAP_TOP, Box(cap.top.x2 - island_side, island.y1, island.x2, island.y2))
 
-    # boundary: half the deep n-well spacing around the deep n-well, and everything drawn
+    # boundary: half the deep n-well spacing around the deep n-well, half the
+    # marker spacing around the marker, and everything drawn
     edge = dnwell.grow(halo(kit)).union(drawing_bbox(drawing, top).grow(BUS_GAP))
+    if marker is not None:
+        edge = edge.union(marker.grow(-(-rule("hvi_space") // 2)))
     edge = Box(drawing.snap(edge.x1), drawing.snap(edge.y1), -drawing.snap(-edge.x2), -drawing.snap(-edge.y2))
     drawing.box(top, "boundary", edge)
 
