@@ -179,19 +179,32 @@ and the divider current. S4 was run with the start-up junction probe below.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Case S4 was run with the start-up probe
-``python3 -m hodder_lift.characterise.junction`` on the Magic extraction of
-pump_stage_p (``signoff extract signoff/hvgen_sky130.toml pump_stage_p``). The
-testbench drives LOW and HIGH of one extracted P-stage, each through 0.6 pF,
-from two antiphase clocks of VDD swing at 10 MHz with 1 ns edges. The boost
-clock is held low, the kit's well junction diodes measured from the built GDS
-are added from the body to VSS, and every node and the well start at 0 V. LOW and HIGH have no source and no load, so the three
-simulated periods are a start-up and never steady pumping.
+``python3 -m hodder_lift.characterise.junction --kit sky130A`` on
+pump_stage_p. The stage was built by
+``python3 -m hodder_lift build --kit sky130A`` from the design file
+designs/sky130A.toml and extracted by
+``signoff extract signoff/hvgen_sky130.toml pump_stage_p``, and the options
+``--extracted`` and ``--gds`` of the probe named the folders of that
+extraction and that build. The design file gives the branch capacitor of
+1.5 pF (a pump capacitance of 6.0 pF in two slices) and the boost ratio of
+0.70 for which Cg is drawn. The number of stages (three) does not enter the
+probe. Its period of 100 ns matches the design's clock frequency of 10 MHz,
+but the period is fixed in the bench, and so is the edge time of 1 ns, which
+is shorter than the design's clock edge of 3 ns.
+
+One extracted P-stage is simulated. LOW and HIGH are each driven through a
+branch capacitor of 1.5 pF by one of two antiphase clocks of VDD swing, which
+rise 5 ns and 55 ns into each period. BOOST is held at 0 V, and the gate node
+and the body are driven by no source. The kit's well junction diodes, measured
+from the built GDS, are added from the body to VSS. Every node and the well
+start at 0 V. LOW and HIGH have no source and no load, so the three simulated
+periods are a start-up and never steady pumping. The probe ran at slow_cold
+(1.62 V) and at typical (1.80 V).
 
 The table below gives the peak forward bias of each p+ node over the well and
-the peak junction current in the first and third period, from a run of the
-probe on the stages as now drawn. The six forward biases above the limit of
-case S4 are listed misses of tests/test_junction.py, and each stands in
-signoff/pending as a row hodder:junction:CORNER/PERIOD/NODE.
+the peak of the summed forward current of the p+ junctions in the first and
+third periods. A negative peak means that the summed current stayed in
+reverse through the period.
 
 .. list-table::
    :header-rows: 1
@@ -205,43 +218,60 @@ signoff/pending as a row hodder:junction:CORNER/PERIOD/NODE.
      - junction current
    * - slow_cold
      - first
-     - 1,133
-     - 911
-     - 1
-     - 120 uA
+     - 1,096.6
+     - 512.9
+     - 0.0
+     - 165 uA
    * - slow_cold
      - third
-     - 49
-     - 723
-     - 87
-     - 70 pA
+     - 229.3
+     - 534.2
+     - 90.8
+     - -1.26 pA
    * - typical
      - first
-     - 1,048
-     - 1,020
-     - 0
-     - 124 uA
+     - 1,004.9
+     - 581.2
+     - 12.3
+     - 175 uA
    * - typical
      - third
-     - 191
-     - 1,020
-     - 13
-     - 70 uA
+     - 424.5
+     - 607.4
+     - 74.7
+     - 2.99 nA
+
+Seven forward biases exceed the limit of 400 mV of case S4. They are LOW and
+HIGH in the first period at both corners, HIGH in the third period at both
+corners, and LOW in the third period at typical. These seven are the SKY130
+listed misses of tests/test_junction.py, and each stands in signoff/pending
+as a row hodder:junction:CORNER/PERIOD/NODE (for example
+hodder:junction:typical/third/low). The gate node stays under the limit in
+every period. The SG13G2 P-stage, whose two listed misses stand as
+hodder:junction_sg13g2 rows, was not run for this section.
 
 In the first period the LOW edge lifts the well through the LOW junction. The
-junction current is within 5 % of the hand value of tests/test_junction.py,
-which is the extracted well capacitance plus the well diodes at 0.35 V of
-reverse bias times the edge rate, so nearly all of the well's charging current
-passes through the junction in this run. The cold junction reaches about 1.1 V, not the 0.7 V
-that case S4 assumed (finding F2). Latch-up was not simulated, since the
-extracted netlists hold no parasitic bipolar path.
+hand value of tests/test_junction.py is the well capacitance Cw times the
+edge rate VDD / 1 ns, scaled by the share Cb / (Cb + Cw) of the edge that
+reaches the well, with Cb the branch capacitor of 1.5 pF. Cw is 120.6 fF,
+made of the well diodes of the built GDS at 0.35 V of reverse bias with the
+kit's typical terms (84.5 fF) and the extracted capacitance from the body to
+every net but LOW (36.0 fF). The hand value is 180.8 uA at slow_cold and
+200.9 uA at typical. The simulated peaks of 164.9 uA and 174.5 uA lie 8.8 %
+and 13.1 % below it (the difference over the hand value, as the test
+computes it), inside the tolerance of 25 % of the test. Most of the well's
+charging current therefore passes through the LOW junction in this run. The
+cold LOW junction goes about 1.1 V forward, not the 0.7 V that case S4
+assumed (finding F2). Latch-up was not simulated, since the extracted
+netlists hold no parasitic bipolar path.
 
-In the third period the HIGH junction is still forward-biased at both
-corners. These figures describe the start-up only. The levels of LOW and HIGH
-are set by the charge that the first periods left on their capacitors, so the run neither shows nor rules out a forward bias
-on the HIGH edges of steady pumping, and it does not show whether the body
-devices are wide enough for the well. The steady-state junction bench of
-finding F1 drives the stage nodes for that purpose.
+In the third period the HIGH junction is still forward-biased over the limit
+at both corners, and so is the LOW junction at typical. These figures
+describe the start-up only. The levels of LOW and HIGH are set by the charge
+that the first periods left on their capacitors, so the run neither shows nor
+rules out a forward bias in steady pumping, and it does not show whether the
+body devices are wide enough for the well. The steady-state junction bench of
+section 3.1 drives the stage nodes for that purpose.
 
 3 Findings on the first cells
 -----------------------------
@@ -348,22 +378,40 @@ drawn. The table below gives each finding in the form of section 1.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Findings F1, T6 and T7 were run with the steady-state bench
-``python3 -m hodder_lift.characterise.steady`` on the Magic extractions of
-both stages, with the well junction diodes of the built GDS on the body. One
-stage runs between an ideal switch that fills LOW from a fixed source in the
-half period in which the stage before would fill it, and an ideal switch that
-empties HIGH into a fixed load level in the half period in which the stage
-after would empty it. The source and load levels follow from a gain of
-0.8 V a stage at tt (target of 5 V, four stages), with the N-stage as the first
-stage of its branch and the P-stage as the second. The pump capacitors of
-0.6 pF are driven by four-phase clocks of VDD swing with 1 ns edges at 10 MHz,
-and Cg by the boost clock of 2 VDD. The last of eight periods is reported, and
-the bench fails unless that period repeats the one before.
+``python3 -m hodder_lift.characterise.steady --kit sky130A`` on the Magic
+extractions of both SKY130 stages. The stages were built by
+``python3 -m hodder_lift build --kit sky130A`` from the design file
+designs/sky130A.toml and extracted by
+``signoff extract signoff/hvgen_sky130.toml pump_stage_n pump_stage_p``, and
+the options ``--extracted`` and ``--gds`` of the bench named the folders of
+that extraction and that build. No ``--design``, ``--set`` or ``--edge``
+option was given, so the bench took its design values from
+designs/sky130A.toml. These are three stages, a target output of 5.0 V, a
+branch capacitor of 1.5 pF (6.0 pF in two slices), a clock frequency of
+10 MHz, a clock edge of 3 ns, body devices of 3.36 um, and Cg drawn for a
+boost ratio of 0.70.
 
-The table below gives the peak forward bias of each junction of the body and
-the reverse charge of the transfer device in that period. The 11 forward
-biases above 400 mV are listed misses of tests/test_steady.py, each a row
-hodder:steady:STAGE/CORNER/NODE of signoff/pending.
+The kit's well junction diodes, measured from the built GDS, are added from
+the body to VSS. One stage runs between an ideal switch that fills LOW from a
+fixed source in the half period in which the stage before would fill it, and
+an ideal switch that empties HIGH into a fixed load level in the half period
+in which the stage after would empty it. The levels follow from a gain of
+(5.0 V minus VDD) / 3 a stage, which is 1.07 V at typical. The N-stage is
+taken as the first stage of its branch (source at VDD, load at VDD plus two
+gains) and the P-stage as the second (source at VDD plus one gain, load at
+5.0 V). LOW and HIGH are driven through their branch capacitors of 1.5 pF by
+four-phase clocks of VDD swing, and BOOST by the boost clock of 2 VDD, all
+with 3 ns edges at 10 MHz. The gate node and the body are driven by no
+source. Each run starts from node voltages near the periodic state, simulates
+eight periods at a time step of 20 ps, and reports the last period. The bench
+fails when any node moves by more than 10 mV over that period or the
+delivered charge changes by more than 2 % from the period before, and all
+six runs passed that check. The bench ran at typical (1.80 V), slow_cold
+(1.62 V) and fast_hot (1.98 V).
+
+The table below gives, for the last period, the peak forward bias of each
+junction of the body, the reverse charge of the transfer device and the
+current delivered into the load level.
 
 .. list-table::
    :header-rows: 1
@@ -378,61 +426,71 @@ hodder:steady:STAGE/CORNER/NODE of signoff/pending.
      - delivered current
    * - N
      - typical
-     - 705
-     - 740
-     - 124
-     - 6.8 fC
-     - 5.3 uA
+     - 59.8
+     - 467.8
+     - 15.0
+     - 1.343 fC
+     - 10.12 uA
    * - N
      - slow_cold
-     - 741
-     - 483
-     - 275
-     - 1.5 fC
-     - 4.0 uA
+     - 134.1
+     - 504.0
+     - 27.9
+     - 1.196 fC
+     - 6.09 uA
    * - N
      - fast_hot
-     - 569
-     - 612
-     - 23
-     - 28.7 fC
-     - 6.6 uA
+     - 66.8
+     - 328.7
+     - 6.8
+     - 1.273 fC
+     - 13.70 uA
    * - P
      - typical
-     - 532
-     - 1,003
-     - 226
-     - 18.6 fC
-     - 5.4 uA
+     - 456.7
+     - 167.5
+     - 6.7
+     - 29.75 fC
+     - 10.00 uA
    * - P
      - slow_cold
-     - 230
-     - 1,065
-     - 311
-     - 8.7 fC
-     - 4.1 uA
+     - 255.1
+     - 179.5
+     - 32.2
+     - 25.14 fC
+     - 6.17 uA
    * - P
      - fast_hot
-     - 835
-     - 843
-     - 130
-     - 40.6 fC
-     - 6.5 uA
+     - 391.6
+     - 164.9
+     - 56.2
+     - 33.96 fC
+     - 13.62 uA
 
-On the N-stage the body lags LOW at the end of LOW's falling clock edge,
-because NB cannot discharge the wells within the 1 ns edge, and it stands
-above HIGH at the end of HIGH's falling edge, because the body followed LOW up
-in the overlap of the two clocks and NB2 opens only with the boost. On the
-P-stage the body lags HIGH at the end of HIGH's rising edge, and LOW at the
-end of LOW's rising edge until the boost opens PB. This decides F1: body
-devices of the minimum width do not hold the junctions within the limit
-against the well diodes with 1 ns edges. The gate node stays under the limit
-at every corner, so the rise of the body over GATE that T7 names was not seen
-in this bench. The reverse charge of the transfer device is 0.4 % to 6 % of the
-charge that it moves forward, largest at fast_hot (T6). The wells stay
-reverse-biased to the substrate. The delivered current is within 12 % of the
-hand value C (VDD minus the gain) / T at tt, and the printed figures match a
-second run at half the time step in tests/test_steady.py.
+Three of the 18 forward biases exceed the limit of 400 mV. They are HIGH of
+the N-stage at typical and at slow_cold, and LOW of the P-stage at typical.
+These three are the SKY130 listed misses of tests/test_steady.py, and each
+stands in signoff/pending as a row hodder:steady:STAGE/CORNER/NODE (for
+example hodder:steady:pump_stage_p/typical/low). LOW of the P-stage at
+fast_hot stays 8.4 mV under the limit. The sizing study, section 3, traces the
+three misses to the cross-coupled body device, which conducts only once its
+gating node stands a threshold away from the node that the body must follow.
+The body therefore lags the falling HIGH of the N-stage and the rising LOW of
+the P-stage, and wider body devices do not remove the lag. The gate node stays
+far under the limit at every corner, so the rise of the body over GATE that
+T7 names was not seen in this bench. The wells stay reverse-biased to the
+substrate by at least 1.16 V.
+
+The reverse charge of the transfer device is 0.10 % to 0.20 % of the charge
+that it moves forward on the N-stage, and 2.6 % to 3.9 % on the P-stage,
+largest in proportion at slow_cold (T6). The hand value of the delivered
+current in tests/test_steady.py is C (VDD minus the gain) / T at typical,
+which is 11.0 uA for 1.5 pF, 1.80 V, a gain of 1.07 V and 100 ns. The
+simulated currents of the N-stage and the P-stage lie 8.0 % and 9.1 % below
+it, inside the tolerance of 20 % of the test. The same test file also runs
+the bench on the SG13G2 stages, for which it lists no miss, and reruns it at
+half the time step at fast_hot on copies of the stages without their body
+tie. Neither of these was run for this section.
 
 4 Third review
 --------------
@@ -538,3 +596,119 @@ arithmetic and otherwise the outcome against the specification.
        every corner and tests/test_steady.py, misses as rows
        hodder:steady:STAGE/CORNER/NODE; doc/sizing.rst, section 3, which
        finds the SKY130 cases out of reach of sizing
+
+5 Fourth review: faults of the landed code
+------------------------------------------
+
+A check of the landed SG13G2 cells, the repairs and the sizing study found
+the faults of the code below. Each was fixed at its cause, and no limit or
+rule was eased. The stage areas after U1 are 497.8 um2 (N) and 488.9 um2 (P)
+on SKY130 and 555.1 um2 (N) and 579.9 um2 (P) on SG13G2, as signoff reports
+them from the boundaries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - The SG13G2 stage rings were drawn to the thin-oxide well rules under a
+       ThickGateOx marker over the device row only, although they carry the
+       stage body at up to 3.6 V. With one marker over the whole stage the
+       kit's deck reported NW.f1 four times a stage (p-tap 0.45 um from
+       NWell against 0.62 um) and the maximal deck NW.e1 eight times on the
+       N-stage and four on the P-stage (0.345 um against 0.62 um).
+     - major
+     - The marker covers the whole stage, 0.40 um beyond the outer ring. The
+       NWell ring over the buried layer's edge is 1.70 um wide, so that it
+       encloses its n-tap ring by 0.67 um, the P-stage's NWell encloses its
+       n-tap ring by 0.65 um, and every p-tap stands 0.65 um from NWell.
+       Stages placed boundary to boundary then showed TGO.e (0.60 um
+       against 0.86 um), so the boundary also holds half the marker spacing
+       on both kits.
+     - signoff's drc on both stages (the kit's deck and its maximal deck),
+       signoff's drc on the three abutted pairs of both kits in a probe
+       run, and tests/test_ports.py (marker over every well and tap, half
+       the marker spacing inside the boundary)
+   * - U2
+     - Two pump_stage_n placed with their buried layers 3.19 um and 2.18 um
+       apart in a scratch top cell pass signoff's DRC without NBL.c (3.20 um),
+       NBL.d or NW.b1. The rules run, and two bare nBuLay islands 3.19 um
+       apart are flagged, but the deck judges them between different nets
+       only, and its connectivity makes one net of every node of a stage
+       (Activ is not cut by the gate) and of two stages whose LOW and HIGH
+       pins meet. The same pair with Metal2 deleted is flagged NBL.c and
+       NW.b1.
+     - major
+     - The project's check ``python3 -m hodder_lift.checks.nbl_spacing``
+       takes every merged island of nBuLay and NWell as a net of its own and
+       checks NBL.c, NBL.d and NW.b1 between islands. make runs it on every
+       SG13G2 layout and on the abutted pairs that
+       ``python3 -m hodder_lift.abutment`` builds, and the row
+       hodder:drc:nbl_spacing of signoff/pending says what signoff missed.
+     - tests/test_nbl_spacing.py, with a gap 10 nm under each rule, a gap at
+       it, two violations in both orders, a built pair pushed 10 nm under
+       NBL.c, and missing or unreadable GDS
+   * - U3
+     - A hole cut in the thick-oxide marker over N1 (and in the PCell's own
+       marker on SG13G2) left the guard-ring check at "3 HV devices" and a
+       pass on both kits. Only LVS then saw a low-voltage device.
+     - major
+     - The guard-ring check counts the high-voltage MOSFETs of each type in
+       the cell's netlist and fails on a difference. A missing or unreadable
+       netlist stops the check.
+     - tests/test_guard_ring.py, with the hole on the built N-stage of each
+       kit and counts that differ either way
+   * - U4
+     - ``--set "body_width_n=0.419 um"`` (and 0.4151 um, and
+       ``aux_width_p=0.416 um``) built on sky130A with W=0.420, because the
+       width was rounded up to the grid before it was compared, and
+       ``aux_width_n=0.305 um`` built on ihp-sg13g2 with 0.310 um.
+     - minor
+     - The width is compared as given. ihp-sg13g2 refuses a width off the
+       10 nm grid of its PCells, and sky130A rounds it up to 5 nm.
+     - tests/test_cli.py
+   * - U5
+     - With a cell file of the output folder a symbolic link to a file
+       elsewhere, the build wrote through the link. With a link to an
+       unwritable target it stopped after four files.
+     - minor
+     - Links in place of cell files are refused before the first write.
+       Every output is written under a temporary name in the output folder
+       and renamed only when all are written.
+     - tests/test_cli.py, with both links, a write that fails on the third
+       file, and the mode of the written files
+   * - U6
+     - The steady-state bench's forward charge of the transfer device
+       (qtransfer_fc) had no second-run check, and doubled in the bench it
+       passed tests/test_steady.py.
+     - minor
+     - The second run integrates the forward part of the transfer device's
+       ammeter current over the last period, with its sense written out, and
+       compares it within 5 %.
+     - test_figures_match_second_run of tests/test_steady.py, which fails on
+       all four stage copies with the figure doubled in a scratch copy of
+       the bench
+   * - U7
+     - The forward voltage of the wells to the substrate was only checked to
+       be negative, so a doubled figure passed.
+     - minor
+     - The second run computes VSS minus the body with its sense written out
+       and compares it within 20 mV, and the figure must stand further from
+       zero than that tolerance.
+     - test_figures_match_second_run of tests/test_steady.py, which fails on
+       all four stage copies with the figure doubled or its sign swapped in
+       a scratch copy of the bench
+   * - U8
+     - Sections 2.1 and 3.1 quoted tables of a 0.6 pF, four-stage, 1 ns
+       bench that no command runs now, with six and 11 misses and a hand
+       current "within 5 %".
+     - minor
+     - Both benches were run again on the stages of the design files, and
+       the tables, the counts of misses and the hand-current comparison were
+       replaced, each with the command and design values that made it.
+     - sections 2.1 and 3.1, tests/test_junction.py and tests/test_steady.py

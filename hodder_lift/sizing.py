@@ -52,8 +52,9 @@ def stage(design, kit, polarity):
     transfer_w = max(rules["gate_width"], snap(scale * aspect * length, grid))
     aux_key    = f"aux_width_{polarity}"
     body_key   = f"body_width_{polarity}"
-    aux_w      = drawn_width(getattr(design, aux_key) * 1e6, rules, aux_key)
-    body_w     = drawn_width(getattr(design, body_key) * 1e6, rules, body_key)
+    off_grid   = getattr(kit, "OFF_GRID_WIDTH", "round up")
+    aux_w      = drawn_width(getattr(design, aux_key) * 1e6, rules, aux_key, off_grid)
+    body_w     = drawn_width(getattr(design, body_key) * 1e6, rules, body_key, off_grid)
 
     # gate node load: transfer gate, auxiliary junction, wiring; the body
     # devices are gated by the pump nodes
@@ -69,12 +70,20 @@ def stage(design, kit, polarity):
                  kit.mim_capacitance(side, side), gate_load)
 
 
-def drawn_width(width, rules, key):
-    """Width (um) on the device grid, refused under the kit's least gate width."""
-    drawn = snap(width, rules["device_grid"])
-    if drawn < rules["gate_width"] - 1e-9:
-        raise ValueError(f"{key}: {width:.3f} um is under the kit's least gate width "
-                         f"of {rules['gate_width']:.2f} um")
+def drawn_width(width, rules, key, off_grid="round up"):
+    """Width (um) on the device grid, refused under the kit's least gate width.
+
+    The width is compared as given, before any rounding. A kit whose devices
+    are drawn by its PCells refuses a width off their grid instead of rounding.
+    """
+    least = rules["gate_width"]
+    grid  = rules["device_grid"]
+    if width < least - 1e-9:
+        raise ValueError(f"{key}: {width:.6g} um is under the kit's least gate width of {least:.2f} um")
+
+    drawn = snap(width, grid)
+    if off_grid == "refuse" and abs(drawn - width) > 1e-9:
+        raise ValueError(f"{key}: {width:.6g} um is off the kit's {grid * 1000:.0f} nm device grid")
     return drawn
 
 

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import dataclasses
+import os
 import re
 import types
 
@@ -10,7 +11,7 @@ import klayout.db
 import pytest
 
 from conftest import CASES
-from hodder_lift import cells, cli, design, kits, sizing
+from hodder_lift import cells, cli, design, generate, kits, outputs, sizing
 from hodder_lift.layout import pcells
 
 EARLIER = b"* pump_cap from an earlier run\n"
@@ -141,6 +142,54 @@ def test_folder_in_place_of_cell_file(run_cli, out):
     assert contents(out) == before
 
 
+def test_symlinked_cell_file_is_refused(run_cli, out, tmp_path):
+    elsewhere = tmp_path / "elsewhere.gds"
+    elsewhere.write_bytes(EARLIER)
+    (out / "pump_stage_p.gds").symlink_to(elsewhere)
+    before = contents(out)
+    result = run_cli("build", "--kit", "sky130A", "--out", out)
+    rejected(result.returncode, result.stdout, result.stderr,
+             r"pump_stage_p\.gds: a symbolic link, the build does not write through it")
+    assert contents(out) == before
+    assert elsewhere.read_bytes() == EARLIER
+
+
+def test_link_to_an_unwritable_target_writes_nothing(run_cli, out):
+    # The link is refused before the first write, so no cell file is replaced
+    (out / "pump_stage_p.spice").symlink_to("/proc/version")
+    before = contents(out)
+    result = run_cli("build", "--kit", "sky130A", "--out", out)
+    rejected(result.returncode, result.stdout, result.stderr, r"pump_stage_p\.spice: a symbolic link")
+    assert contents(out) == before
+
+
+def test_failed_write_leaves_the_folder_as_it_was(monkeypatch, out, capsys):
+    real = outputs.tempfile.mkstemp
+    calls = []
+
+    def fail_third(*arguments, **options):
+        calls.append(1)
+        if len(calls) == 3:
+            raise OSError(28, "No space left on device")
+        return real(*arguments, **options)
+
+    monkeypatch.setattr(outputs.tempfile, "mkstemp", fail_third)
+    before = contents(out)
+    code = cli.main(["build", "--kit", "sky130A", "--out", str(out)])
+    captured = capsys.readouterr()
+    rejected(code, captured.out, captured.err, r"cannot write to .*No space left on device")
+    assert contents(out) == before
+
+
+def test_written_files_take_the_usual_mode(tmp_path):
+    out = tmp_path / "out"
+    assert cli.main(["build", "--kit", "sky130A", "--out", str(out)]) == 0
+    mask = os.umask(0)
+    os.umask(mask)
+    assert {path.stat().st_mode & 0o777 for path in out.iterdir()} == {0o666 & ~mask}
+    assert not [path for path in out.iterdir() if path.name.startswith(".")]
+
+
 def test_output_folder_is_a_file(run_cli, tmp_path):
     out = tmp_path / "out"
     out.write_bytes(EARLIER)
@@ -173,10 +222,10 @@ def test_tile_rounding(monkeypatch, part, share, passes):
     monkeypatch.setattr(sizing, "tile_capacitance", lambda _: tile)
 
     if passes:
-        assert cli.tiles(block)[part] == 1
+        assert generate.tiles(block)[part] == 1
     else:
-        with pytest.raises(cli.BuildError, match=rf"{part}: 124\.8 fF rounds to no 250 fF MiM tile"):
-            cli.tiles(block)
+        with pytest.raises(generate.BuildError, match=rf"{part}: 124\.8 fF rounds to no 250 fF MiM tile"):
+            generate.tiles(block)
 
 # ---------------------------------------------------------------------------
 # Range ends build
@@ -190,19 +239,47 @@ WIDTHS = ("body_width_n", "body_width_p", "aux_width_n", "aux_width_p")
 @pytest.mark.parametrize("key, end", [(key, end) for key, ends in design.RANGES.items() for end in ends
                                       if not (key in WIDTHS and end == ends[0])])
 def test_range_end_builds(key, end):
-    outputs = cli.generate("sky130A", overrides=[f"{key}={end}"])
+    outputs = generate.outputs("sky130A", overrides=[f"{key}={end}"])
     assert sorted(outputs) == sorted(f"{name}.{kind}" for name in cells.NAMES for kind in ("spice", "gds"))
 
 
 @pytest.mark.parametrize("key", WIDTHS)
 def test_width_at_the_kit_least_builds(key):
-    cli.generate("sky130A", overrides=[f"{key}=0.42 um"])
+    generate.outputs("sky130A", overrides=[f"{key}=0.42 um"])
 
 
 @pytest.mark.parametrize("key", WIDTHS)
 def test_width_under_the_kit_least_fails(key):
-    with pytest.raises(cli.BuildError, match=rf"{key}: 0\.410 um is under the kit's least gate width of 0\.42 um"):
-        cli.generate("sky130A", overrides=[f"{key}=0.41 um"])
+    with pytest.raises(generate.BuildError, match=rf"{key}: 0\.41 um is under the kit's least gate width of 0\.42 um"):
+        generate.outputs("sky130A", overrides=[f"{key}=0.41 um"])
+
+# The width is compared as given, so a width that would round up to the
+# least gate width on the device grid is refused all the same
+@pytest.mark.parametrize("key, width", [("body_width_n", "0.419"), ("body_width_n", "0.4151"),
+                                        ("aux_width_p", "0.416"), ("aux_width_n", "0.41999")])
+def test_width_just_under_the_kit_least_fails(key, width):
+    with pytest.raises(generate.BuildError, match=rf"{key}: {re.escape(width)} um is under the kit's least"):
+        generate.outputs("sky130A", overrides=[f"{key}={width} um"])
+
+
+def test_off_grid_width_rounds_up_on_sky130():
+    outputs = generate.outputs("sky130A", overrides=["body_width_n=0.4201 um"])
+    assert "XNB HIGH LOW BODY BODY sky130_fd_pr__nfet_g5v0d10v5 W=0.425 " in outputs["pump_stage_n.spice"].decode()
+
+
+def test_off_grid_width_fails_on_sg13g2(run_cli, out):
+    before = contents(out)
+    result = run_cli("build", "--kit", "ihp-sg13g2", "--out", out, "--set", "aux_width_n=0.305 um")
+    rejected(result.returncode, result.stdout, result.stderr,
+             r"aux_width_n: 0\.305 um is off the kit's 10 nm device grid")
+    assert contents(out) == before
+
+
+def test_least_width_on_grid_builds_on_sg13g2(run_cli, tmp_path):
+    out = tmp_path / "out"
+    result = run_cli("build", "--kit", "ihp-sg13g2", "--out", out, "--set", "aux_width_n=0.30 um")
+    assert result.returncode == 0, result.stderr
+    assert "w=0.300u" in (out / "pump_stage_n.spice").read_text()
 
 # ---------------------------------------------------------------------------
 # Generator faults
@@ -226,7 +303,7 @@ def test_gds_writer_fault_writes_nothing(fake_cells, monkeypatch, out, capsys):
     def refuse(layout):
         raise RuntimeError("Cannot write array references with more than 32767 columns or rows")
 
-    monkeypatch.setattr(cli, "gds_bytes", refuse)
+    monkeypatch.setattr(generate, "gds_bytes", refuse)
     before = contents(out)
     code = cli.main(["build", "--kit", "sky130A", "--out", str(out)])
     captured = capsys.readouterr()

@@ -2,6 +2,7 @@
 # test_guard_ring.py: deep well and tap ring check of HV devices
 # ---------------------------------------------------------------------------
 
+import shutil
 import subprocess
 import sys
 import types
@@ -238,16 +239,29 @@ def erase(drawing, names, area):
 
 
 def layout(kit_name, name="case"):
-    return Drawing(KITS[kit_name], name)
+    drawing = Drawing(KITS[kit_name], name)
+    drawing.placed = []
+    return drawing
 
 
 def stage(drawing, kit_name, polarity, index=0, **options):
     name = f"{drawing.top.name}_{polarity}{index}"
+    drawing.placed.append(polarity)
     return STAGES[kit_name](drawing, name, polarity, index * PITCH, 0, **options)
 
 
-def save(drawing, path):
+def netlist_text(kit, cell, polarities):
+    """Netlist of cell with one HV MOSFET of each given polarity."""
+    cards = [kit.mos_card(f"M{index}", "nfet_hv" if polarity == "n" else "pfet_hv", "d", "g", "s", "b", 1.0, 0.5)
+             for index, polarity in enumerate(polarities)]
+    return "\n".join([f".subckt {cell} d g s b", *cards, f".ends {cell}", ""])
+
+
+def save(drawing, path, polarities=None):
+    """The layout, and beside it a netlist of the stages placed, or of polarities."""
     drawing.layout.write(str(path))
+    listed = drawing.placed if polarities is None else polarities
+    path.with_suffix(".spice").write_text(netlist_text(drawing.kit, drawing.top.name, listed))
     return path
 
 
@@ -288,7 +302,8 @@ def test_clean_stage_passes(tmp_path, capsys, kit_name, polarity):
 
     assert guard_ring.main(["--kit", kit_name, str(path)]) == 0
     output = capsys.readouterr().out
-    assert f"1 HV devices ({'1 N, 0 P' if polarity == 'n' else '0 N, 1 P'}); pass" in output
+    split = "1 N, 0 P" if polarity == "n" else "0 N, 1 P"
+    assert f"1 HV devices ({split}), netlist {split}; pass" in output
     assert output.splitlines()[-1] == "guard_ring: PASS, no offence in 1 files"
 
 
@@ -458,7 +473,7 @@ def test_n_diffusion_in_an_n_well_is_no_device_type(tmp_path, capsys, kit_name):
     result = run(path, kit_name)
     assert messages(result) == ["neither an N nor a P device"]
     assert guard_ring.main(["--kit", kit_name, str(path)]) == 1
-    assert "1 HV devices (0 N, 0 P, 1 of no type); fail (1 offences)" in capsys.readouterr().out
+    assert "1 HV devices (0 N, 0 P, 1 of no type), netlist 0 N, 0 P; fail (1 offences)" in capsys.readouterr().out
 
 
 # ---------------------------------------------------------------------------
@@ -505,9 +520,84 @@ def test_built_stage_with_an_open_substrate_ring_fails(built, tmp_path):
     top.shapes(index).insert(left)
     path = tmp_path / "pump_stage_n.gds"
     layout_.write(str(path))
+    shutil.copyfile(built / "pump_stage_n.spice", tmp_path / "pump_stage_n.spice")
 
     result = run(path, "sky130A")
     assert messages(result) == ["no closed p-tap substrate ring"] * 4
+
+
+# ---------------------------------------------------------------------------
+# Devices counted against the netlist
+# ---------------------------------------------------------------------------
+
+def transfer_gate(layout_, kit):
+    """Box of the widest gate of the stage, which is N1's."""
+    top = layout_.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout_.find_layer(*kit.LAYERS["poly"])))
+    diff = db.Region(top.begin_shapes_rec(layout_.find_layer(*kit.LAYERS["diff"])))
+    gates = (poly & diff).merged()
+    return max(gates.each(), key=lambda polygon: polygon.bbox().height()).bbox()
+
+
+def unmark_transfer_device(built, tmp_path, kit_name):
+    """Copy of the built N-stage with a hole in every thick-oxide marker over N1."""
+    kit = KITS[kit_name]
+    layout_ = db.Layout()
+    layout_.read(str(built / "pump_stage_n.gds"))
+    gate = transfer_gate(layout_, kit)
+    hole = db.Region(gate.enlarged(100, 100))
+    index = layout_.find_layer(*kit.LAYERS["hvi"])
+
+    # the SG13G2 PCell draws its own marker in the device's subcell
+    top = layout_.top_cell()
+    cut(top.shapes(index), hole)
+    for instance in top.each_inst():
+        cut(instance.cell.shapes(index), hole.moved(-instance.trans.disp))
+
+    path = tmp_path / "pump_stage_n.gds"
+    layout_.write(str(path))
+    shutil.copyfile(built / "pump_stage_n.spice", tmp_path / "pump_stage_n.spice")
+    return path
+
+
+def cut(shapes, hole):
+    kept = db.Region(shapes) - hole
+    shapes.clear()
+    shapes.insert(kept)
+
+
+@pytest.mark.parametrize("kit_name", ["sky130A", "ihp-sg13g2"])
+def test_device_without_its_thick_oxide_marker_fails(built, built_sg13g2, tmp_path, capsys, kit_name):
+    folder = built if kit_name == "sky130A" else built_sg13g2
+    path = unmark_transfer_device(folder, tmp_path, kit_name)
+    result = run(path, kit_name)
+    assert len(result.devices) == 3
+    assert result.count.startswith("HV devices in the layout differ from pump_stage_n.spice (3 N against 4)")
+
+    assert guard_ring.main(["--kit", kit_name, str(path)]) == 1
+    output = capsys.readouterr().out.splitlines()
+    assert "3 HV devices (3 N, 0 P), netlist 4 N, 0 P; fail (1 offences)" in output[0]
+    assert output[-1] == "guard_ring: FAIL, 1 offences in 1 files"
+
+
+@pytest.mark.parametrize("listed, text", [(["n", "n"], "1 N against 2"), ([], "1 N against 0"),
+                                          (["p"], "1 N against 0, 0 P against 1")])
+def test_count_differs_in_either_direction(tmp_path, listed, text):
+    drawing = layout("sky130A")
+    stage(drawing, "sky130A", "n")
+    result = run(save(drawing, tmp_path / "case.gds", polarities=listed), "sky130A")
+    assert result.offences == []
+    assert f"({text})" in result.count
+
+
+def test_multiplier_counts_each_device(tmp_path):
+    drawing = layout("ihp-sg13g2")
+    stage(drawing, "ihp-sg13g2", "n", index=0)
+    stage(drawing, "ihp-sg13g2", "n", index=1)
+    path = save(drawing, tmp_path / "case.gds", polarities=["n"])
+    path.with_suffix(".spice").write_text(path.with_suffix(".spice").read_text().replace("m=1", "m=2"))
+    result = run(path, "ihp-sg13g2")
+    assert result.listed == {"N": 2, "P": 0} and result.count is None
 
 
 def test_command_exit_codes(built, tmp_path):
@@ -553,6 +643,25 @@ def test_non_gds_file_stops(tmp_path, capsys, kit_name):
     path = tmp_path / "notes.gds"
     path.write_text("pump_stage_n: guard rings drawn\n")
     stops(capsys, ["--kit", kit_name, path], "notes.gds: not a GDS file")
+
+
+@BOTH_KITS
+def test_missing_netlist_stops(tmp_path, capsys, kit_name):
+    path, _ = one_stage(tmp_path, kit_name, "n")
+    path.with_suffix(".spice").unlink()
+    stops(capsys, ["--kit", kit_name, path], "no netlist beside the layout")
+
+
+@BOTH_KITS
+@pytest.mark.parametrize("text, message", [
+    ("* pump_stage_n\nR1 a b 1k\n", "no .subckt case"),
+    (b"\xff\xfe\x00garbled", "cannot read the netlist"),
+])
+def test_garbled_netlist_stops(tmp_path, capsys, kit_name, text, message):
+    path, _ = one_stage(tmp_path, kit_name, "n")
+    netlist = path.with_suffix(".spice")
+    netlist.write_bytes(text if isinstance(text, bytes) else text.encode())
+    stops(capsys, ["--kit", kit_name, path], message)
 
 
 @BOTH_KITS
@@ -615,8 +724,8 @@ def test_unknown_kit_stops(tmp_path, capsys):
 
 def test_kit_without_guard_ring_rules_stops(tmp_path):
     path, _ = one_stage(tmp_path, "sky130A", "n")
-    stranger = types.SimpleNamespace(NAME="gf180mcuD", LAYERS=dict(SKY130.LAYERS))
-    with pytest.raises(guard_ring.CheckError, match="kit gf180mcuD: no guard-ring rules"):
+    stranger = types.SimpleNamespace(NAME="nokit", LAYERS=dict(SKY130.LAYERS))
+    with pytest.raises(guard_ring.CheckError, match="kit nokit: no guard-ring rules"):
         guard_ring.check([path], stranger)
 
 

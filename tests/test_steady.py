@@ -172,7 +172,7 @@ def waveform(stages, kit, name, corner, tmp_path):
     model     = probes.device(kits.load(kit), polarity)
     reads     = {(instance, terminal): probes.junction(kits.load(kit), instance, model, terminal)[1]
                  for instance, terminal, _ in terminals}
-    vectors = ["v(low)", "v(high)", "v(x1.gate)", "v(x1.body)", "i(v.x1.vtransfer)"]
+    vectors = ["v(low)", "v(high)", "v(x1.gate)", "v(x1.body)", "v(vss)", "i(v.x1.vtransfer)"]
     vectors += list(dict.fromkeys(vector for read in reads.values() for vector in read))
 
     data = tmp_path / "wave.txt"
@@ -213,15 +213,20 @@ def test_figures_match_second_run(untied, untied_figures, kit, name, tmp_path):
     time_axis, columns, terminals, currents = waveform(untied, kit, name, corner, tmp_path)
     result = untied_figures[(kit, name)]
 
-    # forward bias with its sense written out: body over n+ node, p+ node over body
-    node = {"low": "v(low)", "high": "v(high)", "gate": "v(x1.gate)"}
+    # Forward bias with its sense written out: body over n+ node, p+ node over
+    # body, and for the wells the p substrate (VSS) over the body at either
+    # polarity.
+    node = {"low": "v(low)", "high": "v(high)", "gate": "v(x1.gate)", steady.WELL: "v(vss)"}
     body = columns["v(x1.body)"]
-    for net in steady.NODES:
-        if steady.STAGES[name] == "n":
-            forward = [b - v for b, v in zip(body, columns[node[net]])]
-        else:
+    for net in steady.NODES + (steady.WELL,):
+        if net == steady.WELL or steady.STAGES[name] == "p":
             forward = [v - b for b, v in zip(body, columns[node[net]])]
+        else:
+            forward = [b - v for b, v in zip(body, columns[node[net]])]
         assert result["vfwd_mv"][net] == pytest.approx(max(forward) * 1e3, abs=PEAK_MATCH_MV)
+
+    # wells far enough from zero that a doubled figure misses
+    assert abs(result["vfwd_mv"][steady.WELL]) > PEAK_MATCH_MV
 
     # forward junction charge of the worst node, trapezoids over the last period
     worst  = max(result["qfwd_fc"], key=result["qfwd_fc"].get)
@@ -230,8 +235,12 @@ def test_figures_match_second_run(untied, untied_figures, kit, name, tmp_path):
     assert result["qfwd_fc"][worst] > 1e-3
     assert result["qfwd_fc"][worst] == pytest.approx(charge, rel=CHARGE_MATCH)
 
-    # reverse charge of the transfer device
-    reverse = positive([-value for value in columns["i(v.x1.vtransfer)"]])
+    # Charge of the transfer device each way; the ammeter's positive current
+    # runs from LOW into the device, forward towards HIGH.
+    current = columns["i(v.x1.vtransfer)"]
+    forward = positive(current)
+    reverse = positive([-value for value in current])
+    assert result["qtransfer_fc"] == pytest.approx(integral(forward, time_axis) * 1e15, rel=CHARGE_MATCH)
     assert result["qrev_fc"] == pytest.approx(integral(reverse, time_axis) * 1e15,
                                               rel=CHARGE_MATCH, abs=1e-3)
 

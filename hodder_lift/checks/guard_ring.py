@@ -2,6 +2,7 @@
 # guard_ring.py: deep wells and tap rings of high-voltage devices
 # ---------------------------------------------------------------------------
 
+import re
 import sys
 from collections import namedtuple
 
@@ -39,10 +40,12 @@ KIT_RULES = {
     "ihp-sg13g2": ("buried n-layer", 1.24,  0.00,  ()),
 }
 
-Rules   = namedtuple("Rules", "deep enclosure layers")
+Rules   = namedtuple("Rules", "deep enclosure layers models")
 Device  = namedtuple("Device", "kind x y cell")
 Offence = namedtuple("Offence", "device message")
-Result  = namedtuple("Result", "path cell devices offences")
+Result  = namedtuple("Result", "path cell devices offences listed count")
+
+MULTIPLIER = re.compile(r"^m=(\d+)$", re.IGNORECASE)
 
 
 # ---------------------------------------------------------------------------
@@ -55,7 +58,68 @@ def kit_rules(kit):
     if name not in KIT_RULES:
         raise CheckError(f"kit {name}: no guard-ring rules for this kit")
     deep, n_enclosure, p_enclosure, extra = KIT_RULES[name]
-    return Rules(deep, {"N": n_enclosure, "P": p_enclosure}, inputs.layer_map(kit, LAYERS + extra))
+    devices = getattr(kit, "DEVICES", {})
+    for key in ("nfet_hv", "pfet_hv"):
+        if key not in devices:
+            raise CheckError(f"kit {name}: device '{key}' is missing from DEVICES")
+    models = {devices["nfet_hv"].lower(): "N", devices["pfet_hv"].lower(): "P"}
+    return Rules(deep, {"N": n_enclosure, "P": p_enclosure}, inputs.layer_map(kit, LAYERS + extra), models)
+
+
+# ---------------------------------------------------------------------------
+# Netlist
+# ---------------------------------------------------------------------------
+
+def netlist_counts(path, cell, models):
+    """High-voltage MOSFETs of each type in the cell's own netlist beside the GDS."""
+    netlist = path.with_suffix(".spice")
+    try:
+        text = netlist.read_text()
+    except FileNotFoundError:
+        raise CheckError(f"{netlist}: no netlist beside the layout, so its devices cannot be counted") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"{netlist}: cannot read the netlist ({error})") from None
+
+    # join continuation lines, then read the cards of the cell's own subcircuit
+    lines = []
+    for raw in text.splitlines():
+        stripped = raw.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            lines.append(stripped)
+
+    counts, inside, found = {"N": 0, "P": 0}, False, False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] in "xm":
+            kinds = [models[word.lower()] for word in words[1:] if word.lower() in models]
+            if len(kinds) > 1:
+                raise CheckError(f"{netlist}: cannot read the card '{line}'")
+            if kinds:
+                multiplier = [MULTIPLIER.match(word) for word in words]
+                multiplier = [int(match.group(1)) for match in multiplier if match]
+                counts[kinds[0]] += multiplier[0] if multiplier else 1
+    if not found:
+        raise CheckError(f"{netlist}: no .subckt {cell}")
+    return netlist, counts
+
+
+def count_offence(devices, listed):
+    """Message when the layout's HV devices of a type differ from the netlist's."""
+    drawn = {kind: sum(device.kind == kind for device in devices) for kind in ("N", "P")}
+    netlist, counts = listed
+    differ = [f"{drawn[kind]} {kind} against {counts[kind]}" for kind in ("N", "P") if drawn[kind] != counts[kind]]
+    if differ:
+        return (f"HV devices in the layout differ from {netlist.name} ({', '.join(differ)}); "
+                f"a device outside the thick-oxide marker is not counted")
+    return None
 
 
 # ---------------------------------------------------------------------------
@@ -226,7 +290,8 @@ def check_layout(path, layout, cell, rules):
 
     devices.sort(key=lambda device: (device.x, device.y))
     offences.sort(key=lambda offence: (offence.device.x, offence.device.y))
-    return Result(path, cell.name, devices, offences)
+    listed = netlist_counts(path, cell.name, rules.models)
+    return Result(path, cell.name, devices, offences, listed[1], count_offence(devices, listed))
 
 
 def check(paths, kit):
@@ -252,8 +317,11 @@ def where(device):
 def summary(result):
     counts = {kind: sum(device.kind == kind for device in result.devices) for kind in ("N", "P", None)}
     split = f"{counts['N']} N, {counts['P']} P" + (f", {counts[None]} of no type" if counts[None] else "")
-    verdict = f"fail ({len(result.offences)} offences)" if result.offences else "pass"
-    return f"{result.path}: {result.cell}: {len(result.devices)} HV devices ({split}); {verdict}"
+    failures = len(result.offences) + bool(result.count)
+    verdict = f"fail ({failures} offences)" if failures else "pass"
+    listed = f"{result.listed['N']} N, {result.listed['P']} P"
+    return (f"{result.path}: {result.cell}: {len(result.devices)} HV devices ({split}), "
+            f"netlist {listed}; {verdict}")
 
 
 def report(results):
@@ -263,8 +331,10 @@ def report(results):
         lines.append(summary(result))
         lines.extend(f"{result.path}: {result.cell}: {where(offence.device)}: {offence.message}"
                      for offence in result.offences)
+        if result.count:
+            lines.append(f"{result.path}: {result.cell}: {result.count}")
 
-    count = sum(len(result.offences) for result in results)
+    count = sum(len(result.offences) + bool(result.count) for result in results)
     if count:
         lines.append(f"FAIL, {count} offences in {len(results)} files")
         return lines, 1

@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 PACKAGE_ROOT = Path(__file__).resolve().parent.parent.parent
-HOST_SCRIPT  = Path(__file__).resolve().parent / "pcell_host.py"
+HOST_SCRIPT  = Path(__file__).resolve().parent.parent / "pcell_host.py"
 HOST_TIMEOUT = 300
 
 
@@ -108,27 +108,3 @@ def generate(kit, design_path, overrides):
         for name in json.loads(manifest.read_text()):
             outputs[name] = (folder / "out" / name).read_bytes()
         return outputs
-
-
-def host(request_path):
-    """Body of the KLayout host script: build, then write the outputs and a manifest."""
-    from hodder_lift import cli, kits
-
-    request = json.loads(Path(request_path).read_text())
-    out = Path(request["out"])
-    out.mkdir(parents=True)
-
-    # Without the library, generate would start another host
-    kit = kits.load(request["kit"])
-    if not loaded(kit):
-        (out / "error.txt").write_text(f"the PCell library {kit.PCELL_LIBRARY} did not load from "
-                                       f"KLAYOUT_PATH={os.environ.get('KLAYOUT_PATH')}\n")
-        return
-    try:
-        outputs = cli.generate(request["kit"], request["design"], request["overrides"])
-    except Exception as error:
-        (out / "error.txt").write_text(f"{error}\n")
-        return
-    for name, contents in outputs.items():
-        (out / name).write_bytes(contents)
-    (out / "manifest.json").write_text(json.dumps(sorted(outputs)))

@@ -8,6 +8,6 @@ import sys
 # Python does not read PYTHONPATH.
 sys.path.insert(0, root)  # noqa: F821
 
-from hodder_lift.layout import pcells  # noqa: E402
+from hodder_lift import generate  # noqa: E402
 
-pcells.host(request)  # noqa: F821
+generate.host(request)  # noqa: F821

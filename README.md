@@ -22,13 +22,14 @@ A kit other than the default is built with `make KIT=ihp-sg13g2`. The make targe
 | target | action |
 |---|---|
 | `make` | builds every cell of KIT (default sky130A) into build/KIT/ and runs the layout checks of section 2.1 |
+| `make pairs` | places the built stages of KIT boundary to boundary into build/KIT/pairs/ (section 2.1) |
 | `make test` | runs the tests with pytest |
 | `make signoff KIT=...` | runs sign-off on the configuration of KIT (signoff/hvgen_sky130.toml or signoff/hvgen_sg13g2.toml) |
 | `make clean` | removes build/ |
 
 make runs the command `python3 -m hodder_lift build --kit KIT --out DIR`. Its option `--design FILE` selects another design file, and each `--set key=value` overrides one design value.
 
-The accepted kits are sky130A and ihp-sg13g2. The build stops with a one-line error and a non-zero exit code, and writes nothing, when the kit is unknown, when the design file cannot be read or is not valid TOML in UTF-8, when a value breaks the rules of section 4, when a generator fails, or when the output folder cannot take the files. Every output is generated in memory, and the output folder and every file name in it are checked before the first file is written. A folder standing where a cell file must go therefore stops the build with no partial output, and files left by an earlier run stay as they were. A write that fails after these checks, for example on a full disk, can still leave part of the output. Each cell gives the files below.
+The accepted kits are sky130A and ihp-sg13g2. The build stops with a one-line error and a non-zero exit code, and writes nothing, when the kit is unknown, when the design file cannot be read or is not valid TOML in UTF-8, when a value breaks the rules of section 4, when a generator fails, or when the output folder cannot take the files. Every output is generated in memory, and the output folder and every file name in it are checked before the first file is written. A folder or a symbolic link standing where a cell file must go therefore stops the build with no partial output, and files left by an earlier run stay as they were. The build never writes through a link. Each file is first written under a temporary name in the output folder, and the files are renamed to their own names only when all of them are written, so a write that fails (for example on a full disk) leaves the folder as it was. Only a failure among the renames themselves can leave part of the output. Each cell gives the files below.
 
 | file | contents |
 |---|---|
@@ -41,7 +42,9 @@ On sky130A the library draws its own devices. On ihp-sg13g2 the MOSFETs and MiM 
 
 Every generated file must be no larger than 50 KB (51,200 bytes). The check is run by make, and can be run on any folder with `python3 -m hodder_lift.checks.filesize DIR`. A missing or empty folder fails the check.
 
-On both kits make runs the guard-ring check `python3 -m hodder_lift.checks.guard_ring --kit KIT FILE...` on the stage layouts. It finds every high-voltage gate (poly over diffusion under the kit's thick-oxide marker) and asserts the four items below for the device that holds it. It names each offending device by its cell and the location of its gate, and exits with 1. A layout with no high-voltage device, a kit layer missing from the kit module, and a GDS that is missing or cannot be read stop the check with exit code 2, so pump_cap, which holds no such device, is not given to it. Extraction cannot see a missing guard ring, so this check must.
+make also places the built stages boundary to boundary in three pairs, as neighbours of a branch are placed in hv_pump (`python3 -m hodder_lift.abutment --kit KIT --out build/KIT/pairs build/KIT`). pair_nn joins two N-stages, pair_np an N-stage to a P-stage and pair_pp two P-stages, each with HIGH of the left stage on LOW of the right one. The layout checks below read these pairs as well as the cells.
+
+On both kits make runs the guard-ring check `python3 -m hodder_lift.checks.guard_ring --kit KIT FILE...` on the stage layouts. It finds every high-voltage gate (poly over diffusion under the kit's thick-oxide marker) and asserts the four items below for the device that holds it. It names each offending device by its cell and the location of its gate, and exits with 1. It also counts the high-voltage MOSFETs of each type in the cell's netlist beside the GDS (`<cell>.spice`, multipliers included) and fails when the layout holds a different number, so a device that lost its thick-oxide marker is named before LVS sees it as a low-voltage device. A layout with no high-voltage device, a kit layer missing from the kit module, a GDS that is missing or cannot be read, and a netlist that is missing, cannot be read or holds no subcircuit of the cell stop the check with exit code 2, so pump_cap, which holds no such device, is not given to it. Extraction cannot see a missing guard ring, so this check must.
 
 | item | rule |
 |---|---|
@@ -49,6 +52,14 @@ On both kits make runs the guard-ring check `python3 -m hodder_lift.checks.guard
 | body ring | a closed tap ring of the body's type, with contacts and metal 1, in the device's own well around it |
 | isolation ring | for an N device, a closed n-tap ring in the n-well ring over the deep layer's edge |
 | substrate ring | a closed p-tap ring to the substrate outside the n-well and the deep layer, around the device's whole deep region |
+
+On ihp-sg13g2, make also runs the buried-layer check `python3 -m hodder_lift.checks.nbl_spacing --kit ihp-sg13g2 DIR` on every layout and on the abutted pairs. The kit's deck judges the three rules below only between nets that it can tell apart, and its connectivity makes one net of every node of a stage (Activ is not cut by the gate) and of two stages whose pins meet, so it flags none of them between neighbouring stages. The check takes each merged island of nBuLay and NWell as a net of its own. The nBuLay that the kit derives under NWell wider than about 3 um is counted with the drawn layer. A GDS that is missing or cannot be read fails the check with exit code 2, and so does a folder in which no layout holds nBuLay.
+
+| rule | limit | between |
+|---|---|---|
+| NBL.c | 3.20 um | nBuLay of two islands |
+| NBL.d | 2.20 um | nBuLay of one island and NWell of another |
+| NW.b1 | 1.80 um | NWell of two islands that both hold nBuLay |
 
 On sky130A, make also runs the HV spacing check `python3 -m hodder_lift.checks.hv_spacing DIR` on every layout. It applies the kit rules hvdifftap.18, hvdifftap.20 and hvdifftap.24, which keep the HV n-well 0.43 um from diffusion and taps outside it and keep HV n+ diffusion 0.43 um from any n-well, because signoff's SKY130 decks do not hold these rules. A GDS that is missing or cannot be read fails the check, and so does a folder in which no layout holds an HV n-well or HV n+ diffusion.
 
@@ -71,9 +82,9 @@ The devices of each kit are listed below.
 | MiM (Cg and tile) | cap_mim_m3_1, metal 3 to metal 4 | cap_cmim, Metal5 to TopMetal1 |
 | deep layer under each stage | deep n-well | buried n-layer (nBuLay) |
 
-The N-stage sits in its own p-well inside its own deep n-well (on SG13G2 a p-well over the buried n-layer inside an n-well ring). A p-tap ring inside the isolated p-well and an n-tap ring on the n-well over the deep layer's edge both tie the wells to the stage body, and a p-tap ring to VSS surrounds the whole stage. The P-stage sits in its own n-well over the deep layer, with an n-tap ring to its body and a p-tap ring to VSS. On SKY130 the taps keep the kit's HV spacing of 0.43 um from the HV n-well, and the thick-oxide marker covers the whole stage. On SG13G2 the thick-gate-oxide marker covers only the device row, so the rings follow the kit's thin-oxide well rules, and the isolated p-well's p-taps keep 1.30 um inside the buried n-layer (rule nmosi.b, 1.24 um). Cg is a MiM capacitor whose top plate is the gate node, and it is sized for the design file's boost ratio (0.70) with the MiM at its low corner. It is placed above the rings, so that no pump-node wiring runs under its plate.
+The N-stage sits in its own p-well inside its own deep n-well (on SG13G2 a p-well over the buried n-layer inside an n-well ring). A p-tap ring inside the isolated p-well and an n-tap ring on the n-well over the deep layer's edge both tie the wells to the stage body, and a p-tap ring to VSS surrounds the whole stage. The P-stage sits in its own n-well over the deep layer, with an n-tap ring to its body and a p-tap ring to VSS. The rings and wells carry the stage body, up to the output voltage, so the thick-oxide marker covers the whole stage on both kits, 0.30 um (SKY130) and 0.40 um (SG13G2) beyond the outer ring. On SKY130 the taps keep the kit's HV spacing of 0.43 um from the HV n-well. On SG13G2 the rings follow the kit's thick-oxide well rules NW.e1 and NW.f1 (0.62 um): the n-well encloses each n-tap ring by at least 0.65 um, every p-tap stands 0.65 um from the n-well, and the isolated p-well's p-taps keep 1.50 um inside the buried n-layer (rule nmosi.b, 1.24 um). Cg is a MiM capacitor whose top plate is the gate node, and it is sized for the design file's boost ratio (0.70) with the MiM at its low corner. It is placed above the rings, so that no pump-node wiring runs under its plate.
 
-Each stage has a boundary box (235/4 on SKY130, prBoundary 189/4 on SG13G2). It holds half the spacing of the deep layer around it (3.15 um of the 6.3 um deep n-well spacing on SKY130, 1.60 um of the 3.20 um buried n-layer spacing of rule NBL.c on SG13G2), so two stages placed boundary to boundary keep the full spacing and no further halo is needed in hv_pump. The pins of the stages lie on the boundary as listed below, and the tile's TOP and BOTTOM are labelled on the MiM's top and bottom metals.
+Each stage has a boundary box (235/4 on SKY130, prBoundary 189/4 on SG13G2). It holds half the spacing of the deep layer around it (3.15 um of the 6.3 um deep n-well spacing on SKY130, 1.60 um of the 3.20 um buried n-layer spacing of rule NBL.c on SG13G2) and half the spacing of the thick-oxide marker around the marker (0.35 um of hvi.2 on SKY130, 0.43 um of TGO.e on SG13G2), so two stages placed boundary to boundary keep the full spacings and no further halo is needed in hv_pump. On SG13G2 the outer ring and marker reach further than the halo, and the buried layers of the abutted pairs stand 4.48 um (pair_pp) to 5.38 um (pair_nn) apart. The pins of the stages lie on the boundary as listed below, and the tile's TOP and BOTTOM are labelled on the MiM's top and bottom metals.
 
 | port | layer on sky130A | layer on ihp-sg13g2 | edge |
 |---|---|---|---|
@@ -124,7 +135,7 @@ The block parameters of each kit are held in designs/sky130A.toml and designs/ih
 | `aux_width_n`, `aux_width_p` | m | 0.3 um to 50 um | width of the auxiliary device of the N-stage and of the P-stage |
 | `clock_edge` | s | 0.1 ns to 10 ns | edge time of the pump and boost clocks that the drivers must give |
 
-A physical value is a text holding a number and the key's unit, with an optional SI prefix (f, p, n, u, m, k, M or G), for example `"2.4 pF"`. A count is a TOML integer, and a ratio a TOML number without quotes. A device width under the kit's least high-voltage gate width (0.42 um on sky130A, 0.30 um on ihp-sg13g2) is refused by the build with an error that names the key. A missing key, an unknown key, a value without its unit or with the wrong unit, a value outside its range, and a file made for another kit are rejected with an error that names the key. The error for a value outside its range also gives the range. Overrides given with `--set key=value` follow the same rules, and the target output must be above the supply once they are applied.
+A physical value is a text holding a number and the key's unit, with an optional SI prefix (f, p, n, u, m, k, M or G), for example `"2.4 pF"`. A count is a TOML integer, and a ratio a TOML number without quotes. A device width under the kit's least high-voltage gate width (0.42 um on sky130A, 0.30 um on ihp-sg13g2) is refused by the build with an error that names the key. The width is compared as given, before any rounding, so 0.419 um is refused on sky130A. On sky130A a width off the 5 nm grid is rounded up to it, and on ihp-sg13g2 a width off the 10 nm grid of the kit's PCells is refused. A missing key, an unknown key, a value without its unit or with the wrong unit, a value outside its range, and a file made for another kit are rejected with an error that names the key. The error for a value outside its range also gives the range. Overrides given with `--set key=value` follow the same rules, and the target output must be above the supply once they are applied.
 
 A branch capacitor holds the pump capacitance divided by twice the number of slices. It and the reservoir are built from whole MiM tiles of one size, which must divide both values in whole femtofarads and lie between 20 fF and 250 fF. Values that find no such tile are rejected with an error that names pump_capacitance, slices and reservoir. A pump capacitance of 4.2 pF in 8 slices is one such case, as its branch capacitor of 262.5 fF shares no tile with a reservoir of 40 pF.
 
