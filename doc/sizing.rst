@@ -419,6 +419,14 @@ equivalent capacitor and stray.
      - 51.3 mV
      - 0.059 mm2
 
+The SG13G2 rows were printed before the SG13G2 rings were widened to the
+kit's thick-oxide well rules. A rerun of ``python3 -m study.run --kit
+ihp-sg13g2`` on the widened stages gives the same drive margin, set-up time
+and efficiencies of the design file at the printed precision and an area of
+0.059 mm2, but a fast_hot ripple of 51.7 mV with one slice and 51.2 mV with
+two. The first cut moves to 37.3, 35.5 and 30.7 % and 0.051 mm2, and N 4 with
+two slices to a margin of 1.43, 49.1 mV and 50.0 mV and 0.063 mm2.
+
 The first cut keeps only 1.06 of the load and the divider on SKY130 at
 slow_cold and 1.23 on SG13G2, under the 1.25 that the plan asks. N = 3 on SKY130 needs about twice the capacitance of N = 4 for a
 similar drive, because each stage then climbs 1.16 V at slow_cold against a
