@@ -712,3 +712,68 @@ them from the boundaries.
        the tables, the counts of misses and the hand-current comparison were
        replaced, each with the command and design values that made it.
      - sections 2.1 and 3.1, tests/test_junction.py and tests/test_steady.py
+
+The same check found three faults of the design itself, given below in the
+same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The second body device gated from the stage's own node opens a
+       threshold late. With N = 3 on SKY130 the stage gain takes most of the
+       clock swing, and the steady-state bench found the N-stage body 468 mV
+       (typical) and 504 mV (slow_cold) over HIGH as HIGH falls, and the
+       P-stage body 457 mV under LOW as LOW rises, whatever the body width or
+       an edge up to 3 ns.
+     - major
+     - NB2 is gated by APL, the antiphase branch's node at LOW's position,
+       and PB2 by APH, the antiphase node at HIGH's position. Both are a
+       fifth port of the stage cell on its bottom edge.
+     - ``python3 -m hodder_lift.characterise.steady``, which runs each
+       stage beside its antiphase partner and prints the charge through each
+       body device in its own off window, and tests/test_steady.py
+   * - V2
+     - The steady-state bench cannot see the end stages, whose LOW sits on
+       VDD (input) or HIGH on VOUT (output). In the chain of both branches
+       at fast_hot five nodes passed 400 mV (596 mV at the lower branch's P
+       output stage, 29 fC a period in all) and at typical six (541 mV),
+       while tests/test_chain.py asserted only the well. The P-stage's p+
+       to n-well to substrate path is a vertical PNP into the substrate.
+     - major
+     - The 400 mV limit is judged on the chain of both branches, and the end
+       stages take a body tie of their own through the wiring of their
+       antiphase port.
+     - ``python3 -m study.chain`` at typical, slow_cold and fast_hot on both
+       kits, and tests/test_chain.py on every junction
+   * - V3
+     - No bench printed the device stress. The chain at fast_hot gave 2.51 V
+       from drain to bulk on SG13G2 against the model cards' 1.6 V, and
+       3.74 V from source to bulk on SKY130.
+     - major
+     - The chain prints the largest voltage across each terminal pair of
+       every stage device against the kit's limit, with the SG13G2 cards'
+       1.6 V drain and source to bulk figure named as a kit caveat beside
+       the project's hold of 3.0 V.
+     - ``python3 -m study.chain`` and tests/test_chain.py
+
+The antiphase gate holds every junction of the steady-state bench under
+400 mV on both kits, with at most 325 mV (SKY130 P-stage, fast_hot). That
+bench shifts the partner by half a period, which gives its node a lead of
+6 ns over the edge that the body follows. In the pump the P-set clocks are
+the complement of the N-set, so the antiphase node moves on the same edge,
+and ``python3 -m study.chain`` still finds SKY130 junctions of the middle
+stages at 404 mV to 559 mV (typical and slow_cold) and 424 mV to 449 mV
+(fast_hot), with at most 2.1 fC a period. SG13G2 holds every junction at the
+three corners. The end stages keep their antiphase port on the DC input or
+output, because a second body device held on there gave 572 mV to 766 mV and
+own-node gating of the output stages 518 mV to 565 mV at fast_hot. Body
+devices of twice the width gained nothing, and a lead of 6 ns of either
+branch's clock relieved one branch and drove the other to 691 mV to 937 mV.
+The remaining misses stand as rows hodder:chain of signoff/pending.

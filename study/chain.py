@@ -2,14 +2,17 @@
 # chain.py: dual pump of extracted stages on ideal clocks
 # ---------------------------------------------------------------------------
 
+import argparse
 import dataclasses
 import math
 import re
+import sys
 from pathlib import Path
 
 from hodder_lift import design, kits, sizing
 from hodder_lift.characterise import ngspice, probes, steady, wells
-from hodder_lift.characterise.boost import read_stage
+from hodder_lift.characterise.boost import folders, layouts
+from hodder_lift.layout.stage import ANTIPHASE, connections, device_names
 from study import budget
 from study.stages import to_stage
 
@@ -34,6 +37,34 @@ TOLERANCE = 0.15
 
 # bottom-plate capacitance of each pump capacitor, as a share of it
 ALPHA = 0.05
+
+# forward limit of every junction
+LIMIT_V = steady.LIMIT_V
+
+# Largest |V| between two terminals of a stage device that the project holds.
+# SKY130: 5.5 V for every pair of g5v0d10v5, the project's assumption; the
+# kit's own text found gives 5 V Vgs and 10.5 V Vds. SG13G2: 3.0 V for every
+# pair, the VGS_MAX, VGD_MAX and VDS_MAX of the model cards.
+STRESS_LIMIT = {"sky130A": 5.5, "ihp-sg13g2": 3.0}
+
+# Lower figures of the kit texts, printed beside the stress but not judged
+CAVEATS = {
+    "sky130A":    {"gs": (5.0, "Vgs of g5v0d10v5 in libs.tech/xschem/sky130_fd_pr/README.md"),
+                   "gd": (5.0, "Vgs of g5v0d10v5 in libs.tech/xschem/sky130_fd_pr/README.md")},
+    "ihp-sg13g2": {"db": (1.6, "VDB_MAX of sg13g2_moshv_parm.lib"),
+                   "sb": (1.6, "VSB_MAX of sg13g2_moshv_parm.lib")},
+}
+
+# terminal pairs of the stress figures: name, first and second terminal
+PAIRS = (("gs", "gate", "source"), ("gd", "gate", "drain"), ("ds", "drain", "source"),
+         ("db", "drain", "bulk"), ("sb", "source", "bulk"))
+
+# keyword of an end-stage override: the node that gated the second body
+# device before the antiphase port, HIGH of an N-stage and LOW of a P-stage
+OWN = "own"
+
+# top of the output window of each kit, the command's default output level
+OUTPUT = {"sky130A": 5.10, "ihp-sg13g2": 3.672}
 
 # The pump capacitors are ideal, so they take the MiM corner as a share of
 # nominal. The fast_hot shares (cap high on SKY130, wcs on SG13G2) are
@@ -102,6 +133,7 @@ class Cell:
     high_clock: str
     boost:      str
     half:       int
+    antiphase:  str
 
     @property
     def instance(self):
@@ -135,19 +167,58 @@ def node_clock(branch, index, stages):
     return NODE_CLOCK[(branch, index % 2)]
 
 
-def cells(branch, stages):
-    """The N + 1 stage cells of one branch, input first."""
+def other(branch):
+    return BRANCHES[1 - BRANCHES.index(branch)]
+
+
+def antiphase_net(branch, index, kind, stages):
+    """Node of the other branch at the position of a stage's antiphase gate:
+    LOW's position for an N-stage, HIGH's for a P-stage."""
+    return node(other(branch), index if kind == "n" else index + 1, stages)
+
+
+def nets(stages):
+    """Every net that an end stage's antiphase port may take."""
+    return {node(branch, index, stages) for branch in BRANCHES for index in range(stages + 2)} | {"vout", "vss"}
+
+
+def check_ends(ends, stages):
+    """End-stage overrides as a sorted tuple of ((branch, index), net or OWN)."""
+    if ends is None:
+        return ()
+    if not isinstance(ends, dict):
+        raise ngspice.SimulationError(f"end-stage overrides {ends!r} are not a dict")
+    checked = []
+    for key, net in ends.items():
+        net = net.lower() if isinstance(net, str) else net
+        if (not isinstance(key, tuple) or len(key) != 2 or key[0] not in BRANCHES
+                or isinstance(key[1], bool) or key[1] not in (0, stages)):
+            raise ngspice.SimulationError(f"end-stage override {key!r} names no end stage; the end stages "
+                                          f"are (branch, 0) and (branch, {stages})")
+        if net != OWN and net not in nets(stages):
+            raise ngspice.SimulationError(f"end-stage override of {key!r} names {net!r}, neither '{OWN}' "
+                                          "nor a net of the chain")
+        checked.append((key, net))
+    return tuple(sorted(checked))
+
+
+def cells(branch, stages, ends=()):
+    """The N + 1 stage cells of one branch, input first; ends holds checked end-stage overrides."""
     if branch not in BRANCHES:
         raise ValueError(f"branch {branch!r} must be lower or upper")
     if isinstance(stages, bool) or not isinstance(stages, int) or stages < 2:
         raise ValueError(f"stage count {stages!r} must be an integer of 2 or more")
+    overrides = dict(ends)
     found = []
     for index in range(stages + 1):
         kind = polarity(branch, index, stages)
         half = TRANSFER_HALF[(branch, index % 2)]
-        found.append(Cell(branch, index, kind, node(branch, index, stages), node(branch, index + 1, stages),
-                          node_clock(branch, index, stages), node_clock(branch, index + 1, stages),
-                          BOOST_CLOCK[(kind, half)], half))
+        low, high = node(branch, index, stages), node(branch, index + 1, stages)
+        gate = overrides.get((branch, index), antiphase_net(branch, index, kind, stages))
+        if gate == OWN:
+            gate = high if kind == "n" else low
+        found.append(Cell(branch, index, kind, low, high, node_clock(branch, index, stages),
+                          node_clock(branch, index + 1, stages), BOOST_CLOCK[(kind, half)], half, gate))
     return found
 
 
@@ -186,6 +257,11 @@ class Conditions:
     alpha:     float
     slices:    int
     nominal:   float
+    ends:      tuple = ()
+
+    def every(self):
+        """Stage cells of both branches."""
+        return cells("lower", self.stages, self.ends) + cells("upper", self.stages, self.ends)
 
 
 def mim_share(kit, block, corner_name):
@@ -200,7 +276,7 @@ def mim_share(kit, block, corner_name):
     raise ngspice.SimulationError(f"no MiM share for the corner {corner_name!r}")
 
 
-def conditions(kit_name, corner_name, output, design_path=None, overrides=(), alpha=ALPHA):
+def conditions(kit_name, corner_name, output, design_path=None, overrides=(), alpha=ALPHA, ends=None):
     kit    = kits.load(kit_name)
     corner = ngspice.corner(kit, corner_name)
     block  = design.load(kit_name, design_path, overrides)
@@ -217,7 +293,8 @@ def conditions(kit_name, corner_name, output, design_path=None, overrides=(), al
     level = steady.levels(block, "n", corner.supply)
     share = mim_share(kit, block, corner_name)
     return Conditions(kit_name, corner_name, block.stages, corner.supply, float(output), level.period,
-                      level.edge, level.pump * share, share, alpha, block.slices, level.pump)
+                      level.edge, level.pump * share, share, alpha, block.slices, level.pump,
+                      check_ends(ends, block.stages))
 
 
 # ---------------------------------------------------------------------------
@@ -253,7 +330,7 @@ def relocated(expression, instance):
 
 @dataclasses.dataclass(frozen=True)
 class Stage:
-    """One stage type read once: subcircuit text with the ammeter and well
+    """One stage type read once: subcircuit text with the ammeters and well
     diodes, its name, and its junction probes as the steady bench writes them."""
     name:     str
     text:     str
@@ -261,8 +338,30 @@ class Stage:
     saved:    tuple
 
 
+def plan(kind):
+    """(device, drain, gate, source) of each device of the stage plan, nets in lower case."""
+    names = device_names(kind)
+    return tuple((names[key].lower(), drain.lower(), gate.lower(), source.lower())
+                 for key, _, drain, gate, source in connections(kind))
+
+
+def check_plan(found, path, kind):
+    """Fail unless the extracted devices are those of the stage plan, each
+    matched once by its gate and diffusion nets."""
+    found = list(found)
+    for device, drain, gate, source in plan(kind):
+        hits = [entry for entry in found if entry[2] == gate and {entry[1], entry[3]} == {drain, source}]
+        if len(hits) != 1:
+            raise ngspice.SimulationError(f"{path}: expected one {device.upper()} from {drain} to {source} "
+                                          f"gated by {gate}, found {len(hits)}")
+        found.remove(hits[0])
+    if found:
+        raise ngspice.SimulationError(f"{path}: {', '.join(entry[0] for entry in found)} "
+                                      "not in the stage plan")
+
+
 def stage(netlist, gds, kind, kit_name):
-    text, name = read_stage(netlist)
+    text, name = steady.read_stage(netlist, kind)
     kit   = kits.load(kit_name)
     extra = wells.cards(wells.measure(gds, kit), anode="VSS", cathode=steady.BODY)
     cell, found = steady.probed(text, netlist, kind, extra, kit_name)
@@ -279,6 +378,7 @@ def stage(netlist, gds, kind, kit_name):
     diodes = steady.diodes(extra)
     currents[steady.WELL] = [f"{diode}[id] - {diode}[capcur]" for diode in diodes]
     saved += [f"{diode}[{part}]" for diode in diodes for part in ("id", "capcur")]
+    check_plan(found, netlist, kind)
     return Stage(name, cell, currents, tuple(dict.fromkeys(saved)))
 
 
@@ -300,7 +400,7 @@ def initial(condition):
     for branch in BRANCHES:
         levels[f"v({node(branch, 0, stages)})"] = vdd
         levels[f"v({node(branch, stages + 1, stages)})"] = condition.output
-    for cell in cells("lower", stages) + cells("upper", stages):
+    for cell in condition.every():
         low, high = levels[f"v({cell.low})"], levels[f"v({cell.high})"]
         if cell.polarity == "n":
             gate, body = low, min(low, high)
@@ -318,7 +418,7 @@ def sources(condition):
         for index in range(1, condition.stages + 1):
             net = node(branch, index, condition.stages)
             found.append((f"vk{net}", f"k{net}", node_clock(branch, index, condition.stages), condition.supply))
-        for cell in cells(branch, condition.stages):
+        for cell in cells(branch, condition.stages, condition.ends):
             found.append((f"v{cell.boost_net}", cell.boost_net, cell.boost, 2 * condition.supply))
     return found
 
@@ -331,15 +431,36 @@ def capacitance(condition, branch, index, weak=None):
     return value
 
 
+def terminals(cell):
+    """Voltage of each stage net of a cell in the deck."""
+    return {"low": f"v({cell.low})", "high": f"v({cell.high})",
+            steady.GATE: f"v({cell.instance}.{steady.GATE})", steady.BODY: f"v({cell.instance}.{steady.BODY})",
+            ANTIPHASE[cell.polarity].lower(): f"v({cell.antiphase})"}
+
+
+def stress_names(condition):
+    """(measure, cell, device, pair, first net, second net) of every stress figure."""
+    found = []
+    for cell in condition.every():
+        for device, drain, gate, source in plan(cell.polarity):
+            net = {"drain": drain, "gate": gate, "source": source, "bulk": steady.BODY}
+            for pair, first, second in PAIRS:
+                found.append((f"stress_{cell.instance}_{device}_{pair}", cell, device, pair,
+                              net[first], net[second]))
+    return found
+
+
 def measures(condition):
     names = []
     for branch in BRANCHES:
         letter = branch[0]
         names += [f"qout_{letter}", f"qout_{letter}_last", f"qout_{letter}_before", f"qin_{letter}"]
     names += [f"q_{source}" for source, _, _, _ in sources(condition)]
-    for cell in cells("lower", condition.stages) + cells("upper", condition.stages):
+    for cell in condition.every():
         for net in steady.NODES + (steady.WELL,):
             names += [f"vfwd_{cell.instance}_{net}", f"qfwd_{cell.instance}_{net}"]
+        names.append(f"qrev_{cell.instance}")
+    names += [entry[0] for entry in stress_names(condition)]
     return tuple(names)
 
 
@@ -350,7 +471,7 @@ def deck(condition, parts, weak=None, settle=SETTLE, measure=MEASURE, steps=STEP
     stop   = total * T
     step   = T / steps
     stages = condition.stages
-    every  = cells("lower", stages) + cells("upper", stages)
+    every  = condition.every()
 
     lines = [
         f"* dual pump chain of {parts['n'].name} and {parts['p'].name}, {stages} nodes a branch",
@@ -367,8 +488,9 @@ def deck(condition, parts, weak=None, settle=SETTLE, measure=MEASURE, steps=STEP
         lines += ["", f"* {branch} branch",
                   f"VIN{letter.upper()} {node(branch, 0, stages)} 0 {condition.supply:.6g}",
                   f"VSENSE{letter.upper()} {node(branch, stages + 1, stages)} vout 0"]
-        for cell in cells(branch, stages):
-            lines.append(f"{cell.instance} {cell.low} {cell.high} {cell.boost_net} VSS {parts[cell.polarity].name}")
+        for cell in cells(branch, stages, condition.ends):
+            lines.append(f"{cell.instance} {cell.low} {cell.high} {cell.boost_net} VSS {cell.antiphase} "
+                         f"{parts[cell.polarity].name}")
         for index in range(1, stages + 1):
             net   = node(branch, index, stages)
             value = capacitance(condition, branch, index, weak)
@@ -389,7 +511,8 @@ def deck(condition, parts, weak=None, settle=SETTLE, measure=MEASURE, steps=STEP
         saved += [f"i(vsense{branch[0]})", f"i(vin{branch[0]})"]
     saved += [f"i({source})" for source, _, _, _ in sources(condition)]
     for cell in every:
-        saved += [f"{cell.instance}.{steady.GATE}", f"{cell.instance}.{steady.BODY}"]
+        saved += [f"{cell.instance}.{steady.GATE}", f"{cell.instance}.{steady.BODY}",
+                  f"i(v.{cell.instance}.vtransfer)"]
         saved += [relocated(vector, cell.instance) for vector in parts[cell.polarity].saved]
 
     lines += ["", ".control",
@@ -419,8 +542,8 @@ def deck(condition, parts, weak=None, settle=SETTLE, measure=MEASURE, steps=STEP
         lines.append(f"let out_{source} = -i({source}) * mask_{safe(wave)}")
         lines.append(f"meas tran q_{source} integ out_{source} {window}")
 
-    # forward bias and forward junction charge of every stage over the last period
-    last = steady.window(total - 1, T)
+    # Forward bias and forward junction charge of every stage, and the
+    # transfer device's reverse charge, over the measuring window
     for cell in every:
         part   = parts[cell.polarity]
         body   = f"v({cell.instance}.{steady.BODY})"
@@ -438,20 +561,31 @@ def deck(condition, parts, weak=None, settle=SETTLE, measure=MEASURE, steps=STEP
                        for probe in part.currents[net]]
             lines += [f"let forward_{label} = {forward}",
                       f"let junction_{label} = " + " + ".join(clipped),
-                      f"meas tran vfwd_{label} max forward_{label} {last}",
-                      f"meas tran qfwd_{label} integ junction_{label} {last}"]
+                      f"meas tran vfwd_{label} max forward_{label} {window}",
+                      f"meas tran qfwd_{label} integ junction_{label} {window}"]
+        ammeter = f"i(v.{cell.instance}.vtransfer)"
+        lines += [f"let reverse_{cell.instance} = (abs({ammeter}) - {ammeter})/2",
+                  f"meas tran qrev_{cell.instance} integ reverse_{cell.instance} {window}"]
+
+    # largest |V| between two terminals of every stage device over the measuring window
+    for name, cell, _, _, first, second in stress_names(condition):
+        voltage = terminals(cell)
+        lines += [f"let {name}_v = abs({voltage[first]} - {voltage[second]})",
+                  f"meas tran {name} max {name}_v {window}"]
 
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def bench(extracted, built, kit_name, corner_name, output, design_path=None, overrides=(), alpha=ALPHA,
-          weak=None, settle=SETTLE, measure=MEASURE, steps=STEPS):
-    """Deck, its files and the conditions of one chain run."""
+          weak=None, settle=SETTLE, measure=MEASURE, steps=STEPS, ends=None):
+    """Deck, its files and the conditions of one chain run; ends maps
+    (branch, stage index) of an end stage to the net of its antiphase port,
+    or to OWN for the node that gated the second body device before."""
     for count, label in ((settle, "settling"), (measure, "measuring")):
         if isinstance(count, bool) or not isinstance(count, int) or count < 2:
             raise ngspice.SimulationError(f"{label} window of {count!r} periods must be a whole count of 2 or more")
-    condition = conditions(kit_name, corner_name, output, design_path, overrides, alpha)
+    condition = conditions(kit_name, corner_name, output, design_path, overrides, alpha, ends)
     if weak is not None and not (weak[0] in BRANCHES and 1 <= weak[1] <= condition.stages and weak[2] > 0):
         raise ngspice.SimulationError(f"weak capacitor {weak!r} names no node of the chain")
 
@@ -487,7 +621,9 @@ def periodic(values, share=PERIODIC_SHARE):
 
 
 def figures(values, condition, measure=MEASURE):
-    """Currents (A), supply charges a period (C), efficiency and forward bias (mV)."""
+    """Currents (A), supply charges a period (C), efficiency, and for every
+    stage cell the peak forward bias (mV), the forward and reverse charges a
+    period (fC) and the device stress (V), all over the measuring window."""
     missing = [name for name in measures(condition) if name not in values]
     if missing:
         raise ngspice.SimulationError(f"no value for the measure {', '.join(missing[:4])}"
@@ -509,11 +645,16 @@ def figures(values, condition, measure=MEASURE):
     energy = condition.supply * (charges["input"] + charges["clocks"]) + 2 * condition.supply * charges["boost"]
     vfwd   = {}
     qfwd   = {}
-    for cell in cells("lower", condition.stages) + cells("upper", condition.stages):
+    qrev   = {}
+    for cell in condition.every():
         vfwd[cell.instance] = {net: values[f"vfwd_{cell.instance}_{net}"] * 1e3
                                for net in steady.NODES + (steady.WELL,)}
-        qfwd[cell.instance] = {net: values[f"qfwd_{cell.instance}_{net}"] * 1e15
+        qfwd[cell.instance] = {net: values[f"qfwd_{cell.instance}_{net}"] / measure * 1e15
                                for net in steady.NODES + (steady.WELL,)}
+        qrev[cell.instance] = values[f"qrev_{cell.instance}"] / measure * 1e15
+    stress = {}
+    for name, cell, device, pair, _, _ in stress_names(condition):
+        stress.setdefault(cell.instance, {}).setdefault(device, {})[pair] = values[name]
     return {
         "current":    total,
         "branches":   current,
@@ -521,16 +662,18 @@ def figures(values, condition, measure=MEASURE):
         "efficiency": condition.output * total * T / energy,
         "vfwd_mv":    vfwd,
         "qfwd_fc":    qfwd,
+        "qrev_fc":    qrev,
+        "stress_v":   stress,
         "change":     changes,
         "conditions": condition,
     }
 
 
 def run(extracted, built, kit_name, corner_name, output, design_path=None, overrides=(), alpha=ALPHA,
-        weak=None, settle=SETTLE, measure=MEASURE, steps=STEPS, timeout=None):
+        weak=None, settle=SETTLE, measure=MEASURE, steps=STEPS, timeout=None, ends=None):
     """Figures of one chain run in periodic steady state."""
     text, files, condition = bench(extracted, built, kit_name, corner_name, output, design_path, overrides,
-                                   alpha, weak, settle, measure, steps)
+                                   alpha, weak, settle, measure, steps, ends)
     names  = measures(condition)
     values = ngspice.run(text, names, files=files, timeout=timeout, kit=kits.load(kit_name))
     return figures(values, condition, measure)
@@ -610,8 +753,164 @@ def mismatch(predicted, measured, tolerance=TOLERANCE):
 def describe(condition, weak=None, settle=SETTLE, measure=MEASURE):
     """What the bench did, in one sentence."""
     fault = "" if weak is None else f", {weak[0]} node {weak[1]} at {weak[2]:g} of its capacitor"
-    return (f"{condition.kit} at {condition.corner}, {condition.supply:.2f} V, one slice of two branches of "
-            f"{condition.stages} nodes and {condition.stages + 1} extracted stage cells, inputs at VDD, "
-            f"VOUT held at {condition.output:.3f} V, ideal clocks of {condition.edge * 1e9:g} ns edges, "
-            f"boost at 2 VDD, {condition.branch * 1e12:.3f} pF pump capacitors, alpha {condition.alpha:g}"
-            f"{fault}, {measure} periods after {settle}")
+    ends  = ""
+    for (branch, index), net in condition.ends:
+        port = ANTIPHASE[polarity(branch, index, condition.stages)]
+        ends += f", {port} of x{branch[0]}{index} on " + ("its own node as before" if net == OWN else net)
+    return (f"{condition.kit} at {condition.corner}, {condition.supply:.2f} V, one of {condition.slices} "
+            f"slices simulated, two branches of {condition.stages} nodes and {condition.stages + 1} extracted "
+            f"stage cells, inputs at VDD, VOUT held at {condition.output:.3f} V, each antiphase port on the "
+            f"other branch's node at the same position{ends}, ideal clocks of {condition.edge * 1e9:g} ns "
+            f"edges, boost at 2 VDD, {condition.branch * 1e12:.3f} pF pump capacitors, alpha "
+            f"{condition.alpha:g}{fault}, {measure} periods measured after {settle} settling")
+
+
+# ---------------------------------------------------------------------------
+# Limits
+# ---------------------------------------------------------------------------
+
+def numbers(rows, what):
+    """Rows of (key, value), each value checked to be a finite number."""
+    if not rows:
+        raise ValueError(f"no {what} to judge")
+    for key, value in rows:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{what} of {key} is {value!r}, not a number")
+    return rows
+
+
+def junction_misses(vfwd, limit_mv=LIMIT_V * 1e3):
+    """(instance, junction): forward bias (mV) of every junction over the limit, worst first."""
+    rows = numbers([((instance, net), value) for instance, peaks in vfwd.items() for net, value in peaks.items()],
+                   "forward bias")
+    over = [(key, value) for key, value in rows if value > limit_mv]
+    return dict(sorted(over, key=lambda row: -row[1]))
+
+
+def stress_misses(stress, limit_v):
+    """(instance, device, pair): stress (V) of every pair over the limit, worst first."""
+    rows = numbers([((instance, device, pair), value) for instance, devices in stress.items()
+                    for device, pairs in devices.items() for pair, value in pairs.items()], "device stress")
+    over = [(key, value) for key, value in rows if value > limit_v]
+    return dict(sorted(over, key=lambda row: -row[1]))
+
+
+def stress_limit(kit_name):
+    if kit_name not in STRESS_LIMIT:
+        raise ValueError(f"no stress limit for the kit {kit_name}")
+    return STRESS_LIMIT[kit_name]
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+# time limit of one command run (s)
+TIMEOUT = 3600
+
+JUNCTION_NODE = {"low": "LOW", "high": "HIGH", steady.GATE: "the gate node"}
+
+
+def junction_sense(kind, net):
+    """Forward sense of one junction of a stage cell, in words."""
+    if net == steady.WELL:
+        return "well to substrate, substrate (VSS) over the body"
+    if kind == "n":
+        return f"body to {JUNCTION_NODE[net]}, body over {JUNCTION_NODE[net]}"
+    return f"body to {JUNCTION_NODE[net]}, {JUNCTION_NODE[net]} over the body"
+
+
+def ends_option(texts):
+    """End-stage overrides from BRANCH:INDEX=NET texts."""
+    ends = {}
+    for text in texts:
+        match = re.fullmatch(r"(lower|upper):(\d+)=(\S+)", text)
+        if not match:
+            raise ValueError(f"end-stage override {text!r} is not BRANCH:INDEX=NET")
+        ends[(match.group(1), int(match.group(2)))] = match.group(3)
+    return ends or None
+
+
+def report(result, settle, measure):
+    """Printed lines of one chain run, and the count of junctions and stresses over their limits."""
+    condition = result["conditions"]
+    where = describe(condition, settle=settle, measure=measure)
+    lines = []
+    for branch, current in result["branches"].items():
+        lines.append(f"iout_ua = {current * 1e6:.4g} ({where}, {branch} branch into VOUT)")
+    lines.append(f"iout_ua = {result['current'] * 1e6:.4g} ({where}, both branches of the slice into VOUT)")
+
+    every = {cell.instance: cell for cell in condition.every()}
+    for instance, cell in every.items():
+        name  = f"{instance}, {cell.polarity.upper()}-stage {cell.index} of the {cell.branch} branch"
+        for net in steady.NODES + (steady.WELL,):
+            sense = junction_sense(cell.polarity, net)
+            lines.append(f"vfwd_mv = {result['vfwd_mv'][instance][net]:.1f} ({where}, {name}, {sense}, "
+                         "peak over the measured periods)")
+            lines.append(f"qfwd_fc = {result['qfwd_fc'][instance][net]:.4g} ({where}, {name}, {sense}, "
+                         "forward charge a period)")
+        lines.append(f"qrev_fc = {result['qrev_fc'][instance]:.4g} ({where}, {name}, transfer device "
+                     "from HIGH back to LOW, charge a period)")
+
+    limit   = stress_limit(condition.kit)
+    caveats = CAVEATS.get(condition.kit, {})
+    for instance, devices in result["stress_v"].items():
+        for device, pairs in devices.items():
+            for pair, value in pairs.items():
+                _, first, second = next(entry for entry in PAIRS if entry[0] == pair)
+                verdict = "over" if value > limit else "within"
+                text = (f"stress_v = {value:.3f} ({where}, {instance} {device.upper()}, largest |V| "
+                        f"{first} to {second} over the measured periods; {verdict} the project's "
+                        f"{limit:g} V")
+                if pair in caveats:
+                    bound, source = caveats[pair]
+                    text += f"; kit caveat {bound:g} V, {source}: " + ("over" if value > bound else "within")
+                lines.append(text + ")")
+
+    misses = junction_misses(result["vfwd_mv"])
+    for instance, cell in every.items():
+        for net in steady.NODES + (steady.WELL,):
+            value   = result["vfwd_mv"][instance][net]
+            verdict = "over" if (instance, net) in misses else "within"
+            lines.append(f"junction_verdict = {verdict} ({where}, {instance}, "
+                         f"{junction_sense(cell.polarity, net)}, {value:.1f} mV against the "
+                         f"{LIMIT_V * 1e3:.0f} mV limit)")
+    return lines, len(misses) + len(stress_misses(result["stress_v"], limit))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m study.chain",
+                                     description="junctions, currents and device stress of one slice of the "
+                                                 "dual pump of extracted stages")
+    folders(parser)
+    parser.add_argument("--corner", required=True, help="model corner of the kit")
+    parser.add_argument("--output", type=float, metavar="V",
+                        help="level at which VOUT is held (default the top of the kit's output window)")
+    parser.add_argument("--settle", type=int, default=SETTLE, metavar="N", help=f"settling periods (default {SETTLE})")
+    parser.add_argument("--measure", type=int, default=MEASURE, metavar="N",
+                        help=f"measured periods (default {MEASURE})")
+    parser.add_argument("--end", action="append", default=[], metavar="BRANCH:INDEX=NET",
+                        help=f"net of an end stage's antiphase port, or {OWN}; repeatable")
+    options = parser.parse_args(argv)
+
+    folder = layouts(options, "chain")
+    if folder is None:
+        return 2
+    output = options.output if options.output is not None else OUTPUT.get(options.kit)
+    try:
+        if output is None:
+            raise ValueError(f"no default output level for the kit {options.kit}; give --output")
+        ends   = ends_option(options.end)
+        result = run(options.extracted, folder, options.kit, options.corner, output, settle=options.settle,
+                     measure=options.measure, timeout=TIMEOUT, ends=ends)
+        lines, count = report(result, options.settle, options.measure)
+    except (ngspice.SimulationError, design.DesignError, ValueError) as error:
+        print(f"chain: error: {error}", file=sys.stderr)
+        return 2
+
+    print("\n".join(lines))
+    return 1 if count else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

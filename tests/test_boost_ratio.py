@@ -310,14 +310,15 @@ def test_wrong_edge_fails(stage, tmp_path, monkeypatch, polarity, values, messag
 # ---------------------------------------------------------------------------
 
 def test_lower_case_ports_pass(stage, tmp_path, monkeypatch):
-    stage.write_text(stage.read_text().replace("LOW HIGH BOOST VSS", "low high boost vss"))
+    stage.write_text(stage.read_text().replace("LOW HIGH BOOST VSS APL", "low high boost vss apl"))
     assert fake_ratio(stage, tmp_path, monkeypatch, "n", (2.0, 4.8, 0.0, SWING)) == pytest.approx(2.8 / SWING)
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("LOW HIGH BOOST VSS",  "LOW HIGH VSS BOOST",                          "ports of pump_stage_n"),
-    ("LOW HIGH BOOST VSS",  "LOW HIGH BOOST",                              "ports of pump_stage_n"),
-    ("LOW HIGH BOOST VSS",  "LOW HIGH BOOST VSS BODY",                     "ports of pump_stage_n"),
+    ("LOW HIGH BOOST VSS APL", "LOW HIGH VSS BOOST APL",                   "ports of pump_stage_n"),
+    ("LOW HIGH BOOST VSS APL", "LOW HIGH BOOST VSS",                       "ports of pump_stage_n"),
+    ("LOW HIGH BOOST VSS APL", "LOW HIGH BOOST VSS APL BODY",              "ports of pump_stage_n"),
+    ("LOW HIGH BOOST VSS APL", "LOW HIGH BOOST APL VSS",                   "ports of pump_stage_n"),
     (".ends pump_stage_n",  ".ends pump_stage_n\n.subckt spare A B\n.ends", "expected one .subckt, found 2"),
     (".subckt pump_stage_n", "* pump_stage_n",                             "expected one .subckt, found 0"),
 ])

@@ -84,9 +84,12 @@ def layouts(built, built_sg13g2):
 # Pins
 # ---------------------------------------------------------------------------
 
+POLARITY = {"pump_stage_n": "n", "pump_stage_p": "p"}
+PINNED   = [(name, port) for name in STAGES for port in stage.ports(POLARITY[name])]
+
+
 @pytest.mark.parametrize("kit", KITS)
-@pytest.mark.parametrize("name", STAGES)
-@pytest.mark.parametrize("port", stage.PORTS)
+@pytest.mark.parametrize("name, port", PINNED)
 def test_pin_on_its_edge(layouts, kit, name, port):
     cell = layouts[kit, name]
     _, side = stage.PINS[port]
@@ -94,7 +97,23 @@ def test_pin_on_its_edge(layouts, kit, name, port):
 
 
 def test_every_port_has_a_pin():
-    assert set(stage.PINS) == set(stage.PORTS)
+    assert set(stage.PINS) == set(stage.ports("n") + stage.ports("p"))
+
+
+@pytest.mark.parametrize("polarity, port", [("n", "APL"), ("p", "APH")])
+def test_second_body_device_takes_the_antiphase_gate(polarity, port):
+    [(_, _, drain, gate, source)] = [row for row in stage.connections(polarity) if row[0] == "B2"]
+    assert (gate, source) == (port, "BODY") and stage.ports(polarity)[-1] == port
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name", STAGES)
+def test_antiphase_pin_clear_of_the_other_pins(layouts, kit, name):
+    cell = layouts[kit, name]
+    port = stage.ports(POLARITY[name])[-1]
+    for other in stage.PORTS:
+        if stage.pin_layer(cell.kit, other) == "met3":
+            assert (cell.pin(port) & cell.pin(other)).is_empty(), f"{name}: {port} touches {other}"
 
 
 @pytest.mark.parametrize("kit", KITS)

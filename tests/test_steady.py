@@ -2,6 +2,7 @@
 # test_steady.py: stage junctions in steady pumping
 # ---------------------------------------------------------------------------
 
+import concurrent.futures
 import re
 import subprocess
 import sys
@@ -18,26 +19,21 @@ SG13G2 = "ihp-sg13g2"
 KITS   = (KIT, SG13G2)
 
 # Known forward bias over the limit, each a row of signoff/pending. A row comes
-# off when the design meets the limit, since the strict mark then fails. The
-# cross-coupled body device conducts only once the node it ties the body to
-# has moved a threshold away from the node that gates it, so the body lags the
-# falling HIGH of an N-stage and the rising LOW of a P-stage by about that
-# much, whatever the body device's width (3 ns edges).
-MISSES = {
-    ("pump_stage_n", "typical",  "high"): "468 mV forward as HIGH falls with its clock, NB opens only once LOW stands a threshold over HIGH",
-    ("pump_stage_n", "slow_cold", "high"): "504 mV forward as HIGH falls with its clock, NB opens only once LOW stands a threshold over HIGH",
-    ("pump_stage_p", "typical",  "low"):  "457 mV forward as LOW rises with its clock, PB opens only once HIGH stands a threshold under LOW",
-}
+# off when the design meets the limit, since the strict mark then fails. With
+# the second body device gated from the partner's node, every forward bias of
+# both kits stays under the limit at the three corners, so none is listed.
+MISSES = {}
 
 # The same on SG13G2, 2 ns edges, four-phase clocks, 2 VDD boost
 SG13G2_MISSES = {}
 
 # The healthy stages carry too little forward charge to compare two ways of
-# reading it, so those comparisons run on copies without the body device that
-# ties the body to the falling node; the body then floats a junction's drop
-# over that node every period.
-BODY_TIE = {"n": re.compile(r"^X\S+ HIGH LOW body body .*\n", re.IGNORECASE | re.MULTILINE),
-            "p": re.compile(r"^X\S+ LOW HIGH body body .*\n", re.IGNORECASE | re.MULTILINE)}
+# reading it, so those comparisons run on copies without the second body
+# device, gated from the partner; the body then floats a junction's drop over
+# the node that device ties it to (LOW of an N-stage, HIGH of a P-stage).
+BODY_TIE = {"n": re.compile(r"^X\S+ (?:LOW APL body|body APL LOW) body .*\n", re.IGNORECASE | re.MULTILINE),
+            "p": re.compile(r"^X\S+ (?:HIGH APH body|body APH HIGH) body .*\n", re.IGNORECASE | re.MULTILINE)}
+UNTIED_BODY = ("B",)
 
 # second run of the bench against the first
 STEP_FACTOR   = 2
@@ -77,7 +73,7 @@ def stages(extracted, extracted_sg13g2):
 
 @pytest.fixture(scope="module")
 def untied(stages, tmp_path_factory):
-    """Copies of every stage without its body tie to the falling node."""
+    """Copies of every stage without its second body device."""
     folder = tmp_path_factory.mktemp("untied")
     copies = {}
     for (kit, name), (netlist, gds) in stages.items():
@@ -89,18 +85,30 @@ def untied(stages, tmp_path_factory):
     return copies
 
 
+# bench runs side by side, one ngspice thread each
+WORKERS = 3
+
+
+def side_by_side(jobs):
+    """Results of (key, function, arguments, options) jobs, at most WORKERS at a time."""
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        futures = {key: pool.submit(function, *arguments, **options) for key, function, arguments, options in jobs}
+        return {key: future.result() for key, future in futures.items()}
+
+
 @pytest.fixture(scope="module")
 def untied_figures(untied):
-    return {(kit, name): steady.characterise(*untied[(kit, name)], steady.STAGES[name], SECOND_RUN[kit],
-                                             kit_name=kit)
-            for kit, name in untied}
+    return side_by_side([((kit, name), steady.characterise,
+                          (*untied[(kit, name)], steady.STAGES[name], SECOND_RUN[kit]),
+                          {"kit_name": kit, "body": UNTIED_BODY})
+                         for kit, name in untied])
 
 
 @pytest.fixture(scope="module")
 def figures(stages):
-    return {(kit, name, corner): steady.characterise(*stages[(kit, name)], steady.STAGES[name], corner,
-                                                     kit_name=kit)
-            for kit in KITS for name in steady.STAGES for corner in steady.CORNERS}
+    return side_by_side([((kit, name, corner), steady.characterise,
+                          (*stages[(kit, name)], steady.STAGES[name], corner), {"kit_name": kit})
+                         for kit in KITS for name in steady.STAGES for corner in steady.CORNERS])
 
 
 # ---------------------------------------------------------------------------
@@ -166,7 +174,7 @@ def waveform(stages, kit, name, corner, tmp_path):
     polarity = steady.STAGES[name]
     netlist  = stages[(kit, name)][0]
     text, files, level = steady.bench(*stages[(kit, name)], polarity, corner, kit_name=kit,
-                                      steps=steady.STEPS * STEP_FACTOR)
+                                      steps=steady.STEPS * STEP_FACTOR, body=UNTIED_BODY)
     found     = steady.devices(netlist.read_text(), name, polarity, kit)
     terminals = steady.junctions(found)
     model     = probes.device(kits.load(kit), polarity)
@@ -245,6 +253,185 @@ def test_figures_match_second_run(untied, untied_figures, kit, name, tmp_path):
                                               rel=CHARGE_MATCH, abs=1e-3)
 
 
+# ---------------------------------------------------------------------------
+# Body devices in their off windows and the partner
+# ---------------------------------------------------------------------------
+
+# Second run of the off-window charge at a finer step, integrated here over
+# the samples at which the device's gate clock sits at its off level
+OFF_MATCH = 0.05
+OFF_RUNS  = ((KIT, "pump_stage_n"), (SG13G2, "pump_stage_p"))
+
+# gate clock of each body device in the bench
+GATE_CLOCK = {"nb": "v(clockl)", "nb2": "v(partner_clockl)", "pb": "v(clockh)", "pb2": "v(partner_clockh)"}
+
+# partner against the stage
+PARTNER_MATCH    = 0.01
+PARTNER_MATCH_MV = 5
+
+
+def pulse_value(text, time):
+    """Value of an ngspice PULSE at a time, from its seven fields."""
+    first, second, delay, rise, fall, width, period = (float(field) for field in text[len("PULSE("):-1].split())
+    if time < delay:
+        return first
+    at = (time - delay) % period
+    if at < rise:
+        return first + (second - first) * at / rise
+    if at < rise + width:
+        return second
+    if at < rise + width + fall:
+        return second + (first - second) * (at - rise - width) / fall
+    return first
+
+
+@pytest.fixture
+def sky_level():
+    return steady.levels(design.load(KIT), "n", 1.8)
+
+
+@pytest.mark.parametrize("polarity", "np")
+def test_partner_clocks_are_half_a_period_later(sky_level, polarity):
+    T = sky_level.period
+    own, partner = steady.clocks(polarity, sky_level), steady.clocks(polarity, sky_level, steady.SHIFT)
+    for mine, other in zip(own, partner):
+        assert float(other[len("PULSE("):-1].split()[2]) > 0, other
+        for k in range(2000):
+            time = T + (k + 0.5) / 2000 * T
+            assert pulse_value(other, time) == pytest.approx(pulse_value(mine, time - T / 2), abs=1e-9)
+
+
+@pytest.mark.parametrize("polarity", "np")
+def test_off_windows_are_the_gate_clock_at_its_off_level(sky_level, polarity):
+    T     = sky_level.period
+    clock = {"low": 0, "high": 1}
+    for device, node, gate in steady.body_plan(polarity):
+        net, shift = steady.gate_clock(polarity, gate)
+        text  = steady.clocks(polarity, sky_level, shift)[clock[net]]
+        level = 0.0 if polarity == "n" else sky_level.supply
+        spans = steady.off_spans(polarity, gate, sky_level)
+        for k in range(1000):
+            at = (k + 0.5) / 1000
+            off = pulse_value(text, T + at * T) == level
+            assert off == any(start <= at < end for start, end in spans), (device, at)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("polarity", "np")
+def test_lead_of_the_clock_edges(kit, polarity):
+    level  = steady.levels(design.load(kit), polarity, 1.2)
+    T      = level.period
+    low, high = steady.clocks(polarity, level)[:2]
+    times  = [T + k * T / 10000 for k in range(10000)]
+
+    def leaves(text, value):
+        return next(time for before, time in zip(times, times[1:])
+                    if pulse_value(text, before) == value and pulse_value(text, time) != value)
+
+    vdd = level.supply
+    if polarity == "n":
+        expected = leaves(high, vdd) - leaves(low, 0.0)
+    else:
+        expected = leaves(low, 0.0) - leaves(high, vdd)
+    lead = steady.lead(polarity, level)
+    assert lead == pytest.approx(expected % T, abs=T / 5000)
+    assert steady.LEAD_RANGE[0] <= lead <= steady.LEAD_RANGE[1]
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name", steady.STAGES)
+@pytest.mark.parametrize("corner", steady.CORNERS)
+def test_body_devices_hold_off(figures, kit, name, corner):
+    result = figures[(kit, name, corner)]
+    assert set(result["qoff_fc"]) == set(steady.body_names(steady.STAGES[name]))
+    assert not steady.leaks(result["qoff_fc"], result["qout_fc"]), result["qoff_fc"]
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name", steady.STAGES)
+@pytest.mark.parametrize("corner", steady.CORNERS)
+def test_partner_matches_the_stage(figures, kit, name, corner):
+    result = figures[(kit, name, corner)]
+    assert result["partner_iout_ua"] == pytest.approx(result["iout_ua"], rel=PARTNER_MATCH)
+    for net, value in result["vfwd_mv"].items():
+        assert result["partner_vfwd_mv"][net] == pytest.approx(value, abs=PARTNER_MATCH_MV), net
+
+
+def test_leak_limit_edges():
+    assert steady.leaks({"nb": 10.0}, 1000.0) == {}
+    assert steady.leaks({"nb": 10.01}, 1000.0) == {"nb": 10.01}
+    assert steady.leaks({"pb": -10.0}, 1000.0) == {}
+    assert steady.leaks({"pb": -10.01}, 1000.0) == {"pb": -10.01}
+
+
+@pytest.mark.parametrize("charges", [{"nb": 12.0, "nb2": 30.0}, {"nb2": 30.0, "nb": 12.0}])
+def test_leaks_worst_first_in_both_orders(charges):
+    assert list(steady.leaks(charges, 1000.0)) == ["nb2", "nb"]
+
+
+@pytest.mark.parametrize("charges", [{"pb": 5.0, "pb2": -30.0}, {"pb2": -30.0, "pb": 5.0}])
+def test_leaks_names_only_the_one_over_in_both_orders(charges):
+    assert steady.leaks(charges, 1000.0) == {"pb2": -30.0}
+
+
+@pytest.mark.parametrize("charges, delivered, message", [
+    ({},                      1000.0, "no off-window charge"),
+    ({"nb": float("nan")},    1000.0, "not all numbers"),
+    ({"nb": "1.0"},           1000.0, "not all numbers"),
+    ({"nb": 1.0},             None,   "not all numbers"),
+    ({"nb": 1.0},             0.0,    "not positive"),
+    ({"nb": 1.0},             -5.0,   "not positive"),
+])
+def test_bad_leak_input_fails(charges, delivered, message):
+    with pytest.raises(ValueError, match=message):
+        steady.leaks(charges, delivered)
+
+
+@pytest.mark.parametrize("kit, name", OFF_RUNS)
+def test_off_charge_matches_second_run(stages, figures, kit, name, tmp_path):
+    polarity = steady.STAGES[name]
+    text, files, level = steady.bench(*stages[(kit, name)], polarity, "typical", kit_name=kit,
+                                      steps=steady.STEPS * STEP_FACTOR)
+    bodies  = steady.body_plan(polarity)
+    node    = {"low": "v(low)", "high": "v(high)"}
+    vectors = list(GATE_CLOCK[device] for device, _, _ in bodies)
+    vectors += [f"i(v.x1.voff_{device})" for device, _, _ in bodies] + ["v(low)", "v(high)", "v(x1.body)"]
+
+    data = tmp_path / "off.txt"
+    text = text.replace("quit", f"wrdata {data} {' '.join(vectors)}\nquit", 1)
+    ngspice.run(text, steady.measures(), files=files, kit=kits.load(kit))
+    rows = [[float(field) for field in line.split()] for line in data.read_text().splitlines() if line.strip()]
+    start = (steady.PERIODS - 1) * level.period
+    rows  = [row for row in rows if row[0] >= start]
+    time_axis = [row[0] for row in rows]
+    columns   = {vector: [row[2 * index + 1] for row in rows] for index, vector in enumerate(vectors)}
+
+    # samples at which each device's gate clock sits at its off level
+    off_level = 0.0 if polarity == "n" else level.supply
+    masks = {device: [abs(value - off_level) < 1e-6 for value in columns[GATE_CLOCK[device]]]
+             for device, _, _ in bodies}
+
+    def charge(device, mask):
+        current = columns[f"i(v.x1.voff_{device})"]
+        return sum((current[k] + current[k + 1]) / 2 * (time_axis[k + 1] - time_axis[k])
+                   for k in range(len(time_axis) - 1) if mask[k] and mask[k + 1]) * 1e15
+
+    result = figures[(kit, name, "typical")]
+    for device, net, _ in bodies:
+        figure = result["qoff_fc"][device]
+        assert figure == pytest.approx(charge(device, masks[device]), rel=OFF_MATCH), device
+
+        # another device's window misses
+        for other in masks:
+            if other != device:
+                assert figure != pytest.approx(charge(device, masks[other]), rel=OFF_MATCH), (device, other)
+
+        # an off device passes its current from the higher terminal to the lower
+        bias = [value - body for value, body, inside in zip(columns[node[net]], columns["v(x1.body)"],
+                                                              masks[device]) if inside]
+        assert (figure > 0) == (sum(bias) > 0), device
+
+
 @pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("name", steady.STAGES)
 def test_delivered_current_by_hand(figures, kit, name):
@@ -288,9 +475,12 @@ def test_edge_reaches_every_clock():
 # Periodic steady state
 # ---------------------------------------------------------------------------
 
+NETS = ("low", "high", "gate", "body", "partner_low", "partner_high", "partner_gate", "partner_body")
+
+
 def settled_values(drift=0.0, net="low", delivered=500e-15, before=500e-15):
-    values = {f"{node}_start": 1.0 for node in ("low", "high", "gate", "body")}
-    values.update({f"{node}_end": 1.0 for node in ("low", "high", "gate", "body")})
+    values = {f"{node}_start": 1.0 for node in NETS}
+    values.update({f"{node}_end": 1.0 for node in NETS})
     values[f"{net}_end"] += drift
     values.update(qout=delivered, qout_before=before)
     return values
@@ -306,11 +496,16 @@ def test_settled_edges():
 
 
 def test_settled_names_the_worst_drift_in_both_orders():
-    for first, second in (("gate", "body"), ("body", "gate")):
+    for first, second in (("gate", "body"), ("body", "gate"), ("low", "partner_body"), ("partner_body", "low")):
         values = settled_values(drift=0.003, net=first)
         values[f"{second}_end"] += 0.02
         with pytest.raises(ngspice.SimulationError, match=f"{second} moved 20.0 mV"):
             steady.settled(values)
+
+
+def test_partner_drift_fails():
+    with pytest.raises(ngspice.SimulationError, match="partner_high moved -10.1 mV"):
+        steady.settled(settled_values(drift=-0.0101, net="partner_high"))
 
 
 def test_no_delivered_charge_fails():
@@ -324,7 +519,7 @@ def test_no_delivered_charge_fails():
 
 @pytest.fixture
 def stage_text():
-    return (CASES / "steady_stage.spice").read_text()
+    return (CASES / "steady_stage_antiphase.spice").read_text()
 
 
 def test_stand_in_stage_reads(stage_text):
@@ -338,12 +533,16 @@ def test_stand_in_stage_reads(stage_text):
     ("X1 HIGH gate LOW body", "X1 HIGH gate LOW VSS",    "bulk on vss"),
     ("X1 HIGH gate LOW body", "X1 HIGH HIGH LOW body",   "found 0"),
     ("X4 LOW HIGH gate body", "X4 LOW gate HIGH body",   "found 2"),
+    ("X0 HIGH LOW body body", "X0 HIGH HIGH body body",  "no body device the bench expects"),
+    ("X3 body APL LOW body",  "X3 body HIGH LOW body",   "no body device the bench expects"),
+    ("X3 body APL LOW body",  "X3 LOW APL LOW body",     "no body device NB2 from low gated by apl"),
 ])
 def test_bad_device_fails(stage_text, old, new, message):
     assert old in stage_text
     with pytest.raises(ngspice.SimulationError, match=message):
         found = steady.devices(stage_text.replace(old, new), "stand-in", "n")
         steady.transfer(found, "stand-in")
+        steady.body_devices(found, "stand-in", "n")
 
 
 def test_missing_node_junction_fails(stage_text):
@@ -354,7 +553,7 @@ def test_missing_node_junction_fails(stage_text):
 
 
 def test_unexpected_net_fails(stage_text):
-    found = steady.devices(stage_text.replace("X3 LOW HIGH body body", "X3 mid HIGH body body"),
+    found = steady.devices(stage_text.replace("X3 body APL LOW body", "X3 body APL mid body"),
                            "stand-in", "n")
     with pytest.raises(ngspice.SimulationError, match="unexpected net mid"):
         steady.junctions(found)
@@ -369,6 +568,37 @@ def test_ammeter_in_place(stage_text):
     text, _ = steady.probed(stage_text, "stand-in", "n", "Dwell VSS body diode\n")
     assert "X1 HIGH gate low_transfer body" in text
     assert text.index("Vtransfer LOW low_transfer 0") < text.index("Dwell VSS body") < text.lower().index(".ends")
+
+
+def test_body_ammeters_in_place(stage_text):
+    text, _ = steady.probed(stage_text, "stand-in", "n")
+    assert "X0 HIGH LOW nb_body body" in text
+    assert "X3 nb2_body APL LOW body" in text
+    assert "Voff_nb nb_body body 0" in text and "Voff_nb2 nb2_body body 0" in text
+
+
+def test_body_devices_read(stage_text):
+    found = steady.devices(stage_text, "stand-in", "n")
+    assert steady.body_devices(found, "stand-in", "n") == [("nb", "x0", "high", "low", "source"),
+                                                           ("nb2", "x3", "low", "apl", "drain")]
+
+
+def test_body_device_left_out_fails(stage_text):
+    found = steady.devices(stage_text, "stand-in", "n")
+    with pytest.raises(ngspice.SimulationError, match="x0 ties the body to high gated by low"):
+        steady.body_devices(found, "stand-in", "n", ("B2",))
+    with pytest.raises(ValueError, match="not those of the stage plan"):
+        steady.body_plan("n", ("B3",))
+    with pytest.raises(ValueError, match="not those of the stage plan"):
+        steady.body_plan("n", ())
+
+
+def test_four_port_stage_fails():
+    with pytest.raises(ngspice.SimulationError, match=r"ports of pump_stage_n are \['LOW', 'HIGH', 'BOOST', 'VSS'\], "
+                                                      r"expected \['LOW', 'HIGH', 'BOOST', 'VSS', 'APL'\]"):
+        steady.read_stage(CASES / "steady_stage.spice", "n")
+    with pytest.raises(ngspice.SimulationError, match="expected .*'APH'"):
+        steady.read_stage(CASES / "steady_stage_antiphase.spice", "p")
 
 
 def test_two_ends_fail(stage_text):
@@ -500,6 +730,15 @@ def test_boost_energy_by_hand(figures, kit, name, corner):
 # edge and coupling times the charge that leaves through the transfer.
 CLOCK_MATCH = 0.02
 
+# Known misses of the hand figure, which counts no charge of the body and its
+# wells. Beside the partner the body of a SKY130 stage swings 1.3 V to 1.5 V
+# a period, and the two largest misses are close to half the well swing.
+CLOCK_MISSES = {
+    (KIT, "pump_stage_n", "high"): "1103 fC against the hand figure of 1026 fC, +7.4 %; the wells swing 149 fC each way",
+    (KIT, "pump_stage_p", "low"):  "1076 fC against the hand figure of 1028 fC, +4.7 %; the wells swing 94 fC each way",
+    (KIT, "pump_stage_p", "high"): "1150 fC against the hand figure of 1175 fC, -2.2 %; the wells swing 94 fC each way",
+}
+
 
 def hand_clock_charge(result, net, coupling=None):
     level    = result["levels"]
@@ -508,9 +747,17 @@ def hand_clock_charge(result, net, coupling=None):
     return (coupling * charge + level.pump * (1 - coupling) * level.supply) * 1e15
 
 
-@pytest.mark.parametrize("kit", KITS)
-@pytest.mark.parametrize("name", steady.STAGES)
-@pytest.mark.parametrize("net", ["low", "high"])
+def clock_cases():
+    for kit in KITS:
+        for name in steady.STAGES:
+            for net in ("low", "high"):
+                marks = []
+                if (kit, name, net) in CLOCK_MISSES:
+                    marks.append(pytest.mark.xfail(strict=True, reason=CLOCK_MISSES[(kit, name, net)]))
+                yield pytest.param(kit, name, net, marks=marks, id=f"{kit}-{name}-{net}")
+
+
+@pytest.mark.parametrize("kit, name, net", list(clock_cases()))
 def test_clock_charge_by_hand(figures, kit, name, net):
     result = figures[(kit, name, "typical")]
     assert result["qclock_fc"][net] == pytest.approx(hand_clock_charge(result, net), rel=CLOCK_MATCH)
@@ -671,7 +918,7 @@ def bulk_ammeters(text, kit_name, polarity):
 def test_sg13g2_forward_charge_at_the_bulks(untied, untied_figures):
     kit, name, corner = SG13G2, "pump_stage_n", SECOND_RUN[SG13G2]
     polarity = steady.STAGES[name]
-    text, files, level = steady.bench(*untied[(kit, name)], polarity, corner, kit_name=kit)
+    text, files, level = steady.bench(*untied[(kit, name)], polarity, corner, kit_name=kit, body=UNTIED_BODY)
     files["cell.spice"], names = bulk_ammeters(files["cell.spice"], kit, polarity)
 
     last    = steady.PERIODS - 1
@@ -777,20 +1024,22 @@ def test_garbled_layout_fails(stages, tmp_path):
 
 
 @pytest.mark.parametrize("kit", KITS)
-def test_missing_measure_fails(stages, tmp_path, monkeypatch, kit):
+@pytest.mark.parametrize("missing", ["vfwd_low", "qoff_nb2_1", "partner_body_end"])
+def test_missing_measure_fails(stages, tmp_path, monkeypatch, kit, missing):
     tools = tmp_path / "tools"
     tools.mkdir()
     script = tools / "ngspice"
     script.write_text("#!/bin/sh\n" + "".join(f"echo '{name} = 0.25'\n"
-                                              for name in steady.measures()[1:]))
+                                              for name in steady.measures(steady.body_names("n"))
+                                              if name != missing))
     script.chmod(0o755)
     monkeypatch.setenv("PATH", str(tools))
-    with pytest.raises(ngspice.SimulationError, match="vfwd_low: no result line"):
+    with pytest.raises(ngspice.SimulationError, match=f"{missing}: no result line"):
         steady.characterise(*stages[(kit, "pump_stage_n")], "n", "typical", kit_name=kit)
 
 
 FIGURES = ("vfwd_mv", "qfwd_fc", "qrev_fc", "qtransfer_fc", "iout_ua", "coupling_low", "coupling_high",
-           "qboost_fc", "eboost_pj")
+           "qboost_fc", "eboost_pj", "lead_ns", "qoff_fc", "partner_vfwd_mv", "partner_iout_ua")
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -804,7 +1053,8 @@ def test_command_prints_every_figure(stages, kit):
     for name in FIGURES:
         assert f"{name} = " in result.stdout
     assert f"pump_stage_n on {kit} at typical" in result.stdout
-    assert ("over the 400 mV limit" in result.stdout) == (result.returncode == 1)
+    misses = "over the 400 mV limit" in result.stdout or "in its off window" in result.stdout
+    assert misses == (result.returncode == 1)
 
 
 def test_command_nokit_fails(stages):

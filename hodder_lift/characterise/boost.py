@@ -9,7 +9,7 @@ from pathlib import Path
 
 from hodder_lift import kits
 from hodder_lift.characterise import ngspice, wells
-from hodder_lift.layout.stage import PORTS
+from hodder_lift.layout.stage import ports as stage_ports
 
 KIT    = "sky130A"
 STAGES = {"pump_stage_n": "n", "pump_stage_p": "p"}
@@ -23,6 +23,10 @@ EDGE_TIME  = 1.0e-9
 SETTLE     = 1.0e-9
 STEP       = 5e-12
 
+# LOW and HIGH sit on one rail here, so the antiphase gate takes that rail
+# too, through the node that gated the second body device before
+ANTIPHASE_TIE = {"n": "HIGH", "p": "LOW"}
+
 MEASURES = ("gate_before", "gate_after", "boost_before", "boost_after")
 SUBCKT   = re.compile(r"^\s*\.subckt\s+(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
 
@@ -31,18 +35,22 @@ SUBCKT   = re.compile(r"^\s*\.subckt\s+(\S+)(.*)$", re.IGNORECASE | re.MULTILINE
 # Deck
 # ---------------------------------------------------------------------------
 
-def subcircuit(text, source):
-    """Name of the netlist's one subcircuit, checked for the stage ports."""
+def subcircuit(text, source, polarity=None):
+    """Name of the netlist's one subcircuit, checked for the stage ports of
+    polarity, or of either stage when polarity is None."""
     found = SUBCKT.findall(text)
     if len(found) != 1:
         raise ngspice.SimulationError(f"{source}: expected one .subckt, found {len(found)}")
     name, ports = found[0]
-    if [port.upper() for port in ports.split()] != list(PORTS):
-        raise ngspice.SimulationError(f"{source}: ports of {name} are {ports.split()}, expected {list(PORTS)}")
+    kinds = ("n", "p") if polarity is None else (polarity,)
+    expected = [list(stage_ports(kind)) for kind in kinds]
+    if [port.upper() for port in ports.split()] not in expected:
+        raise ngspice.SimulationError(f"{source}: ports of {name} are {ports.split()}, expected "
+                                      f"{' or '.join(str(names) for names in expected)}")
     return name
 
 
-def read_stage(netlist):
+def read_stage(netlist, polarity=None):
     """Text and subcircuit name of one stage netlist."""
     netlist = Path(netlist)
     try:
@@ -51,7 +59,7 @@ def read_stage(netlist):
         raise ngspice.SimulationError(f"{netlist}: cannot read the netlist ({error.strerror})") from None
     except UnicodeDecodeError as error:
         raise ngspice.SimulationError(f"{netlist}: cannot read the netlist (byte {error.start} is not text)") from None
-    return text, subcircuit(text, netlist)
+    return text, subcircuit(text, netlist, polarity)
 
 
 def deck(name, polarity, header, supply):
@@ -66,7 +74,7 @@ def deck(name, polarity, header, supply):
         header,
         '.include "cell.spice"',
         "",
-        f"X1 LOW HIGH BOOST VSS {name}",
+        f"X1 LOW HIGH BOOST VSS {ANTIPHASE_TIE[polarity]} {name}",
         f"VLOW   LOW   0 {rail:g}",
         f"VHIGH  HIGH  0 {rail:g}",
         "VSS    VSS   0 0",

@@ -83,7 +83,8 @@ def deck(name, header, supply, terminals, kit, pump):
         header,
         '.include "cell.spice"',
         "",
-        f"X1 LOW HIGH BOOST VSS {name}",
+        "* no antiphase branch at start-up, so APH is tied to LOW",
+        f"X1 LOW HIGH BOOST VSS LOW {name}",
         "VSS VSS 0 0",
         "",
         "* two phase clocks through the pump capacitors, boost parked low",
@@ -168,7 +169,7 @@ def main(argv=None):
         except ngspice.SimulationError as error:
             print(f"junction: error: {error}", file=sys.stderr)
             return 1
-        where = f"{STAGE} on {options.kit} at {corner}, LOW and HIGH floating from 0 V"
+        where = f"{STAGE} on {options.kit} at {corner}, LOW and HIGH floating from 0 V, APH on LOW"
         for part in WINDOWS:
             voltages = figures["vfwd_mv"][part]
             for label in NODES:

@@ -7,6 +7,11 @@ from .wells import deep_nwell, ntap_ring_on_dnwell, tap_ring
 
 PORTS = ("LOW", "HIGH", "BOOST", "VSS")
 
+# The second body device of each stage is gated from the node of the
+# antiphase branch at the same position, LOW's for an N-stage and HIGH's for
+# a P-stage; gated from the stage's own node it opens a threshold late.
+ANTIPHASE = {"n": "APL", "p": "APH"}
+
 # floor plan spacings (nm)
 DEVICE_GAP    = 500
 BUS_WIDTH     = 400
@@ -16,17 +21,22 @@ STRAP_WIDTH   = 400
 PLATE_CLEAR   = 1500
 
 
+def ports(polarity):
+    """Ports of a stage cell, the antiphase gate last."""
+    return PORTS + (ANTIPHASE[polarity],)
+
+
 def connections(polarity):
     """(name, role, drain, gate, source) of the four stage devices."""
     if polarity == "n":
         return [("T",  "transfer", "HIGH", "GATE", "LOW"),
                 ("A",  "aux",      "LOW",  "HIGH", "GATE"),
                 ("B",  "body",     "HIGH", "LOW",  "BODY"),
-                ("B2", "body",     "LOW",  "HIGH", "BODY")]
+                ("B2", "body",     "LOW",  "APL",  "BODY")]
     return [("T",  "transfer", "HIGH", "GATE", "LOW"),
             ("A",  "aux",      "HIGH", "LOW",  "GATE"),
             ("B",  "body",     "LOW",  "HIGH", "BODY"),
-            ("B2", "body",     "HIGH", "LOW",  "BODY")]
+            ("B2", "body",     "HIGH", "APH",  "BODY")]
 
 
 def device_names(polarity):
@@ -51,7 +61,7 @@ def netlist(name, polarity, sizes, kit, design):
              f"* branch capacitor {design.pump_capacitance / (2 * design.slices) * 1e12:.3f} pF, "
              f"boost ratio target {design.boost_ratio:.2f}, gate load {sizes.gate_load * 1e15:.2f} fF, "
              f"Cg {sizes.boost_f * 1e15:.2f} fF",
-             f".subckt {name} {' '.join(PORTS)}"]
+             f".subckt {name} {' '.join(ports(polarity))}"]
     for key, role, drain, gate, source in connections(polarity):
         lines.append(kit.mos_card(names[key], kind, drain, gate, source, "BODY", width[role], sizes.length))
     lines.append(kit.mim_card("CG", "GATE", "BOOST", sizes.boost_side, sizes.boost_side))
@@ -70,6 +80,8 @@ PINS = {
     "HIGH":  ("met2",       "right"),
     "BOOST": ("cap_bottom", "top"),
     "VSS":   ("met1",       "bottom"),
+    "APL":   ("met3",       "bottom"),
+    "APH":   ("met3",       "bottom"),
 }
 
 
@@ -92,6 +104,7 @@ def layout(name, polarity, sizes, kit):
     names   = device_names(polarity)
     width   = widths(sizes)
     plan    = connections(polarity)
+    antiphase = ANTIPHASE[polarity]
 
     # device row
     devices, x = {}, 0
@@ -127,8 +140,11 @@ def layout(name, polarity, sizes, kit):
     # Buses above and below run in one order outwards from the row, and each
     # pump node's strap on the left is placed outside the one before it, so
     # the straps nest without a crossing on metal 2. GATE, nearest the row,
-    # is strapped on the right, where HIGH passes under the strap's foot.
-    above_nets = [net for net in BELOW_NETS if any(t[0] == net and t[2] == "above" for t in terminals)]
+    # is strapped on the right, where HIGH passes under the strap's foot. The
+    # antiphase gate, outermost, leaves on metal 3 down to the bottom edge,
+    # over the metal 2 buses and the LOW pin.
+    above_nets = [net for net in BELOW_NETS + (antiphase,)
+                  if any(t[0] == net and t[2] == "above" for t in terminals)]
     right_net  = "GATE"
     left_nets  = [net for net in above_nets if net != right_net]
 
@@ -161,6 +177,8 @@ def layout(name, polarity, sizes, kit):
     # straps joining the buses of a net on both sides
     straps = {}
     for net, strap in strap_columns.items():
+        if net == antiphase:
+            continue
         y1 = buses[("below", net)].y1
         y2 = buses[("above", net)].y2
         straps[net] = drawing.box(top, "met2", Box(strap.x1, y1, strap.x2, y2))
@@ -236,6 +254,13 @@ def layout(name, polarity, sizes, kit):
     edge = Box(drawing.snap(edge.x1), drawing.snap(edge.y1), -drawing.snap(-edge.x2), -drawing.snap(-edge.y2))
     drawing.box(top, "boundary", edge)
 
+    # antiphase gate from its bus down to the bottom edge on metal 3
+    column, bus = strap_columns[antiphase], buses[("above", antiphase)]
+    side = drawing.via_size("via2")
+    drawing.via(top, "via2", drawing_snap(drawing, Box(column.x1, bus.cy - side // 2, column.x2,
+                                                       bus.cy - side // 2 + side)))
+    drawing.box(top, "met3", Box(column.x1, edge.y1, column.x2, bus.y2))
+
     # pins out to the boundary
     pin_y = (low_bus.y1, low_bus.y2)
     pins = {
@@ -245,10 +270,11 @@ def layout(name, polarity, sizes, kit):
                                               cap.bottom.cx + BUS_WIDTH, edge.y2)),
         "VSS":   drawing.box(top, "met1", Box(outer_ring.cx - BUS_WIDTH, edge.y1,
                                               outer_ring.cx + BUS_WIDTH, outer_ring.y1 + 10)),
+        antiphase: Box(column.x1, edge.y1, column.x2, outer_ring.y1),
     }
 
     # labels on the pins, halfway out
-    for port in PINS:
+    for port in ports(polarity):
         pin = pins[port]
         drawing.label(top, pin_layer(kit, port), port, pin.cx, pin.cy)
     return drawing.layout

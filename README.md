@@ -69,9 +69,11 @@ The library draws the cells below on both kits from the same generators. Device 
 
 | cell | ports | contents |
 |---|---|---|
-| `pump_stage_n` | LOW HIGH BOOST VSS | N-stage: transfer device N1, auxiliary N2, cross-coupled body devices NB (body to HIGH, gated by LOW) and NB2 (body to LOW, gated by HIGH), boost capacitor Cg from the gate to BOOST |
-| `pump_stage_p` | LOW HIGH BOOST VSS | P-stage: P1, P2, PB (body to LOW, gated by HIGH) and PB2 (body to HIGH, gated by LOW), and Cg |
+| `pump_stage_n` | LOW HIGH BOOST VSS APL | N-stage: transfer device N1, auxiliary N2, body devices NB (body to HIGH, gated by LOW) and NB2 (body to LOW, gated by APL), boost capacitor Cg from the gate to BOOST |
+| `pump_stage_p` | LOW HIGH BOOST VSS APH | P-stage: P1, P2, PB (body to LOW, gated by HIGH) and PB2 (body to HIGH, gated by APH), and Cg |
 | `pump_cap` | TOP BOTTOM | one MiM tile; whole tiles build a branch capacitor and the reservoir |
+
+APL is the node at LOW's position in the antiphase branch and APH the node at HIGH's position there, so the second body device of a stage is driven a full clock swing in antiphase to its own node. Gated from the stage's own HIGH (N) or LOW (P), it opened only a threshold late and the body stood more than 400 mV forward. The antiphase gate leaves the cell on metal 3 at the bottom edge, over the metal 2 buses, so hv_pump places the upper branch mirrored about the x axis, with the bottom edges of both branches facing a routing channel in which each antiphase pin is joined to the node of the other branch at the same position. At the input and output stages that node is the DC input or output.
 
 The devices of each kit are listed below.
 
@@ -92,6 +94,7 @@ Each stage has a boundary box (235/4 on SKY130, prBoundary 189/4 on SG13G2). It 
 | HIGH | metal 2 | Metal2 | right |
 | BOOST | metal 3 | Metal5 | top, from the bottom plate of Cg |
 | VSS | metal 1 | Metal1 | bottom, from the outer p-tap ring |
+| APL, APH | metal 3 | Metal3 | bottom, at the left of VSS |
 
 The stages of both kits and the SKY130 tile are characterised on their Magic extraction (`signoff extract signoff/hvgen_sky130.toml CELL`, or the SG13G2 configuration), and the tests run each characterisation. The commands below print the figures.
 
@@ -102,6 +105,7 @@ The stages of both kits and the SKY130 tile are characterised on their Magic ext
 | `python3 -m benches.ideal_pump --grid` | ideal-switch dual pump against the hand analysis of hodder_lift/analysis |
 | `make study` | the sizing study's figures of both kits, in build/study/KIT.txt |
 | `python3 -m hodder_lift.characterise.junction` | peak forward voltage and current of the P-stage junctions in the first and third period of a start-up from all nodes at 0 V |
+| `python3 -m study.chain --kit KIT --corner CORNER` | junctions, reverse charges, branch currents and device stress of every stage in one slice of both branches |
 | `python3 -m hodder_lift.characterise.wells FILE` | area and perimeter of the well junction diodes of a built stage |
 
 The tests in tests/test_mim.py compare the drawn capm plate of the MiM tile with the kit's area and edge figures of cap_mim_m3_1. They also charge the tile's Magic extraction from a constant current in ngspice at tt with BOTTOM at ground, so the simulated figure holds the extracted MiM and every extracted wiring capacitance on TOP. The extraction simulates at 210 fF against the drawn 200 fF, which is outside the 2 % tolerance of the test. Magic adds 8.6 fF from TOP to BOTTOM beside the device, and this miss is listed in the test file and in signoff/pending.
@@ -110,9 +114,11 @@ Magic extracts the SKY130 well and deep n-well capacitance to the substrate as a
 
 The junction probe leaves LOW and HIGH on the design's branch capacitor with no source or load, so it shows the start-up and not steady pumping. Nine of its figures miss the project's limit of 400 mV, all on the first or third edge from all nodes at 0 V.
 
-The steady-state bench places one extracted stage between a source and a load. An ideal switch joins LOW to a fixed source in the half period in which the stage before would fill it, and another joins HIGH to a fixed load level in the half period in which the stage after would empty it. The levels follow from the target output, with a gain of (target output minus supply) / stages for each stage. The N-stage is taken as the first stage (LOW filled to VDD) and the P-stage as the second. The pump capacitors are the design's branch capacitor, driven by four-phase clocks of VDD swing with the design's edge time, and Cg is driven by the boost clock of 2 VDD. The bench starts from node voltages near the periodic state, runs eight periods and reports the last one, and it fails when any node moves by more than 10 mV over that period or the delivered charge changes by more than 2 % from the period before. Three of its 36 forward voltages miss the limit of 400 mV, all on SKY130 (the N-stage at HIGH at typical and slow_cold, and the P-stage at LOW at typical).
+The steady-state bench places one extracted stage between a source and a load. An ideal switch joins LOW to a fixed source in the half period in which the stage before would fill it, and another joins HIGH to a fixed load level in the half period in which the stage after would empty it. The levels follow from the target output, with a gain of (target output minus supply) / stages for each stage. The N-stage is taken as the first stage (LOW filled to VDD) and the P-stage as the second. The pump capacitors are the design's branch capacitor, driven by four-phase clocks of VDD swing with the design's edge time, and Cg is driven by the boost clock of 2 VDD. The bench starts from node voltages near the periodic state, runs eight periods and reports the last one, and it fails when any node moves by more than 10 mV over that period or the delivered charge changes by more than 2 % from the period before. Each stage runs beside an antiphase partner, a second copy of the extracted stage whose clocks and switches are shifted by half a period, and the antiphase port of each is the other's node at the same position. The bench also prints the charge through each body device in its own off window (qoff_fc), which must stay under 1 % of the delivered charge. All its forward voltages stay under 400 mV on both kits, and the largest off-window charge is 0.07 % of the delivered charge. Three SKY130 clock charges miss their hand figure, which counts no charge of the wells, by 2.2 % to 7.4 %.
 
-The misses of both benches are listed in signoff/pending and in the tests, and they are explained in sections 2 and 3 of the design review.
+The half-period shift gives the partner's node a lead of 6 ns over the edge that the body follows, while in the pump the P-set clocks are the complement of the N-set and move on the same edge. The junction limit is therefore judged on the chain of both branches of one slice, `python3 -m study.chain --kit KIT --corner CORNER` (with `--extracted DIR --gds DIR`, and `--end BRANCH:INDEX=NET` to wire an end stage's antiphase port elsewhere). Its input stages sit on VDD and its output stages on VOUT, held at the top of the output window, and every antiphase port is wired to the other branch's node at the same position, which is the DC input or output at the end stages. After 16 settling periods it prints, for every stage cell, the peak forward voltage and forward charge a period of the body to LOW, HIGH and gate node and of the wells to the substrate over 4 periods, the reverse charge of each transfer device, each branch's current, and the largest voltage across each terminal pair of every device against the kit's limit (5.5 V on SKY130, the project's 3.0 V on SG13G2, with the model cards' 1.6 V drain and source to bulk printed as a kit caveat). On SG13G2 every junction holds at typical, slow_cold and fast_hot. On SKY130 the first and second N-stages of the lower branch and the P-stages of the upper branch reach 404 mV to 559 mV, and the upper output stage 402 mV at typical.
+
+The misses of the benches are listed in signoff/pending and in the tests, and they are explained in sections 2, 3 and 5 of the design review.
 
 ## 4 Design files
 
