@@ -169,6 +169,19 @@ def test_over_of_nothing_fails():
 # Checks against a second run and a hand calculation
 # ---------------------------------------------------------------------------
 
+def last_period(text, vectors, data, files, kit, level):
+    """Time axis and columns of vectors over the bench's last period, written out by ngspice."""
+    text = text.replace("quit", f"wrdata {data} {' '.join(vectors)}\nquit", 1)
+    ngspice.run(text, steady.measures(), files=files, kit=kits.load(kit))
+
+    # wrdata writes a time column before every vector
+    rows = [[float(field) for field in line.split()] for line in data.read_text().splitlines() if line.strip()]
+    start = (steady.PERIODS - 1) * level.period
+    rows  = [row for row in rows if row[0] >= start]
+    return [row[0] for row in rows], {vector: [row[2 * index + 1] for row in rows]
+                                      for index, vector in enumerate(vectors)}
+
+
 def waveform(stages, kit, name, corner, tmp_path):
     """Second run at a finer step, with the waveform written out."""
     polarity = steady.STAGES[name]
@@ -183,16 +196,7 @@ def waveform(stages, kit, name, corner, tmp_path):
     vectors = ["v(low)", "v(high)", "v(x1.gate)", "v(x1.body)", "v(vss)", "i(v.x1.vtransfer)"]
     vectors += list(dict.fromkeys(vector for read in reads.values() for vector in read))
 
-    data = tmp_path / "wave.txt"
-    text = text.replace("quit", f"wrdata {data} {' '.join(vectors)}\nquit", 1)
-    ngspice.run(text, steady.measures(), files=files, kit=kits.load(kit))
-
-    # wrdata writes a time column before every vector
-    rows = [[float(field) for field in line.split()] for line in data.read_text().splitlines() if line.strip()]
-    start = (steady.PERIODS - 1) * level.period
-    rows  = [row for row in rows if row[0] >= start]
-    time_axis = [row[0] for row in rows]
-    columns   = {vector: [row[2 * index + 1] for row in rows] for index, vector in enumerate(vectors)}
+    time_axis, columns = last_period(text, vectors, tmp_path / "wave.txt", files, kit, level)
 
     # junction current of each terminal, the PSP pair picked by its flag here in Python
     currents = {}
@@ -397,14 +401,7 @@ def test_off_charge_matches_second_run(stages, figures, kit, name, tmp_path):
     vectors = list(GATE_CLOCK[device] for device, _, _ in bodies)
     vectors += [f"i(v.x1.voff_{device})" for device, _, _ in bodies] + ["v(low)", "v(high)", "v(x1.body)"]
 
-    data = tmp_path / "off.txt"
-    text = text.replace("quit", f"wrdata {data} {' '.join(vectors)}\nquit", 1)
-    ngspice.run(text, steady.measures(), files=files, kit=kits.load(kit))
-    rows = [[float(field) for field in line.split()] for line in data.read_text().splitlines() if line.strip()]
-    start = (steady.PERIODS - 1) * level.period
-    rows  = [row for row in rows if row[0] >= start]
-    time_axis = [row[0] for row in rows]
-    columns   = {vector: [row[2 * index + 1] for row in rows] for index, vector in enumerate(vectors)}
+    time_axis, columns = last_period(text, vectors, tmp_path / "off.txt", files, kit, level)
 
     # samples at which each device's gate clock sits at its off level
     off_level = 0.0 if polarity == "n" else level.supply
