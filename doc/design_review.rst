@@ -402,8 +402,10 @@ gains) and the P-stage as the second (source at VDD plus one gain, load at
 5.0 V). LOW and HIGH are driven through their branch capacitors of 1.5 pF by
 four-phase clocks of VDD swing, and BOOST by the boost clock of 2 VDD, all
 with 3 ns edges at 10 MHz. The gate node and the body are driven by no
-source. Each run starts from node voltages near the periodic state, simulates
-eight periods at a time step of 20 ps, and reports the last period. The bench
+source. Each stage runs beside a copy of itself shifted by half a period,
+whose nodes drive its antiphase port (APL or APH), with a lead of 6 ns of the
+LOW clock's rise over the HIGH clock's fall. Each run starts from node
+voltages near the periodic state, simulates eight periods at a time step of 20 ps, and reports the last period. The bench
 fails when any node moves by more than 10 mV over that period or the
 delivered charge changes by more than 2 % from the period before, and all
 six runs passed that check. The bench ran at typical (1.80 V), slow_cold
@@ -426,67 +428,66 @@ current delivered into the load level.
      - delivered current
    * - N
      - typical
-     - 59.8
-     - 467.8
-     - 15.0
-     - 1.343 fC
-     - 10.12 uA
+     - 184.8
+     - 196.2
+     - 146.6
+     - 1.765 fC
+     - 10.11 uA
    * - N
      - slow_cold
-     - 134.1
-     - 504.0
-     - 27.9
-     - 1.196 fC
-     - 6.09 uA
+     - 204.3
+     - -26.2
+     - 180.2
+     - 2.510 fC
+     - 6.43 uA
    * - N
      - fast_hot
-     - 66.8
-     - 328.7
-     - 6.8
-     - 1.273 fC
-     - 13.70 uA
+     - 156.1
+     - 230.9
+     - 95.2
+     - 1.585 fC
+     - 13.69 uA
    * - P
      - typical
-     - 456.7
-     - 167.5
-     - 6.7
-     - 29.75 fC
-     - 10.00 uA
+     - 192.1
+     - 288.7
+     - 150.3
+     - 28.29 fC
+     - 10.09 uA
    * - P
      - slow_cold
-     - 255.1
-     - 179.5
-     - 32.2
-     - 25.14 fC
-     - 6.17 uA
+     - -250.4
+     - 300.0
+     - 206.0
+     - 21.66 fC
+     - 6.53 uA
    * - P
      - fast_hot
-     - 391.6
-     - 164.9
-     - 56.2
-     - 33.96 fC
-     - 13.62 uA
+     - 324.8
+     - 291.4
+     - 95.0
+     - 33.92 fC
+     - 13.66 uA
 
-Three of the 18 forward biases exceed the limit of 400 mV. They are HIGH of
-the N-stage at typical and at slow_cold, and LOW of the P-stage at typical.
-These three are the SKY130 listed misses of tests/test_steady.py, and each
-stands in signoff/pending as a row hodder:steady:STAGE/CORNER/NODE (for
-example hodder:steady:pump_stage_p/typical/low). LOW of the P-stage at
-fast_hot stays 8.4 mV under the limit. The sizing study, section 3, traces the
-three misses to the cross-coupled body device, which conducts only once its
-gating node stands a threshold away from the node that the body must follow.
-The body therefore lags the falling HIGH of the N-stage and the rising LOW of
-the P-stage, and wider body devices do not remove the lag. The gate node stays
-far under the limit at every corner, so the rise of the body over GATE that
-T7 names was not seen in this bench. The wells stay reverse-biased to the
-substrate by at least 1.16 V.
+None of the 18 forward biases exceeds the limit of 400 mV; the largest is
+LOW of the P-stage at fast_hot, 75.2 mV under it. With NB2 and PB2 gated by
+the node of the stage itself, this bench gave 467.8 mV and 504.0 mV on HIGH
+of the N-stage at typical and slow_cold and 456.7 mV on LOW of the P-stage at
+typical. Those were the cross-coupled body device conducting only once its
+gating node stood a threshold away from the node that the body must follow,
+and wider body devices did not remove the lag (V1). The gate node stays under
+the limit at every corner, and the wells stay reverse-biased to the substrate
+by at least 1.17 V. The antiphase gate holds only where the partner's node
+moves ahead of the edge that the body follows; the lead sweep of the sizing
+study, section 3, gives the window, and the chain of both branches (V2) shows
+where the pump's own clocks leave no lead.
 
-The reverse charge of the transfer device is 0.10 % to 0.20 % of the charge
-that it moves forward on the N-stage, and 2.6 % to 3.9 % on the P-stage,
+The reverse charge of the transfer device is 0.11 % to 0.35 % of the charge
+that it moves forward on the N-stage, and 2.4 % to 3.0 % on the P-stage,
 largest in proportion at slow_cold (T6). The hand value of the delivered
 current in tests/test_steady.py is C (VDD minus the gain) / T at typical,
 which is 11.0 uA for 1.5 pF, 1.80 V, a gain of 1.07 V and 100 ns. The
-simulated currents of the N-stage and the P-stage lie 8.0 % and 9.1 % below
+simulated currents of the N-stage and the P-stage lie 8.1 % and 8.3 % below
 it, inside the tolerance of 20 % of the test. The same test file also runs
 the bench on the SG13G2 stages, for which it lists no miss, and reruns it at
 half the time step at fast_hot on copies of the stages without their body
