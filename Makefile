@@ -30,6 +30,7 @@ all: check
 
 build:
 	$(PYTHON) -m hodder_lift build --kit $(KIT) --out $(OUT)
+	$(PYTHON) -m benches.sense --kit $(KIT) --out $(OUT)/benches
 
 # Cells that hold high-voltage devices, whose rings the guard-ring check reads
 HV_CELLS := pump_stage_n pump_stage_p

@@ -32,6 +32,11 @@ KEYS = {
     "aux_width_n":      "m",
     "aux_width_p":      "m",
     "clock_edge":       "s",
+    "reference":        "V",
+    "divider_current":  "A",
+    "trim_step":        "",
+    "speedup_capacitance": "F",
+    "balance_capacitance": "F",
 }
 
 # Accepted range of each key, both ends included
@@ -52,6 +57,11 @@ RANGES = {
     "aux_width_n":      ("0.3 um", "50 um"),
     "aux_width_p":      ("0.3 um", "50 um"),
     "clock_edge":       ("0.1 ns", "10 ns"),
+    "reference":        ("0.2 V",  "2.0 V"),
+    "divider_current":  ("100 nA", "5 uA"),
+    "trim_step":        (0.001,    0.05),
+    "speedup_capacitance": ("1 fF", "10 pF"),
+    "balance_capacitance": ("1 fF", "10 pF"),
 }
 
 # Range ends are compared with a relative slack so that "100 fF" still meets
@@ -101,6 +111,11 @@ class Design:
     aux_width_n:      float
     aux_width_p:      float
     clock_edge:       float
+    reference:        float
+    divider_current:  float
+    trim_step:        float
+    speedup_capacitance: float
+    balance_capacitance: float
 
 
 # ---------------------------------------------------------------------------

@@ -120,3 +120,74 @@ def tile(design, kit):
     below  = round(above - 0.01, 2)
     side   = min((above, below), key=lambda s: abs(kit.mim_capacitance(s, s) - target))
     return side, target
+
+
+# ---------------------------------------------------------------------------
+# Divider ladder
+# ---------------------------------------------------------------------------
+
+LARGEST_PARALLEL = 16
+
+
+@dataclasses.dataclass(frozen=True)
+class Divider:
+    unit:     float
+    parallel: int
+    bottom:   int
+    top:      int
+    taps:     int
+
+    @property
+    def steps(self):
+        return self.taps - 1
+
+    @property
+    def units(self):
+        """Active unit segments of the ladder, dummies not counted."""
+        return self.bottom + self.top + self.steps * self.parallel
+
+    @property
+    def total(self):
+        """Ladder resistance in units."""
+        return self.bottom + self.top + self.steps / self.parallel
+
+    def below(self, code):
+        """Resistance in units from VSS to the tap of a code; code 0 is the highest tap."""
+        if not 0 <= code < self.taps:
+            raise ValueError(f"code {code} is outside 0 to {self.taps - 1}")
+        return self.bottom + (self.steps - code) / self.parallel
+
+    def ratio(self, code):
+        return self.below(code) / self.total
+
+
+def divider(design):
+    """Unit scheme of the ladder: whole units in series, each tap step p units in parallel.
+
+    The bottom and top sections and every tap step are built of one unit
+    segment, so their ratio holds whatever the sheet resistance. The number of
+    units in parallel a step is the one that needs the fewest segments.
+    """
+    taps  = 2 ** design.trim_width
+    share = design.reference / design.target_output
+    if not 0 < share < 1:
+        raise ValueError(f"reference {design.reference:g} V must lie under the target {design.target_output:g} V")
+
+    best = None
+    for parallel in range(1, LARGEST_PARALLEL + 1):
+        middle = (taps - 1) / 2 / parallel
+        bottom = round(1 / (parallel * design.trim_step) - middle)
+        if bottom < 1:
+            continue
+        top = round((bottom + middle) / share - bottom - (taps - 1) / parallel)
+        if top < 1:
+            continue
+        scheme = Divider(0.0, parallel, bottom, top, taps)
+        if best is None or scheme.units < best.units:
+            best = scheme
+    if best is None:
+        raise ValueError(f"no unit scheme gives {taps} taps of {design.trim_step:.2%} at "
+                         f"{design.reference:g} V of {design.target_output:g} V")
+
+    unit = design.target_output / design.divider_current / best.total
+    return dataclasses.replace(best, unit=unit)

@@ -28,6 +28,11 @@ ENDS = {
     "aux_width_n":      ("0.3 um", "50 um",   "0.29 um",  "51 um"),
     "aux_width_p":      ("0.3 um", "50 um",   "0.29 um",  "51 um"),
     "clock_edge":       ("0.1 ns", "10 ns",   "99 ps",    "10.1 ns"),
+    "reference":        ("0.2 V",  "2.0 V",   "0.19 V",   "2.01 V"),
+    "divider_current":  ("100 nA", "5 uA",    "99 nA",    "5.01 uA"),
+    "trim_step":        (0.001,    0.05,      0.00099,    0.0501),
+    "speedup_capacitance": ("1 fF", "10 pF",  "0.99 fF",  "10.1 pF"),
+    "balance_capacitance": ("1 fF", "10 pF",  "0.99 fF",  "10.1 pF"),
 }
 
 

@@ -11,7 +11,7 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT
-from hodder_lift import kits
+from hodder_lift import cells, kits
 from hodder_lift.checks import hv_spacing
 
 KIT    = kits.load("sky130A")
@@ -237,13 +237,13 @@ def test_old_stage_spacings_are_seen(tmp_path):
 
 def test_built_stages_pass(built, capsys):
     results = {result.cell: result for result in hv_spacing.check([built], KIT)}
-    assert sorted(results) == ["pump_cap", "pump_stage_n", "pump_stage_p"]
+    assert sorted(results) == sorted(cells.NAMES)
     for name in ("pump_stage_n", "pump_stage_p"):
         assert results[name].hv and results[name].hv_nwell >= 1
         assert results[name].violations == []
 
     assert hv_spacing.main([str(built)]) == 0
-    assert "PASS, no violation in 3 files" in capsys.readouterr().out
+    assert f"PASS, no violation in {len(cells.NAMES)} files" in capsys.readouterr().out
 
 
 def test_command_exit_codes(built, tmp_path):

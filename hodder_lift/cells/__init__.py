@@ -4,7 +4,7 @@
 
 import importlib
 
-NAMES = ("pump_stage_n", "pump_stage_p", "pump_cap")
+NAMES = ("pump_stage_n", "pump_stage_p", "pump_cap", "resistor", "divider", "tap_mux")
 
 
 def module(name):

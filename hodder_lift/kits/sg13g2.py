@@ -8,6 +8,7 @@ from hodder_lift.layout import pcells
 from hodder_lift.layout.devices import Mosfet
 from hodder_lift.layout.draw import Box, nm
 from hodder_lift.layout.mim import Mim
+from hodder_lift.layout.resistor import Resistor
 
 NAME   = "ihp-sg13g2"
 FAMILY = "ihp"
@@ -269,6 +270,83 @@ def mim(drawing, cell, x, y, width, length):
 
 
 # ---------------------------------------------------------------------------
+# Core devices: thin-oxide 1.2 V MOSFETs from the kit's PCells
+# ---------------------------------------------------------------------------
+
+CORE_DEVICES = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
+CORE_PCELLS  = {"n": "nmos", "p": "pmos"}
+CORE_LIBRARY = "libs.tech/ngspice/models/cornerMOSlv.lib"
+
+# From sg13g2_tech_default.json, with the contact pad of the HV device
+CORE_RULES = {
+    # device
+    "gate_length":        0.13,    # Gat.a
+    "gate_width":         0.15,    # Act.a
+    "device_grid":        0.01,
+    "gate_pad_rise":      0.25,
+    "gate_pad_enc":       0.08,
+    "implant_enclosure":  0.18,    # pSD.c
+    "implant_gate_space": 0.30,    # pSD.j
+    # diffusion, taps and wells
+    "diff_space":         0.21,    # Act.b
+    "diff_tap_space":     0.21,
+    "tap_width":          0.36,
+    "tap_cut_enc":        0.10,
+    "nwell_pdiff_enc":    0.31,    # NW.c
+    "nwell_ntap_enc":     0.24,    # NW.e
+    "nwell_ndiff_space":  0.31,    # NW.d
+    "nwell_ptap_space":   0.24,    # NW.f
+    "nwell_width":        0.62,    # NW.a
+    "nwell_space":        0.62,    # NW.b
+    # interconnect
+    "met1_width":         0.16,    # M1.a
+    "met1_space":         0.22,    # M1.e, for columns side by side over 1 um
+    "met2_width":         0.20,
+    "met2_space":         0.21,
+    "met2_area":          0.144,   # M2.d, um2
+    "met3_width":         0.20,
+    "met3_space":         0.21,
+}
+
+
+def core_mosfet(drawing, name, polarity, width, length):
+    """One thin-oxide finger from the kit's PCell, with a gate contact above the diffusion."""
+    rules = CORE_RULES
+    if width < rules["gate_width"] - 1e-9 or length < rules["gate_length"] - 1e-9:
+        raise ValueError(f"{name}: W {width} um and L {length} um are below the kit minimum")
+    on_grid(f"{name}: W", width, rules["device_grid"])
+    on_grid(f"{name}: L", length, rules["device_grid"])
+
+    cell  = pcells.static(drawing, name, CORE_PCELLS[polarity], {"w": um(width), "l": um(length), "ng": "1"})
+    diff  = bounds(cell, "diff", name)
+    poly  = bounds(cell, "poly", name)
+    # The pmos PCell draws each strip twice
+    metal = sorted({(box.left, box.bottom, box.right, box.top) for box in pcells.shapes(cell, LAYERS["met1"])})
+    if len(metal) != 2:
+        raise ValueError(f"{name}: the PCell drew {len(metal)} metal 1 strips, not 2")
+
+    # gate contact on a poly pad above the diffusion
+    cut     = nm(CUTS["licon"][1])
+    rise    = nm(rules["gate_pad_rise"])
+    x1      = poly.cx - cut // 2
+    contact = Box(x1, diff.y2 + rise, x1 + cut, diff.y2 + rise + cut)
+    enclose = nm(CUTS["licon"][4])
+    drawing.box(cell, "poly", Box(min(poly.x1, contact.x1 - enclose), poly.y2 - 10,
+                                  max(poly.x2, contact.x2 + enclose), contact.y2 + enclose))
+    drawing.box(cell, "licon", contact)
+    gate = drawing.box(cell, "met1", contact.grow(nm(rules["gate_pad_enc"])))
+
+    source, drain = (Box(*box) for box in metal)
+    implant = bounds(cell, IMPLANT[polarity], name) if IMPLANT[polarity] else None
+    return Mosfet(cell, diff, implant, source, drain, gate)
+
+
+def core_card(name, polarity, drain, gate, source, body, width, length):
+    """One core MOSFET; width and length in um."""
+    return f"X{name} {drain} {gate} {source} {body} {CORE_DEVICES[polarity]} w={width:.3f}u l={length:.3f}u ng=1 m=1"
+
+
+# ---------------------------------------------------------------------------
 # Simulation
 # ---------------------------------------------------------------------------
 
@@ -302,3 +380,98 @@ OSDI = (
 # source values, and the value that flags a swapped channel. PSP reports ijd
 # and ijs at its inner drain and source, which trade places when sdint is -1.
 JUNCTION_VALUES = ("n", "ijd", "ijs", "sdint")
+
+
+# ---------------------------------------------------------------------------
+# Resistor
+# ---------------------------------------------------------------------------
+
+# The rhigh subcircuit of resistors_mod.lib passes w - 0.04 um to r3_cmc,
+# whose model card takes xw = -0.04 um off again, so the model's body is
+# 0.08 um narrower than drawn. The PCell's own formula (CbResCalc) takes off
+# 0.04 um only and reads 4 % low at 1 um; the r= text that it leaves on
+# layer 63 is that lower value.
+RESISTOR = {
+    "model":         "rhigh",
+    "pcell":         "rhigh",
+    "width":         1.00,       # um, twice Rhi.a for matching
+    "sheet":         1360.0,     # ohm a square, rsh_rhigh of res_typ
+    "sheet_low":     1020.0,     # ohm a square, res_bcs
+    "sheet_high":    1700.0,     # ohm a square, res_wcs
+    "width_loss":    0.08,       # um, 0.04 in the subcircuit and xw of the model
+    "end":           80.0,       # ohm um at each end, rzspec
+    "longest":       100.0,      # um of body
+    "shortest":      0.96,       # um, rhigh_minL of the PCell
+    "grid":          0.005,      # um
+    "space":         0.18,       # um between bodies, Gat.b and PSmin
+    "space_joined":  0.36,       # um, largest space at which the implants merge
+    "space_apart":   0.82,       # um, Sal.b 0.42 between the SalBlocks
+    "dnwell_clear":  1.00,       # um from the implants to nBuLay and NWell
+}
+
+# Bodies side by side are legal from space to space_joined, where pSD, nSD,
+# EXTBlock and SalBlock merge, and again from space_apart. Between the two,
+# pSD.b, EXTB.b or Sal.b fail on the gap.
+
+# The body is kept off nBuLay and NWell, since its bulk would then be an
+# isolated p-well or the well and no longer the substrate that the card
+# names. No kit rule spaces rhigh from either, so the clearance is a margin.
+
+# body of the PCell (PolyRes)
+RES_BODY = (128, 0)
+
+# A terminal pad is made tall enough for one Via1 with its Metal1 enclosure
+RES_PAD_HEIGHT = 0.30
+
+
+def res_value(length):
+    """Nominal resistance (ohm) of one rhigh of the fixed width and length um, res_typ."""
+    if length <= 0:
+        raise ValueError(f"rhigh length {length} um is not positive")
+    width = RESISTOR["width"]
+    return RESISTOR["sheet"] * length / (width - RESISTOR["width_loss"]) + 2 * RESISTOR["end"] / width
+
+
+def res_length(value):
+    """Body length (um, on the PCell's grid) of one rhigh of nominal value ohm."""
+    width, grid = RESISTOR["width"], RESISTOR["grid"]
+    least = max(width, RESISTOR["shortest"])
+    if value < res_value(least) * (1 - 1e-9):
+        raise ValueError(f"rhigh of {value:.6g} ohm is below one square ({res_value(least):.6g} ohm "
+                         f"at {least} um by {width} um)")
+    body   = (value - 2 * RESISTOR["end"] / width) * (width - RESISTOR["width_loss"]) / RESISTOR["sheet"]
+    length = round(round(body / grid) * grid, 3)
+    if length > RESISTOR["longest"]:
+        raise ValueError(f"rhigh of {value:.6g} ohm needs {length} um of body, past the longest "
+                         f"{RESISTOR['longest']} um ({res_value(RESISTOR['longest']):.6g} ohm)")
+    return max(length, least)
+
+
+def res_card(name, a, b, bulk, length):
+    """One rhigh, terminal A first, bulk last; length in um."""
+    return f"X{name} {a} {b} {bulk} {RESISTOR['model']} w={RESISTOR['width']:.3f}u l={length:.3f}u b=0"
+
+
+def resistor(drawing, name, length):
+    """One vertical rhigh as a static cell, A pad at the bottom and B pad at the top."""
+    if not RESISTOR["shortest"] <= length <= RESISTOR["longest"]:
+        raise ValueError(f"{name}: rhigh length {length} um is outside {RESISTOR['shortest']} "
+                         f"to {RESISTOR['longest']} um")
+    on_grid(f"{name}: rhigh length", length, RESISTOR["grid"])
+
+    cell = pcells.static(drawing, name, RESISTOR["pcell"],
+                         {"w": um(RESISTOR["width"]), "l": um(length), "b": "0", "ps": um(RESISTOR["space"])})
+    found = pcells.shapes(cell, RES_BODY)
+    pads  = sorted(pcells.shapes(cell, LAYERS["met1"]), key=lambda box: box.bottom)
+    if len(found) != 1 or len(pads) != 2:
+        raise ValueError(f"{name}: the PCell drew {len(found)} bodies and {len(pads)} metal 1 pads, not 1 and 2")
+    body = Box(found[0].left, found[0].bottom, found[0].right, found[0].top)
+    if body.height < body.width:
+        raise ValueError(f"{name}: the PCell drew the body across, not along y")
+
+    # pads grown away from the body
+    height = nm(RES_PAD_HEIGHT)
+    low, high = (Box(box.left, box.bottom, box.right, box.top) for box in pads)
+    a = drawing.box(cell, "met1", Box(low.x1, min(low.y1, low.y2 - height), low.x2, low.y2))
+    b = drawing.box(cell, "met1", Box(high.x1, high.y1, high.x2, max(high.y2, high.y1 + height)))
+    return Resistor(cell, body, a, b)

@@ -2,7 +2,7 @@
 # sky130a.py: SKY130 layers, rules and device facts
 # ---------------------------------------------------------------------------
 
-from hodder_lift.layout import devices, mim as drawn_mim
+from hodder_lift.layout import devices, mim as drawn_mim, resistor as drawn_resistor
 
 NAME      = "sky130A"
 FAMILY    = "sky130"
@@ -34,6 +34,8 @@ LAYERS = {
     "via3":     (70, 44),
     "met4":     (71, 20),
     "capm":     (89, 44),
+    "polyres":  (66, 13),
+    "urpm":     (79, 20),
     "boundary": (235, 4),
 }
 
@@ -232,6 +234,60 @@ def mim_capacitance_high(width, length):
 
 
 # ---------------------------------------------------------------------------
+# Core devices: thin-oxide 1.8 V MOSFETs, drawn by the library
+# ---------------------------------------------------------------------------
+
+CORE_DEVICES = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
+
+# Core values of the kit's deck (sky130A_mr.drc) with the margin of the
+# drawn high-voltage device. The gate contact rises 0.30 um, so that its li
+# pad keeps li.3 from the strips beside a gate shorter than the pad.
+CORE_RULES = {
+    # device
+    "gate_length":        0.15,    # poly.1a
+    "gate_width":         0.42,
+    "sd_extension":       0.25,    # poly.7
+    "sd_contact_space":   0.08,    # licon.11 0.055
+    "licon_gate_space":   0.055,
+    "licon_diff_enc_end": 0.06,    # licon.5c
+    "licon_poly_enc":     0.05,    # licon.8
+    "licon_poly_enc_end": 0.08,    # licon.8a
+    "poly_licon_diff":    0.19,    # licon.14
+    "poly_endcap":        0.13,    # poly.8
+    "npc_licon_enc":      0.10,    # npc.5
+    "implant_enclosure":  0.125,   # nsd.5a, psd.5a
+    "implant_gate_space": 0.0,     # no rule: the gate has an implant of its own
+    "gate_pad_rise":      0.30,
+    # diffusion, taps and wells
+    "diff_space":         0.27,    # difftap.3
+    "diff_tap_space":     0.27,
+    "tap_width":          0.41,    # licon.7 0.12 around a contact
+    "tap_cut_enc":        0.12,
+    "nwell_pdiff_enc":    0.18,    # difftap.8
+    "nwell_ntap_enc":     0.18,    # difftap.10
+    "nwell_ndiff_space":  0.34,    # difftap.9
+    "nwell_ptap_space":   0.13,    # difftap.11
+    "nwell_width":        0.84,    # nwell.1
+    "nwell_space":        1.27,    # nwell.2a
+    # interconnect
+    "met1_width":         0.14,
+    "met1_space":         0.14,
+    "met2_width":         0.14,
+    "met2_space":         0.14,
+    "met2_area":          0.0676,  # m2.6, um2
+    "met3_width":         0.30,
+    "met3_space":         0.30,
+}
+
+core_mosfet = devices.core_mosfet
+
+
+def core_card(name, polarity, drain, gate, source, body, width, length):
+    """One core MOSFET; width and length in um."""
+    return f"X{name} {drain} {gate} {source} {body} {CORE_DEVICES[polarity]} W={width:.3f} L={length:.3f}"
+
+
+# ---------------------------------------------------------------------------
 # Simulation
 # ---------------------------------------------------------------------------
 
@@ -257,3 +313,73 @@ OSDI = ()
 # source values, and the value that flags a swapped channel (None for BSIM4,
 # which reports each junction at its own terminal)
 JUNCTION_VALUES = ("m", "ibd", "ibs", None)
+
+
+# ---------------------------------------------------------------------------
+# Resistor: sky130_fd_pr__res_xhigh_po_0p35, drawn by the library
+# ---------------------------------------------------------------------------
+
+# Nominal model of sky130_fd_pr__res_xhigh_po (models_resistors.spice) at
+# the fixed width, with the sheet of parameters_res_nom.spice. The card's l
+# is the body marker's length, which Magic extracts as the uhrpoly length
+# plus 0.16 um.
+RESISTOR = {
+    "model":          "sky130_fd_pr__res_xhigh_po_0p35",
+    "width":          0.35,      # um, fixed by the model name
+    "sheet":          2000.0,    # ohm a square
+    "head":           188.2,     # ohm um at each end, rhead0
+    "head_width":     1.41,      # um added to the width in rhead0
+    "length_loss":    0.0592,    # um, leff
+    "width_loss":     0.056,     # um, weff
+    "crowding":       0.0672,    # narrow-body term under 0.69 um
+    "crowding_width": 0.69,
+    "shortest":       0.50,      # um of body, lmin of the kit's generator
+    "longest":        100.0,     # um of body
+    "grid":           0.005,     # um
+    "space":          0.48,      # um between bodies, poly.9
+}
+
+# Drawn rules of the body and its heads (um)
+RESISTOR_RULES = {
+    "contact_width":  0.19,      # licon.1b
+    "contact_length": 2.00,      # licon.1c
+    "contact_enc":    0.08,      # licon.8a and li.5, so the head is 2.16 um (xpc)
+    "npc_enc":        0.095,     # rpm.5
+    "psdm_enc":       0.11,      # rpm.4
+    "urpm_enc":       0.20,      # rpm.3
+    "urpm_width":     1.27,      # urpm.1a
+}
+
+resistor = drawn_resistor.poly_resistor
+
+
+def res_value(length):
+    """Nominal resistance (ohm) of one body of length um, tt corner at no bias."""
+    facts = RESISTOR
+    if length <= facts["length_loss"]:
+        raise ValueError(f"resistor length {length} um is not positive once the model's "
+                         f"{facts['length_loss']} um are taken off")
+    width = facts["width"] - facts["width_loss"] - facts["crowding"] * max(facts["crowding_width"] - facts["width"], 0)
+    head  = facts["head"] / (width + facts["head_width"])
+    return 2 * head + facts["sheet"] * (length - facts["length_loss"]) / width
+
+
+def res_length(value):
+    """Body length (um, on the 5 nm grid) of one resistor of nominal value ohm."""
+    facts  = RESISTOR
+    least  = max(facts["width"], facts["shortest"])
+    lowest = res_value(least)
+    slope  = res_value(least + 1.0) - lowest
+    length = round(round((least + (value - lowest) / slope) / facts["grid"]) * facts["grid"], 3)
+    if length < least:
+        raise ValueError(f"resistor of {value:.6g} ohm is below the shortest body, {lowest:.6g} ohm "
+                         f"at {least} um by {facts['width']} um")
+    if length > facts["longest"]:
+        raise ValueError(f"resistor of {value:.6g} ohm needs {length} um of body, past the longest "
+                         f"{facts['longest']} um ({res_value(facts['longest']):.6g} ohm)")
+    return length
+
+
+def res_card(name, a, b, bulk, length):
+    """One resistor, terminal A first, bulk last; length in um."""
+    return f"X{name} {a} {b} {bulk} {RESISTOR['model']} l={length:.3f}"

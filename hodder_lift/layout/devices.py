@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# devices.py: high-voltage MOSFET with contacts to metal 1
+# devices.py: drawn MOSFETs with contacts to metal 1
 # ---------------------------------------------------------------------------
 
 import dataclasses
@@ -18,9 +18,18 @@ class Mosfet:
 
 
 def mosfet(drawing, name, polarity, width, length):
-    """One finger: source left, drain right, gate contact above."""
+    """One high-voltage finger: source left, drain right, gate contact above."""
+    return finger(drawing, name, polarity, width, length, drawing.rule)
+
+
+def core_mosfet(drawing, name, polarity, width, length):
+    """One thin-oxide finger, drawn to the kit's core rules."""
+    rules = drawing.kit.CORE_RULES
+    return finger(drawing, name, polarity, width, length, lambda key: nm(rules[key]))
+
+
+def finger(drawing, name, polarity, width, length, rule):
     cell  = drawing.new_cell(name)
-    rule  = drawing.rule
     w, l  = nm(width), nm(length)
     if w < rule("gate_width") or l < rule("gate_length"):
         raise ValueError(f"{name}: W {width} um and L {length} um are below the kit minimum")

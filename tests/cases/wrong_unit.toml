@@ -21,3 +21,8 @@ body_width_p     = "0.42 um"
 aux_width_n      = "0.42 um"
 aux_width_p      = "0.60 um"
 clock_edge       = "1 ns"
+reference        = "1.20 V"
+divider_current  = "1 uA"
+trim_step        = 0.004
+speedup_capacitance = "8 fF"
+balance_capacitance = "420 fF"

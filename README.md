@@ -116,9 +116,37 @@ The junction probe leaves LOW and HIGH on the design's branch capacitor with no 
 
 The steady-state bench places one extracted stage between a source and a load. An ideal switch joins LOW to a fixed source in the half period in which the stage before would fill it, and another joins HIGH to a fixed load level in the half period in which the stage after would empty it. The levels follow from the target output, with a gain of (target output minus supply) / stages for each stage. The N-stage is taken as the first stage (LOW filled to VDD) and the P-stage as the second. The pump capacitors are the design's branch capacitor, driven by four-phase clocks of VDD swing with the design's edge time, and Cg is driven by the boost clock of 2 VDD. The bench starts from node voltages near the periodic state, runs eight periods and reports the last one, and it fails when any node moves by more than 10 mV over that period or the delivered charge changes by more than 2 % from the period before. Each stage runs beside an antiphase partner, a second copy of the extracted stage whose clocks and switches are shifted by half a period, and the antiphase port of each is the other's node at the same position. The bench also prints the charge through each body device in its own off window (qoff_fc), which must stay under 1 % of the delivered charge. All its forward voltages stay under 400 mV on both kits, and the largest off-window charge is 0.07 % of the delivered charge. Three SKY130 clock charges miss their hand figure, which counts no charge of the wells, by 2.2 % to 7.4 %.
 
-The half-period shift gives the partner's node a lead of 6 ns over the edge that the body follows, while in the pump the P-set clocks are the complement of the N-set and move on the same edge. The junction limit is therefore judged on the chain of both branches of one slice, `python3 -m study.chain --kit KIT --corner CORNER` (with `--extracted DIR --gds DIR`, and `--end BRANCH:INDEX=NET` to wire an end stage's antiphase port elsewhere). Its input stages sit on VDD and its output stages on VOUT, held at the top of the output window, and every antiphase port is wired to the other branch's node at the same position, which is the DC input or output at the end stages. After 16 settling periods it prints, for every stage cell, the peak forward voltage and forward charge a period of the body to LOW, HIGH and gate node and of the wells to the substrate over 4 periods, the reverse charge of each transfer device, each branch's current, and the largest voltage across each terminal pair of every device against the kit's limit (5.5 V on SKY130, the project's 3.0 V on SG13G2, with the model cards' 1.6 V drain and source to bulk printed as a kit caveat). On SG13G2 every junction holds at typical, slow_cold and fast_hot. On SKY130 the first and second N-stages of the lower branch and the P-stages of the upper branch reach 404 mV to 559 mV, and the upper output stage 402 mV at typical.
+The half-period shift gives the partner's node a lead of 6 ns over the edge that the body follows, while in the pump the P-set clocks are the complement of the N-set and move on the same edge. The junction limit is therefore judged on the chain of both branches of one slice, `python3 -m study.chain --kit KIT --corner CORNER` (with `--extracted DIR --gds DIR`, and `--end BRANCH:INDEX=NET` to wire an end stage's antiphase port elsewhere). Its input stages sit on VDD and its output stages on VOUT, held at the top of the output window, and every antiphase port is wired to the other branch's node at the same position, which is the DC input or output at the end stages. After 16 settling periods it prints, for every stage cell, the peak forward voltage and forward charge a period of the body to LOW, HIGH and gate node and of the wells to the substrate over 4 periods, the reverse charge of each transfer device, each branch's current, and the largest voltage across each terminal pair of every device against the kit's limit (5.5 V on SKY130, the project's 3.0 V on SG13G2, with the model cards' 1.6 V drain and source to bulk printed as a kit caveat). On SG13G2 every junction holds at typical, slow_cold and fast_hot. On SKY130 the first and second N-stages of the lower branch and the P-stages of the upper branch reach 404 mV to 559 mV, and the upper output stage 402 mV at typical. The steady-state bench holds every junction for a lead of 1 ns to 8 ns and misses at a lead of 0 (doc/sizing.rst, section 3), and in the chain a lower N-stage and an upper P-stage need the opposite order of the same pair of complementary edges, so these misses are out of reach with this stage topology and stay listed.
 
 The misses of the benches are listed in signoff/pending and in the tests, and they are explained in sections 2, 3 and 5 of the design review.
+
+### 3.1 Sense path
+
+The regulation senses VOUT through three cells, listed below with their ports.
+
+| cell | ports | contents |
+|---|---|---|
+| `resistor` | A B VSS | one unit segment of the ladder inside a p-tap ring: res_xhigh_po_0p35 (0.35 um, 2000 ohm a square) on sky130A, drawn by the library, and rhigh (1.00 um, 1360 ohm a square) from the SG13_dev PCell on ihp-sg13g2 |
+| `divider` | VOUT VSS T0 ... T31 | the tapped ladder from VOUT to VSS with its two MiM capacitors |
+| `tap_mux` | T0 ... T31 TRIMV0 ... TRIMV4 TAP VDD VSS | the 32 to 1 selector that TRIMV drives |
+
+The resistor generator takes the value as an argument (`netlist(design, kit, value)`, by default the ladder's unit) and draws the body length that the kit's model gives for it at the nominal corner. A value under the shortest body (3.48 kOhm on sky130A, one square or 1.64 kOhm on ihp-sg13g2) or past the longest, 100 um, is refused with an error.
+
+The ladder is built from one unit segment, 28.87 kOhm on sky130A and 14.45 kOhm on ihp-sg13g2, so that it draws 1.0 uA at the target. Every section is a whole number of units: 39 in series from VSS to the lowest tap T31, six in parallel for each of the 31 tap steps, and 129 (sky130A) or 205 (ihp-sg13g2) in series from the highest tap T0 to VOUT. The ratio of any tap is therefore a ratio of unit counts, and a tap step of 0.4 % of the set point (4.8 kOhm of a 5 MOhm ladder on sky130A) is one sixth of a unit rather than a segment of another length. Six in parallel is the count that needs the fewest segments (hodder_lift/sizing.py, `divider`). Code c selects tap T<c>, and T0 is the highest tap, so a larger code raises the set point, from 94.0 % of the target at code 0 to 106.5 % at code 31 with the nominal set point between codes 15 and 16. All strips are drawn at one width and one orientation in one array of rows, with a dummy strip tied to VSS at each end of every row, and the places that the upper section leaves free in its last row are also VSS dummies. On ihp-sg13g2 the ladder has no buried n-layer under or near it. No switch sits in the ladder, so the divider stays connected while the block is disabled.
+
+A single speed-up capacitor of about 20 fF across the upper section, as first planned, does not let the tap follow VOUT. The ladder's own capacitance to the substrate (about 0.2 fF a strip on sky130A and 1.5 fF on ihp-sg13g2, with the wiring and the multiplexer) makes the tap settle in 829 ns (sky130A, typical, 8 fF) against one clock period, and a speed-up capacitor alone meets the period only within a window of about 5 %, narrower than the MiM corners. The divider therefore holds a capacitive divider that dominates the parasitics: a MiM from VOUT to T0 (`speedup_capacitance`, 300 fF on sky130A and 1.0 pF on ihp-sg13g2) and a MiM from T0 to VSS (`balance_capacitance`, 420 fF and 3.6 pF). Their ratio matches the ladder's at T0 with the multiplexer and a 20 fF comparator input counted on the lower side. The values were chosen by simulating the extracted divider and multiplexer at typical with ideal capacitors in place of the MiMs (on ihp-sg13g2 also at slow_cold and fast_hot, with the capacitors scaled by 0.9 and 1.1 for the MiM corners), and the divider bench checks them on the extracted cells.
+
+The multiplexer is a binary tree of 62 transmission gates, one level a TRIMV bit with the leaves on TRIMV0, and one inverter a bit for the complements. It needs no decoder, where a decoded selector would need 32 gates and a 5 to 32 decoder, and its path is five switches in series (at most 327 kOhm at slow_cold on sky130A, against the ladder's 0.9 MOhm). Every device is a core device (nfet_01v8 and pfet_01v8 drawn by the library on sky130A, sg13_lv_nmos and sg13_lv_pmos PCells on ihp-sg13g2) of W 0.50 um (n) or 1.00 um (p) and L 0.25 um, since each PMOS stays powered while the block is disabled. Every switch conducts at the top tap at slow_cold (18.5 kOhm at 1.28 V on sky130A, 22.8 kOhm at 0.65 V on ihp-sg13g2). With VOUT up to the top of the output window the highest tap stays at 1.30 V (sky130A) and 0.654 V (ihp-sg13g2), and the largest voltage across any multiplexer device is the supply itself (1.98 V and 1.32 V at fast_hot, gate to body). With VDD at 0 V and the taps up, the PMOS drain diodes to their n-wells clamp the taps to about 0.5 V.
+
+The benches of the sense path are ngspice decks that make writes to build/KIT/benches (`python3 -m benches.sense --kit KIT --out DIR`), and signoff runs them on the extracted divider and multiplexer at tt, slow_cold and fast_hot. The rows are the project's own, in signoff/hvgen_sky130.toml and signoff/hvgen_sg13g2.toml.
+
+| bench | what it does | rows |
+|---|---|---|
+| trim | for every TRIMV code, operating points at 0.9 and 1.1 times the target; the set point is where TAP meets VREF on the line through them, and `python3 -m benches.trim_figures` reads the set points from the run's log | monotonic = 1, every step between 0.2 % and 0.6 % of the set point, code 0 at 95 % of the target or under, code 31 at 105 % or over |
+| divider | the middle code (16), a 100 mV step of VOUT from the target with a 1 ns edge, TAP loaded by 20 fF, 300 ns; the settled tap from an operating point at the new level | TAP within 5 % of its step within 100 ns; the highest tap at the top of the output window under the core supply (1.8 V, 1.2 V); the ladder current there is printed (`ladder_ua`) |
+| tap_ratio | the tap ratio of the middle code, 30 mismatch samples at tt | sigma over mean of 1 % or less |
+
+A DC sweep of VOUT for the trim bench found false operating points (every tap at -0.77 V with VOUT at 4.5 V, sky130A at slow_cold), so each code is solved at two separate operating points that start from gmin stepping, and a code whose two tap ratios differ by more than 1 % is printed as unsolved and fails the bench. The planted fault divider_leg (tests/faults/divider_leg.patch) draws the bottom section with 45 units in place of 39, which moves every set point down by about 10 %, and must fail the trim bench's row for code 31. The hand check of tests/test_divider_ratio.py counts the sections of the extracted ladder, takes each segment's value from the kit's sheet resistance and its drawn length, and compares the tap ratio of the middle code with the extracted ladder's DC ratio at tt, within 1 %.
 
 ## 4 Design files
 
@@ -140,6 +168,11 @@ The block parameters of each kit are held in designs/sky130A.toml and designs/ih
 | `body_width_n`, `body_width_p` | m | 0.3 um to 50 um | width of each body device of the N-stage and of the P-stage |
 | `aux_width_n`, `aux_width_p` | m | 0.3 um to 50 um | width of the auxiliary device of the N-stage and of the P-stage |
 | `clock_edge` | s | 0.1 ns to 10 ns | edge time of the pump and boost clocks that the drivers must give |
+| `reference` | V | 0.2 V to 2.0 V | comparator reference VREF that the divider tap meets at the set point |
+| `divider_current` | A | 100 nA to 5 uA | divider ladder current at the target output |
+| `trim_step` | ratio | 0.001 to 0.05 | set-point step of one TRIMV code at the middle code, as a share of the set point |
+| `speedup_capacitance` | F | 1 fF to 10 pF | MiM speed-up capacitor across the divider's upper section, from VOUT to T0 |
+| `balance_capacitance` | F | 1 fF to 10 pF | MiM from T0 to VSS that, with the speed-up capacitor, sets the divider's capacitive ratio |
 
 A physical value is a text holding a number and the key's unit, with an optional SI prefix (f, p, n, u, m, k, M or G), for example `"2.4 pF"`. A count is a TOML integer, and a ratio a TOML number without quotes. A device width under the kit's least high-voltage gate width (0.42 um on sky130A, 0.30 um on ihp-sg13g2) is refused by the build with an error that names the key. The width is compared as given, before any rounding, so 0.419 um is refused on sky130A. On sky130A a width off the 5 nm grid is rounded up to it, and on ihp-sg13g2 a width off the 10 nm grid of the kit's PCells is refused. A missing key, an unknown key, a value without its unit or with the wrong unit, a value outside its range, and a file made for another kit are rejected with an error that names the key. The error for a value outside its range also gives the range. Overrides given with `--set key=value` follow the same rules, and the target output must be above the supply once they are applied.
 
