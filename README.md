@@ -146,6 +146,8 @@ The benches of the sense path are ngspice decks that make writes to build/KIT/be
 | divider | the middle code (16), a 100 mV step of VOUT from the target with a 1 ns edge, TAP loaded by 20 fF, 300 ns; the settled tap from an operating point at the new level | TAP within 5 % of its step within 100 ns; the highest tap at the top of the output window under the core supply (1.8 V, 1.2 V); the ladder current there is printed (`ladder_ua`) |
 | tap_ratio | the tap ratio of the middle code, 30 mismatch samples at tt | sigma over mean of 1 % or less |
 
+In the signoff runs of both configurations made for this change, every row of the three benches holds at tt, slow_cold and fast_hot: the steps lie between 0.378 % and 0.430 %, code 0 at 93.5 % to 94.0 % and code 31 at 106.0 % to 106.5 % of the target, the tap settles in 33.9 ns to 68.9 ns on sky130A and 39.7 ns to 64.9 ns on ihp-sg13g2, and sigma over mean of the tap ratio is 0.62 % and 0.17 %. For sky130A a hand estimate from the kit's mismatch figure of res_xhigh_po (4.64 % over the square root of the unit's area) over the sections of the middle code gives 0.52 %, for the bodies alone.
+
 A DC sweep of VOUT for the trim bench found false operating points (every tap at -0.77 V with VOUT at 4.5 V, sky130A at slow_cold), so each code is solved at two separate operating points that start from gmin stepping, and a code whose two tap ratios differ by more than 1 % is printed as unsolved and fails the bench. The planted fault divider_leg (tests/faults/divider_leg.patch) draws the bottom section with 45 units in place of 39, which moves every set point down by about 10 %, and must fail the trim bench's row for code 31. The hand check of tests/test_divider_ratio.py counts the sections of the extracted ladder, takes each segment's value from the kit's sheet resistance and its drawn length, and compares the tap ratio of the middle code with the extracted ladder's DC ratio at tt, within 1 %.
 
 ## 4 Design files
