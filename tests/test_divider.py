@@ -4,9 +4,6 @@
 
 import dataclasses
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import klayout.db as db
 import numpy
@@ -17,7 +14,6 @@ from hodder_lift.cells import divider
 from hodder_lift.checks import filesize
 from hodder_lift.layout.draw import gds_bytes
 
-ROOT = Path(__file__).resolve().parent.parent
 KITS = ("sky130A", "ihp-sg13g2")
 
 MODELS = {"sky130A": "sky130_fd_pr__res_xhigh_po_0p35", "ihp-sg13g2": "rhigh"}
@@ -258,15 +254,9 @@ def check_layout(layout, kit_name):
 
 
 @pytest.fixture(scope="module")
-def built_sg13g2(tmp_path_factory):
-    out = tmp_path_factory.mktemp("divider") / "ihp-sg13g2"
-    result = subprocess.run([sys.executable, "-m", "hodder_lift", "build", "--kit", "ihp-sg13g2", "--out", str(out)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
-    if result.returncode != 0 and "klayout is not on PATH" in result.stderr:
-        pytest.skip("klayout missing")
-    assert result.returncode == 0, result.stderr
+def layout_sg13g2(built_sg13g2):
     layout = db.Layout()
-    layout.read(str(out / "divider.gds"))
+    layout.read(str(built_sg13g2 / "divider.gds"))
     return layout
 
 
@@ -274,12 +264,12 @@ def test_sky130_layout():
     check_layout(divider.layout(design.load("sky130A"), kits.load("sky130A")), "sky130A")
 
 
-def test_sg13g2_layout(built_sg13g2):
-    check_layout(built_sg13g2, "ihp-sg13g2")
+def test_sg13g2_layout(layout_sg13g2):
+    check_layout(layout_sg13g2, "ihp-sg13g2")
 
 
-def test_sg13g2_off_buried_layer(built_sg13g2):
+def test_sg13g2_off_buried_layer(layout_sg13g2):
     kit   = kits.load("ihp-sg13g2")
-    index = built_sg13g2.find_layer(*kit.LAYERS["dnwell"])
-    top   = built_sg13g2.top_cells()[0]
+    index = layout_sg13g2.find_layer(*kit.LAYERS["dnwell"])
+    top   = layout_sg13g2.top_cells()[0]
     assert index is None or db.Region(top.begin_shapes_rec(index)).is_empty()

@@ -3,9 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -14,7 +11,6 @@ from hodder_lift import design, kits, sizing
 from hodder_lift.cells import resistor
 from hodder_lift.layout.draw import Drawing
 
-ROOT = Path(__file__).resolve().parent.parent
 KITS = ("sky130A", "ihp-sg13g2")
 
 MODELS = {"sky130A": "sky130_fd_pr__res_xhigh_po_0p35", "ihp-sg13g2": "rhigh"}
@@ -141,15 +137,9 @@ def pin_edges(layout, kit):
 
 
 @pytest.fixture(scope="module")
-def built_sg13g2(tmp_path_factory):
-    out = tmp_path_factory.mktemp("resistor") / "ihp-sg13g2"
-    result = subprocess.run([sys.executable, "-m", "hodder_lift", "build", "--kit", "ihp-sg13g2", "--out", str(out)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
-    if result.returncode != 0 and "klayout is not on PATH" in result.stderr:
-        pytest.skip("klayout missing")
-    assert result.returncode == 0, result.stderr
+def layout_sg13g2(built_sg13g2):
     layout = db.Layout()
-    layout.read(str(out / "resistor.gds"))
+    layout.read(str(built_sg13g2 / "resistor.gds"))
     return layout
 
 
@@ -163,9 +153,9 @@ def test_sky130_pins_on_edges():
     assert pin_edges(layout, kit) == {port: [edge] for port, (_, edge) in PINS.items()}
 
 
-def test_sg13g2_pins_on_edges(built_sg13g2):
+def test_sg13g2_pins_on_edges(layout_sg13g2):
     kit = kits.load("ihp-sg13g2")
-    assert pin_edges(built_sg13g2, kit) == {port: [edge] for port, (_, edge) in PINS.items()}
+    assert pin_edges(layout_sg13g2, kit) == {port: [edge] for port, (_, edge) in PINS.items()}
 
 
 def test_sky130_body_is_the_card_length():

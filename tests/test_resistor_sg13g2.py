@@ -93,8 +93,8 @@ DRAW = textwrap.dedent("""
 def drawn(tmp_path_factory):
     program = shutil.which("klayout")
     root    = os.environ.get("PDK_ROOT")
-    if program is None or not root:
-        pytest.skip("klayout or PDK_ROOT missing")
+    assert program is not None, "klayout is not on PATH"
+    assert root, "PDK_ROOT is not set"
     folder = tmp_path_factory.mktemp("resistor_sg13g2")
     (folder / "draw.py").write_text(DRAW)
     environment = dict(os.environ, KLAYOUT_PATH=str(Path(root) / KIT.NAME / KIT.PCELL_KLAYOUT_PATH))

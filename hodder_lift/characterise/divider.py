@@ -11,6 +11,8 @@ from hodder_lift.characterise import ngspice
 # hand ratio against the extracted one
 TOLERANCE = 0.01
 
+# length in um, with a "u" suffix, or in metres without one
+# length in um with a "u" suffix, or in metres without one
 LENGTH = re.compile(r"\bl\s*=\s*([0-9.eE+-]+)(u?)", re.IGNORECASE)
 MULTIPLIER = re.compile(r"\bm\s*=\s*(\d+)", re.IGNORECASE)
 
@@ -79,7 +81,9 @@ def segments(text, kit):
         length = LENGTH.search(line)
         if not length:
             raise LadderError(f"resistor line without a length: {line.strip()!r}")
-        value = float(length.group(1)) * (1e6 if length.group(2) == "" and float(length.group(1)) < 1e-3 else 1)
+        value = float(length.group(1))
+        if not length.group(2) and value < 1e-3:
+            value *= 1e6
         copies = int(MULTIPLIER.search(line).group(1)) if MULTIPLIER.search(line) else 1
         ohm = kit.res_value(value)
         for _ in range(copies):
