@@ -31,9 +31,13 @@ all: check
 build:
 	$(PYTHON) -m hodder_lift build --kit $(KIT) --out $(OUT)
 	$(PYTHON) -m benches.sense --kit $(KIT) --out $(OUT)/benches
+	$(PYTHON) -m benches.compare --kit $(KIT) --out $(OUT)/benches
 
 # Cells that hold high-voltage devices, whose rings the guard-ring check reads
 HV_CELLS := pump_stage_n pump_stage_p
+
+# Cells that hold a common-centroid pair, which the centroid check reads
+PAIR_CELLS := cc_pair comparator
 
 # Built stages placed boundary to boundary, as neighbours in a branch
 pairs: build
@@ -51,6 +55,7 @@ ifeq ($(KIT),ihp-sg13g2)
 	$(PYTHON) -m hodder_lift.checks.nbl_spacing --kit $(KIT) $(OUT)
 endif
 	$(PYTHON) -m hodder_lift.checks.guard_ring --kit $(KIT) $(HV_CELLS:%=$(OUT)/%.gds)
+	$(PYTHON) -m hodder_lift.checks.centroid --kit $(KIT) $(PAIR_CELLS:%=$(OUT)/%.gds)
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

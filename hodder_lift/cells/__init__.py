@@ -4,7 +4,7 @@
 
 import importlib
 
-NAMES = ("pump_stage_n", "pump_stage_p", "pump_cap", "resistor", "divider", "tap_mux")
+NAMES = ("pump_stage_n", "pump_stage_p", "pump_cap", "resistor", "divider", "tap_mux", "cc_pair", "comparator")
 
 
 def module(name):

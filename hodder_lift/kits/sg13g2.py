@@ -368,6 +368,20 @@ CORNERS = {
                                    (HBT_LIBRARY, "hbt_bcs"), (DIO_LIBRARY, "dio_ff")), ()),
 }
 
+# Sections of the core-device library that go with each corner
+CORE_SECTIONS = {"typical": "mos_tt", "slow_cold": "mos_ss", "fast_hot": "mos_ff"}
+
+# Typical corner with the core devices' mismatch switched on
+MISMATCH = ((MOS_LIBRARY, "mos_tt"), (CAP_LIBRARY, "cap_typ"), (RES_LIBRARY, "res_typ"),
+            (HBT_LIBRARY, "hbt_typ"), (DIO_LIBRARY, "dio_tt"), (CORE_LIBRARY, "mos_tt_mismatch"))
+
+# Threshold matching constants of the core devices (V um a device), as the
+# model library states them: file under the kit and parameter name
+MATCHING = {
+    "n": ("libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib", "sg13g2_lv_nmos_delvto_mm"),
+    "p": ("libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib", "sg13g2_lv_pmos_delvto_mm"),
+}
+
 # compiled models that the kit's own .spiceinit loads
 OSDI = (
     "libs.tech/ngspice/osdi/psp103.osdi",

@@ -291,6 +291,16 @@ def core_card(name, polarity, drain, gate, source, body, width, length):
 # Simulation
 # ---------------------------------------------------------------------------
 
+# Typical corner with the devices' mismatch switched on
+MISMATCH = ((MODEL_LIBRARY, "tt_mm"),)
+
+# Threshold matching constants of the core devices (V um a device), as the
+# model library states them: file under the kit and parameter name
+MATCHING = {
+    "n": ("libs.tech/combined/continuous/models_global.spice", "sw_mm_vth0_sky130_fd_pr__nfet_01v8"),
+    "p": ("libs.tech/combined/continuous/models_global.spice", "sw_mm_vth0_sky130_fd_pr__pfet_01v8"),
+}
+
 # Bench corners as locked: temperature (C), supply (V), library sections and
 # model file swaps. Each swap replaces a file of the section by its corner twin.
 CORNERS = {

@@ -150,6 +150,49 @@ In the signoff runs of both configurations made for this change, every row of th
 
 A DC sweep of VOUT for the trim bench found false operating points (every tap at -0.77 V with VOUT at 4.5 V, sky130A at slow_cold), so each code is solved at two separate operating points that start from gmin stepping, and a code whose two tap ratios differ by more than 1 % is printed as unsolved and fails the bench. The planted fault divider_leg (tests/faults/divider_leg.patch) draws the bottom section with 45 units in place of 39, which moves every set point down by about 10 %, and must fail the trim bench's row for code 31. The hand check of tests/test_divider_ratio.py counts the sections of the extracted ladder, takes each segment's value from the kit's sheet resistance and its drawn length, and compares the tap ratio of the middle code with the extracted ladder's DC ratio at tt, within 1 %.
 
+### 3.2 Comparator
+
+The regulation's decision is taken by the two cells below.
+
+| cell | ports | contents |
+|---|---|---|
+| `cc_pair` | D1 D2 G1 G2 S B | common-centroid pair of core devices: two rows A B B A and B A A B, a dummy finger on B at each row end, one tap ring on B |
+| `comparator` | TAP VREF SAMPLE IBIAS CMP VDD VSS | preamplifier on a `cc_pair`, double-tail latch clocked by SAMPLE, NAND SR latch and output inverter; CMP is high while TAP is below VREF |
+
+The pair generator (hodder_lift/layout/pair.py) takes the polarity, finger W and L and fingers a device as arguments, and the library cell is the comparator's input pair: n devices, 4 fingers a device of W 1.00 um and L 1.00 um (nfet_01v8 drawn by the library on sky130A, sg13_lv_nmos PCells on ihp-sg13g2). Every finger is drawn the same way round, so a source and drain asymmetry is shared. Both devices reach their metal 2 lines through stubs of equal length, and the trunks of G1 and D1 mirror those of G2 and D2. LVS merges the fingers into two devices of 4 um and drops the shorted dummies. With 2 fingers a device the generator draws one row A B B A.
+
+The comparator works from the core supply, since its inputs stay under 1.3 V. The input pair is n-type on both kits, because a p-type pair has no headroom at VREF: on ihp-sg13g2 at slow_cold a p-type tail would need its source at about 1.15 V of a 1.08 V supply. Each side of the preamplifier is a pair device under an n cascode whose gate is on VDD and a load of 500 kOhm in series bodies of the kit resistor (four on sky130A, eight on ihp-sg13g2), with a MOS capacitor on each output. IBIAS sinks 0.5 uA into a diode, and the tail mirrors twice that, so each side carries 0.5 uA and its load drops about 0.25 V. The cascodes keep the latch's kick off the pair's drains and so off TAP. The capacitors hold the outputs while the latch's first stage takes them down by about a sixth of its own swing, which outgrew a 1 mV input at fast_hot without them. The latch's first stage has a weak tail (L 1.00 um), so that its outputs are still apart when the second stage regenerates. Two inverters buffer the second stage's outputs before the SR latch, because the load of the SR latch's gates depends on the state it holds, and on the bare nodes that load decided the next decision by more than a 5 mV input. The comparator sits behind the EN header, so no device in it is powered while the block is disabled.
+
+The layout (hodder_lift/layout/comparator.py) stacks the pair, the preamplifier row, both latch stages, two logic rows and the interleaved loads. The preamplifier and both latch stages are mirror-symmetric about one vertical axis, A side left, with mirrored wiring, and OA and OB run between VSS shield tracks where they cross. The cell is 23.98 um by 101.94 um on sky130A and 29.91 um by 110.00 um on ihp-sg13g2, and its GDS takes 48.2 KB and 49.9 KB of the 50 KB allowed. The kit's own short fingers do not pass DRC at the comparator's lengths (li.3 at L 0.15 um on sky130A, M1.b at L 0.13 um on ihp-sg13g2), so the comparator trims its copies of them.
+
+On both kits make runs the centroid check `python3 -m hodder_lift.checks.centroid --kit KIT FILE...` on cc_pair.gds and comparator.gds. For every cell whose name starts with cc_pair it finds the gates, tells A from B by tracing each gate through the contacts and metals to the labels G1 and G2, leaves out the dummies, and asserts that the gate-area centroids of A and B coincide within one grid step of the kit in x and y and that A and B have as many fingers in each row. A file that is missing or cannot be read, a file with no pair, a pair without G1 or G2 labels, and a gate that reaches neither label fail the check.
+
+The comparator's benches are ngspice decks that make writes to build/KIT/benches (`python3 -m benches.compare --kit KIT --out DIR`). Signoff runs them on the extracted comparator at tt, slow_cold and fast_hot, and the rows are the project's own. SAMPLE runs at 10 MHz, high for 10 ns with 0.5 ns edges, CMP carries 10 fF, and IBIAS is a 0.5 uA source from VDD. The tap is driven through the ladder's Thevenin resistance at the middle code (911 kOhm on sky130A, 500 kOhm on ihp-sg13g2, without the multiplexer's switches) with the speed-up capacitor alone from TAP to VSS (300 fF and 1.0 pF), where a bench says so, and straight from a source otherwise.
+
+| bench | what it does | row |
+|---|---|---|
+| cmp_resolve | through the Thevenin source, one decision from rest and then 20 decisions at 0.5 mV under VREF, the same over VREF, and three decisions each with the tap at 0, 0.5, 0.95, 1.05 and 1.10 times VREF; CMP is read 95 ns after each SAMPLE rise | every judged decision right (resolve = 1) |
+| cmp_delay | the tap from a source, stepping between VREF minus and plus the overdrive 15 ns after each SAMPLE rise; SAMPLE rise at half its edge to CMP at half the supply, for 1 mV and 100 mV, rising and falling | the worst of the four at most 5 ns |
+| cmp_kickback | through the Thevenin source at 1 mV under and over VREF, 10 periods; the largest swing of TAP from its level 1 ns before each SAMPLE rise over the last five periods | at most 0.5 mV |
+| cmp_offset | the tap from a source; the threshold halved nine times within 50 mV of VREF, each trial a transient from the operating point whose second decision is read; 30 mismatch samples at tt | three sigma at most 15 mV |
+
+The resolve bench also prints the average supply current over the 20 decisions at 0.5 mV, the 0.5 uA of IBIAS included (supply_ua), and the number of wrong decisions from rest (rest_wrong). The first decision from the operating point starts with the head node of the second stage discharged to about 0.5 V, where in operation the decision before leaves it at about 0.8 V, and on the extracted sky130A comparator it fell the wrong way at 0.5 mV at tt and fast_hot, so it is not judged. After EN rises, the first decision of the block can therefore be wrong within about 1 mV of the set point. The decks raise ngspice's reltol to 1e-4, because at the default of 1e-3 an operating point after an altered input kept 4 mV of the old one on the preamplifier's outputs.
+
+In the signoff runs of both configurations made for this change (`make signoff`), every comparator row holds at tt, slow_cold and fast_hot on the extracted comparator. The table below gives the figures.
+
+| figure | sky130A (tt, slow_cold, fast_hot) | ihp-sg13g2 (tt, slow_cold, fast_hot) |
+|---|---|---|
+| resolve | 1, 1, 1 | 1, 1, 1 |
+| wrong decisions from rest, not judged | 1, 0, 2 | 0, 0, 0 |
+| delay, worst of four | 2.19, 3.17, 1.87 ns | 1.06, 1.43, 0.98 ns |
+| kickback | 0.295, 0.237, 0.402 mV | 0.095, 0.033, 0.213 mV |
+| supply current, IBIAS included | 4.83, 3.96, 6.19 uA | 4.02, 3.23, 6.04 uA |
+| offset over 30 samples at tt, mean minus and plus three sigma | -10.75 and 11.28 mV | -11.95 and 9.38 mV |
+
+The supply current at tt is 8.7 uW on sky130A and 4.8 uW on ihp-sg13g2, over the comparator's budgets of 4 uW and 2.5 uW (section 8 of the plan), and the miss stands in signoff/pending. The schematic draws 2.89 uA at tt on sky130A, so the wiring of the tall cell adds about 1.9 uA. The benches' time step of 50 ps was compared once with 20 ps on the schematic: the delays moved by under 3 % and the nominal offsets not at all.
+
+Two hand checks run as tests (tests/test_comparator.py) on the schematic, through `python3 -m hodder_lift.characterise.comparator --kit KIT`. The preamplifier's differential gain from the operating point (gm of the four A fingers times the load in parallel with the resistance into the cascode) must lie within 20 % of the DC gain that a sweep of TAP by 1 mV about VREF gives. The sigma of the offset over 30 mismatch samples, each found by the cmp_offset deck's own search, must lie within a factor of 1.5 of the Pelgrom figure of the input pair, A_VT times the square root of 2 over the gate area of one device, with A_VT read from the kit's model files (3.356 mV um for nfet_01v8, 3.9 mV um for sg13_lv_nmos). The seeds of these samples are set by ngspice's seed option, because its rndseed variable left them drawn afresh on every run.
+
 ## 4 Design files
 
 The block parameters of each kit are held in designs/sky130A.toml and designs/ihp-sg13g2.toml. A file names its kit at the top level, and the parameters below go in its `[block]` table. Each value must lie within the range given, both ends included.
