@@ -2,11 +2,10 @@
 # sense.py: trim, divider and tap ratio decks of the sense path
 # ---------------------------------------------------------------------------
 
-import argparse
 import sys
-from pathlib import Path
 
-from hodder_lift import design, kits, outputs, sizing
+from benches import writer
+from hodder_lift import design, sizing
 
 # ---------------------------------------------------------------------------
 # Bench conditions
@@ -182,20 +181,7 @@ def decks(kit_name, design_path=None, overrides=()):
 # ---------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m benches.sense", description="sense path bench decks")
-    parser.add_argument("--kit", required=True, help=f"process kit, one of {', '.join(kits.KITS)}")
-    parser.add_argument("--out", required=True, type=Path, help="output folder")
-    parser.add_argument("--design", type=Path, help="design file (default designs/<kit>.toml)")
-    parser.add_argument("--set", dest="overrides", action="append", default=[], metavar="KEY=VALUE")
-    options = parser.parse_args(argv)
-    try:
-        files = decks(options.kit, options.design, options.overrides)
-        outputs.write(options.out, files)
-    except (kits.KitError, design.DesignError, outputs.OutputError, ValueError) as error:
-        print(f"sense: error: {error}", file=sys.stderr)
-        return 1
-    print(f"wrote {len(files)} decks to {options.out}")
-    return 0
+    return writer.main(argv, "benches.sense", "sense path bench decks", decks)
 
 
 if __name__ == "__main__":

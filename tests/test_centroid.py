@@ -272,7 +272,7 @@ def test_garbled_file_fails(capsys, tmp_path, contents, message):
 
 
 def test_unknown_kit_fails(capsys, pair_file):
-    code, text = run(capsys, "sky130B", pair_file("sky130A"))
+    code, text = run(capsys, "nokit", pair_file("sky130A"))
     assert code == 1
     assert "unknown kit" in text
 
