@@ -189,7 +189,7 @@ In the signoff runs of both configurations made for this change (`make signoff`)
 | supply current, IBIAS included | 4.83, 3.96, 6.19 uA | 4.02, 3.23, 6.04 uA |
 | offset over 30 samples at tt, mean minus and plus three sigma | -10.75 and 11.28 mV | -11.95 and 9.38 mV |
 
-The supply current at tt is 8.7 uW on sky130A and 4.8 uW on ihp-sg13g2, over the comparator's budgets of 4 uW and 2.5 uW (section 8 of the plan), and the miss stands in signoff/pending. The schematic draws 2.89 uA at tt on sky130A, so the wiring of the tall cell adds about 1.9 uA. The benches' time step of 50 ps was compared once with 20 ps on the schematic: the delays moved by under 3 % and the nominal offsets not at all.
+The supply current at tt is 8.7 uW on sky130A and 4.8 uW on ihp-sg13g2, over the comparator's budgets of 4 uW and 2.5 uW (hodder-lift architecture, section 8), and the miss stands in signoff/pending. The schematic draws 2.89 uA at tt on sky130A, so the wiring of the tall cell adds about 1.9 uA. The benches' time step of 50 ps was compared once with 20 ps on the schematic: the delays moved by under 3 % and the nominal offsets not at all.
 
 Two hand checks run as tests (tests/test_comparator.py) on the schematic, through `python3 -m hodder_lift.characterise.comparator --kit KIT`. The preamplifier's differential gain from the operating point (gm of the four A fingers times the load in parallel with the resistance into the cascode) must lie within 20 % of the DC gain that a sweep of TAP by 1 mV about VREF gives. The sigma of the offset over 30 mismatch samples, each found by the cmp_offset deck's own search, must lie within a factor of 1.5 of the Pelgrom figure of the input pair, A_VT times the square root of 2 over the gate area of one device, with A_VT read from the kit's model files (3.356 mV um for nfet_01v8, 3.9 mV um for sg13_lv_nmos). The seeds of these samples are set by ngspice's seed option, because its rndseed variable left them drawn afresh on every run.
 
