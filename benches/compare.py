@@ -89,6 +89,17 @@ def common(block):
             f"CLOAD cmp 0 {LOAD_F:g}"]
 
 
+def keep_worst(vector):
+    """Control lines that raise the variable worst to the vector where it is larger.
+
+    A variable outlives the plot of each transient, where a vector would not.
+    """
+    return ["let prior = $worst",
+            f"if {vector} gt prior",
+            f"  set worst = \"$&{vector}\"",
+            "end"]
+
+
 def rises(count, start=0):
     return [FIRST + (start + index) * PERIOD for index in range(count)]
 
@@ -182,10 +193,7 @@ def delay_deck(block):
                       f"to={rise + DELAY_LIMIT:g}",
                       f"let delay_{name}_{edge}_ns = (t_{name}_{edge} - {rise + EDGE / 2:g}) * 1e9",
                       f"echo \"delay_{name}_{edge}_ns = $&delay_{name}_{edge}_ns\"",
-                      "let prior = $worst",
-                      f"if delay_{name}_{edge}_ns gt prior",
-                      f"  set worst = \"$&delay_{name}_{edge}_ns\"",
-                      "end"]
+                      *keep_worst(f"delay_{name}_{edge}_ns")]
     lines += ["let delay_ns = $worst",
               "echo \"delay_ns = $&delay_ns\"",
               ".endc", ".end", ""]
@@ -214,10 +222,7 @@ def kickback_deck(block):
                       f"meas tran low{index} min v(tap) from={start:g} to={rise + PERIOD - 2 * KICK_BEFORE:g}",
                       f"meas tran base{index} find v(tap) at={start:g}",
                       f"let swing = max(top{index} - base{index}, base{index} - low{index})",
-                      "let prior = $worst",
-                      "if swing gt prior",
-                      "  set worst = \"$&swing\"",
-                      "end"]
+                      *keep_worst("swing")]
     lines += ["let kick_mv = $worst * 1e3",
               "echo \"kick_mv = $&kick_mv\"",
               ".endc", ".end", ""]

@@ -2,7 +2,6 @@
 # centroid.py: common centroid and row balance of matched pairs
 # ---------------------------------------------------------------------------
 
-import argparse
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -305,11 +304,7 @@ def report(results):
 # ---------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hodder_lift.checks.centroid",
-                                     description="check the common centroid of every cc_pair cell")
-    parser.add_argument("--kit", required=True)
-    parser.add_argument("paths", nargs="+", metavar="FILE.gds")
-    options = parser.parse_args(argv)
+    options = inputs.arguments("centroid", "check the common centroid of every cc_pair cell", None, argv)
 
     try:
         results = check(options.paths, kits.load(options.kit))

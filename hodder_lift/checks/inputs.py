@@ -20,9 +20,9 @@ class CheckError(Exception):
 # ---------------------------------------------------------------------------
 
 def arguments(module, description, default_kit, argv):
-    """Kit and paths of one check's command line."""
+    """Kit and paths of one check's command line; with no default kit, --kit is required."""
     parser = argparse.ArgumentParser(prog=f"python -m hodder_lift.checks.{module}", description=description)
-    parser.add_argument("--kit", default=default_kit)
+    parser.add_argument("--kit", default=default_kit, required=default_kit is None)
     parser.add_argument("paths", nargs="+", type=Path, metavar="FILE_OR_DIR")
     return parser.parse_args(argv)
 

@@ -301,6 +301,7 @@ CORE_RULES = {
     # interconnect
     "met1_width":         0.16,    # M1.a
     "met1_space":         0.22,    # M1.e, for columns side by side over 1 um
+    "met1_corner_space":  0.18,    # M1.b, at the corners of a finger's gate pad
     "met2_width":         0.20,
     "met2_space":         0.21,
     "met2_area":          0.144,   # M2.d, um2

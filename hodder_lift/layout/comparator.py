@@ -59,11 +59,6 @@ LEAST_COLUMNS = 200
 
 SWAP = {"A": "B", "B": "A"}
 
-# Least metal 1 space at a corner (um) of kits whose PCell strips need
-# mending: M1.b of the SG13G2 rules, which the kit table gives only as the
-# wider M1.e of long parallel runs
-CORNER_SPACE = {"ihp-sg13g2": 0.18}
-
 
 # ---------------------------------------------------------------------------
 # Netlist
@@ -431,55 +426,6 @@ def load_block(drawing, geometry, found, mirror):
 
 
 # ---------------------------------------------------------------------------
-# Short fingers
-# ---------------------------------------------------------------------------
-
-def mend(drawing, mosfet):
-    """Strips of a short kit finger pulled back to the kit's spacing.
-
-    The SKY130 finger leaves its li strips the gate length apart, under li.3
-    below L 0.17 um, so their inner edges are trimmed; the 0.08 um ends
-    around the contacts remain (li.5). On SG13G2 the metal 1 strips of the
-    PCell reach the diffusion's end, 0.17 um from the corners of the added
-    gate pad below L 0.22 um, so they stop short of M1.b.
-    """
-    kit  = drawing.kit
-    grid = drawing.grid
-    if "li" in kit.LAYERS:
-        gap, space = mosfet.drain.x1 - mosfet.source.x2, nm(kit.RULES["li_space"])
-        if gap < space:
-            trim = -(-(space - gap) // (2 * grid)) * grid
-            source, drain = mosfet.source, mosfet.drain
-            layers = [drawing.layer("li")]
-            redraw(mosfet.cell, layers, source, Box(source.x1, source.y1, source.x2 - trim, source.y2))
-            redraw(mosfet.cell, layers, drain, Box(drain.x1 + trim, drain.y1, drain.x2, drain.y2))
-        return
-
-    space = nm(CORNER_SPACE[kit.NAME])
-    pad   = mosfet.gate
-    for role in ("source", "drain"):
-        strip  = getattr(mosfet, role)
-        across = max(pad.x1 - strip.x2, strip.x1 - pad.x2, 0)
-        if across >= space:
-            continue
-        top = (pad.y1 - math.isqrt(space * space - across * across - 1) - 1) // grid * grid
-        if strip.y2 > top:
-            new = Box(strip.x1, strip.y1, strip.x2, top)
-            redraw(mosfet.cell, drawing.layout.layer_indexes(), strip, new)
-            setattr(mosfet, role, new)
-
-
-def redraw(cell, layers, old, new):
-    """Every box equal to old on the layers replaced by new."""
-    for index in layers:
-        shapes = cell.shapes(index)
-        for shape in list(shapes.each()):
-            if shape.is_box() and (shape.box.left, shape.box.bottom, shape.box.right, shape.box.top) == \
-                    (old.x1, old.y1, old.x2, old.y2):
-                shapes.replace(shape, db.Box(new.x1, new.y1, new.x2, new.y2))
-
-
-# ---------------------------------------------------------------------------
 # Floor plan
 # ---------------------------------------------------------------------------
 
@@ -506,7 +452,6 @@ def rows(drawing, geometry, found, mirror):
         if key not in cells:
             name = f"{NAME}_{card.polarity}_{card.width:.2f}_{card.length:.2f}".replace(".", "p")
             cells[key] = core.Device(drawing, name, card.polarity, card.width, card.length)
-            mend(drawing, cells[key].mosfet)
         return cells[key]
 
     def make(name, side):

@@ -65,6 +65,7 @@ class Device:
     def __init__(self, drawing, name, polarity, width, length):
         self.mosfet = drawing.kit.core_mosfet(drawing, name, polarity, width, length)
         self.polarity = polarity
+        mend(drawing, self.mosfet)
 
     def place(self, drawing, parent, x, y_diff, orientation):
         """Instance with its gate centre at x and its diffusion from y_diff up."""
@@ -75,6 +76,55 @@ class Device:
         parent.insert(db.CellInstArray(m.cell.cell_index(), trans))
         implant = m.implant if m.implant is not None else m.diff
         return Placed(*(transformed(box, trans) for box in (m.diff, m.source, m.drain, m.gate, implant)))
+
+
+# ---------------------------------------------------------------------------
+# Short fingers
+# ---------------------------------------------------------------------------
+
+def mend(drawing, mosfet):
+    """Strips of a short kit finger pulled back to the kit's spacing.
+
+    The SKY130 finger leaves its li strips the gate length apart, under li.3
+    below L 0.17 um, so their inner edges are trimmed; the 0.08 um ends
+    around the contacts remain (li.5). On SG13G2 the metal 1 strips of the
+    PCell reach the diffusion's end, 0.17 um from the corners of the added
+    gate pad below L 0.22 um, so they stop short of M1.b.
+    """
+    kit  = drawing.kit
+    grid = drawing.grid
+    if "li" in kit.LAYERS:
+        gap, space = mosfet.drain.x1 - mosfet.source.x2, nm(kit.RULES["li_space"])
+        if gap < space:
+            trim = -(-(space - gap) // (2 * grid)) * grid
+            source, drain = mosfet.source, mosfet.drain
+            layers = [drawing.layer("li")]
+            redraw(mosfet.cell, layers, source, Box(source.x1, source.y1, source.x2 - trim, source.y2))
+            redraw(mosfet.cell, layers, drain, Box(drain.x1 + trim, drain.y1, drain.x2, drain.y2))
+        return
+
+    space = nm(kit.CORE_RULES["met1_corner_space"])
+    pad   = mosfet.gate
+    for role in ("source", "drain"):
+        strip  = getattr(mosfet, role)
+        across = max(pad.x1 - strip.x2, strip.x1 - pad.x2, 0)
+        if across >= space:
+            continue
+        top = (pad.y1 - math.isqrt(space * space - across * across - 1) - 1) // grid * grid
+        if strip.y2 > top:
+            new = Box(strip.x1, strip.y1, strip.x2, top)
+            redraw(mosfet.cell, drawing.layout.layer_indexes(), strip, new)
+            setattr(mosfet, role, new)
+
+
+def redraw(cell, layers, old, new):
+    """Every box equal to old on the layers replaced by new."""
+    for index in layers:
+        shapes = cell.shapes(index)
+        for shape in list(shapes.each()):
+            if shape.is_box() and (shape.box.left, shape.box.bottom, shape.box.right, shape.box.top) == \
+                    (old.x1, old.y1, old.x2, old.y2):
+                shapes.replace(shape, db.Box(new.x1, new.y1, new.x2, new.y2))
 
 
 def via_stack(drawing, cell, x, y, plan):

@@ -163,7 +163,7 @@ The pair generator (hodder_lift/layout/pair.py) takes the polarity, finger W and
 
 The comparator works from the core supply, since its inputs stay under 1.3 V. The input pair is n-type on both kits, because a p-type pair has no headroom at VREF: on ihp-sg13g2 at slow_cold a p-type tail would need its source at about 1.15 V of a 1.08 V supply. Each side of the preamplifier is a pair device under an n cascode whose gate is on VDD and a load of 500 kOhm in series bodies of the kit resistor (four on sky130A, eight on ihp-sg13g2), with a MOS capacitor on each output. IBIAS sinks 0.5 uA into a diode, and the tail mirrors twice that, so each side carries 0.5 uA and its load drops about 0.25 V. The cascodes keep the latch's kick off the pair's drains and so off TAP. The capacitors hold the outputs while the latch's first stage takes them down by about a sixth of its own swing, which outgrew a 1 mV input at fast_hot without them. The latch's first stage has a weak tail (L 1.00 um), so that its outputs are still apart when the second stage regenerates. Two inverters buffer the second stage's outputs before the SR latch, because the load of the SR latch's gates depends on the state it holds, and on the bare nodes that load decided the next decision by more than a 5 mV input. The comparator sits behind the EN header, so no device in it is powered while the block is disabled.
 
-The layout (hodder_lift/layout/comparator.py) stacks the pair, the preamplifier row, both latch stages, two logic rows and the interleaved loads. The preamplifier and both latch stages are mirror-symmetric about one vertical axis, A side left, with mirrored wiring, and OA and OB run between VSS shield tracks where they cross. The cell is 23.98 um by 101.94 um on sky130A and 29.91 um by 110.00 um on ihp-sg13g2, and its GDS takes 48.2 KB and 49.9 KB of the 50 KB allowed. The kit's own short fingers do not pass DRC at the comparator's lengths (li.3 at L 0.15 um on sky130A, M1.b at L 0.13 um on ihp-sg13g2), so the comparator trims its copies of them.
+The layout (hodder_lift/layout/comparator.py) stacks the pair, the preamplifier row, both latch stages, two logic rows and the interleaved loads. The preamplifier and both latch stages are mirror-symmetric about one vertical axis, A side left, with mirrored wiring, and OA and OB run between VSS shield tracks where they cross. The cell is 23.98 um by 101.94 um on sky130A and 29.91 um by 110.00 um on ihp-sg13g2, and its GDS takes 48.2 KB and 49.9 KB of the 50 KB allowed. A core finger drawn by the kit module does not pass DRC at the comparator's lengths (li.3 at L 0.15 um on sky130A, M1.b at L 0.13 um on ihp-sg13g2), so core.Device trims the inner li strips on sky130A and the metal 1 strips near the gate pad on ihp-sg13g2 wherever they break the rule; at the 0.25 um of tap_mux and the 1.00 um of the pair nothing changes.
 
 On both kits make runs the centroid check `python3 -m hodder_lift.checks.centroid --kit KIT FILE...` on cc_pair.gds and comparator.gds. For every cell whose name starts with cc_pair it finds the gates, tells A from B by tracing each gate through the contacts and metals to the labels G1 and G2, leaves out the dummies, and asserts that the gate-area centroids of A and B coincide within one grid step of the kit in x and y and that A and B have as many fingers in each row. A file that is missing or cannot be read, a file with no pair, a pair without G1 or G2 labels, and a gate that reaches neither label fail the check.
 
