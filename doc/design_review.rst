@@ -713,6 +713,12 @@ them from the boundaries.
        the tables, the counts of misses and the hand-current comparison were
        replaced, each with the command and design values that made it.
      - sections 2.1 and 3.1, tests/test_junction.py and tests/test_steady.py
+   * - U9
+     - README gave the kickback as TAP's own, measured with the speed-up
+       capacitor on TAP, and the MiM miss quoted an earlier tile's figures.
+     - minor
+     - Both statements now say what holds.
+     - README sections 3 and 3.2, signoff/pending, tests/test_mim.py
 
 The same check found three faults of the design itself, given below in the
 same form.

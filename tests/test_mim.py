@@ -246,8 +246,9 @@ def test_simulated_matches_extraction(simulated, netlist, kit):
     assert mismatch(simulated, extracted_capacitance(netlist, kit)) is None
 
 
-MISS = ("listed miss hodder:mim:extracted: the extraction charges to 210.0 fF against 200.0 fF drawn, 5.0 % apart, "
-        "as Magic adds 8.6 fF from TOP to BOTTOM and 1.4 fF from TOP to the substrate")
+MISS = ("listed miss hodder:mim:extracted: the extraction of the design's 125 fF tile simulates above the drawn "
+        "value by more than the 2 % tolerance of the test, because Magic adds capacitance from TOP to BOTTOM "
+        "beside the device")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISS)

@@ -108,7 +108,7 @@ The stages of both kits and the SKY130 tile are characterised on their Magic ext
 | `python3 -m study.chain --kit KIT --corner CORNER` | junctions, reverse charges, branch currents and device stress of every stage in one slice of both branches |
 | `python3 -m hodder_lift.characterise.wells FILE` | area and perimeter of the well junction diodes of a built stage |
 
-The tests in tests/test_mim.py compare the drawn capm plate of the MiM tile with the kit's area and edge figures of cap_mim_m3_1. They also charge the tile's Magic extraction from a constant current in ngspice at tt with BOTTOM at ground, so the simulated figure holds the extracted MiM and every extracted wiring capacitance on TOP. The extraction simulates at 210 fF against the drawn 200 fF, which is outside the 2 % tolerance of the test. Magic adds 8.6 fF from TOP to BOTTOM beside the device, and this miss is listed in the test file and in signoff/pending.
+The tests in tests/test_mim.py compare the drawn capm plate of the MiM tile with the kit's area and edge figures of cap_mim_m3_1. They also charge the tile's Magic extraction from a constant current in ngspice at tt with BOTTOM at ground, so the simulated figure holds the extracted MiM and every extracted wiring capacitance on TOP. The extraction of the design's 125 fF tile simulates above the drawn value by more than the 2 % tolerance of the test, because Magic adds capacitance from TOP to BOTTOM beside the device. This miss is listed in the test file and in signoff/pending.
 
 Magic extracts the SKY130 well and deep n-well capacitance to the substrate as an area term only, and no such term on SG13G2, so every bench that simulates a stage adds the kit's junction diodes from BODY to VSS (sky130_fd_pr__model__parasitic__diode_ps2dn and sky130_fd_pr__model__parasitic__diode_pd2nw on SKY130, ddnwpsub on SG13G2). Their areas and perimeters are measured from the built GDS by hodder_lift/characterise/wells.py. Magic's term is kept beside them, which errs on the side of a slower body. The SG13G2 benches load the kit's PSP models through OSDI.
 
@@ -161,13 +161,13 @@ The regulation's decision is taken by the two cells below.
 
 The pair generator (hodder_lift/layout/pair.py) takes the polarity, finger W and L and fingers a device as arguments, and the library cell is the comparator's input pair: n devices, 4 fingers a device of W 1.00 um and L 1.00 um (nfet_01v8 drawn by the library on sky130A, sg13_lv_nmos PCells on ihp-sg13g2). Every finger is drawn the same way round, so a source and drain asymmetry is shared. Both devices reach their metal 2 lines through stubs of equal length, and the trunks of G1 and D1 mirror those of G2 and D2. LVS merges the fingers into two devices of 4 um and drops the shorted dummies. With 2 fingers a device the generator draws one row A B B A.
 
-The comparator works from the core supply, since its inputs stay under 1.3 V. The input pair is n-type on both kits, because a p-type pair has no headroom at VREF: on ihp-sg13g2 at slow_cold a p-type tail would need its source at about 1.15 V of a 1.08 V supply. Each side of the preamplifier is a pair device under an n cascode whose gate is on VDD and a load of 500 kOhm in series bodies of the kit resistor (four on sky130A, eight on ihp-sg13g2), with a MOS capacitor on each output. IBIAS sinks 0.5 uA into a diode, and the tail mirrors twice that, so each side carries 0.5 uA and its load drops about 0.25 V. The cascodes keep the latch's kick off the pair's drains and so off TAP. The capacitors hold the outputs while the latch's first stage takes them down by about a sixth of its own swing, which outgrew a 1 mV input at fast_hot without them. The latch's first stage has a weak tail (L 1.00 um), so that its outputs are still apart when the second stage regenerates. Two inverters buffer the second stage's outputs before the SR latch, because the load of the SR latch's gates depends on the state it holds, and on the bare nodes that load decided the next decision by more than a 5 mV input. The comparator sits behind the EN header, so no device in it is powered while the block is disabled.
+The comparator works from the core supply, since its inputs stay under 1.3 V. The input pair is n-type on both kits, because a p-type pair has no headroom at VREF: on ihp-sg13g2 at slow_cold a p-type tail would need its source at about 1.15 V of a 1.08 V supply. Each side of the preamplifier is a pair device under an n cascode whose gate is on VDD and a load of 500 kOhm in series bodies of the kit resistor (four on sky130A, eight on ihp-sg13g2), with a MOS capacitor on each output. IBIAS sinks 0.5 uA into a diode, and the tail mirrors twice that, so each side carries 0.5 uA and its load drops about 0.25 V. The cascodes keep the latch's kick off the pair's drains. The capacitors hold the outputs while the latch's first stage takes them down by about a sixth of its own swing, which outgrew a 1 mV input at fast_hot without them. The latch's first stage has a weak tail (L 1.00 um), so that its outputs are still apart when the second stage regenerates. Two inverters buffer the second stage's outputs before the SR latch, because the load of the SR latch's gates depends on the state it holds, and on the bare nodes that load decided the next decision by more than a 5 mV input. The comparator sits behind the EN header, so no device in it is powered while the block is disabled.
 
 The layout (hodder_lift/layout/comparator.py) stacks the pair, the preamplifier row, both latch stages, two logic rows and the interleaved loads. The preamplifier and both latch stages are mirror-symmetric about one vertical axis, A side left, with mirrored wiring, and OA and OB run between VSS shield tracks where they cross. The cell is 23.98 um by 101.94 um on sky130A and 29.91 um by 110.00 um on ihp-sg13g2, and its GDS takes 48.2 KB and 49.9 KB of the 50 KB allowed. A core finger drawn by the kit module does not pass DRC at the comparator's lengths (li.3 at L 0.15 um on sky130A, M1.b at L 0.13 um on ihp-sg13g2), so core.Device trims the inner li strips on sky130A and the metal 1 strips near the gate pad on ihp-sg13g2 wherever they break the rule; at the 0.25 um of tap_mux and the 1.00 um of the pair nothing changes.
 
 On both kits make runs the centroid check `python3 -m hodder_lift.checks.centroid --kit KIT FILE...` on cc_pair.gds and comparator.gds. For every cell whose name starts with cc_pair it finds the gates, tells A from B by tracing each gate through the contacts and metals to the labels G1 and G2, leaves out the dummies, and asserts that the gate-area centroids of A and B coincide within one grid step of the kit in x and y and that A and B have as many fingers in each row. A file that is missing or cannot be read, a file with no pair, a pair without G1 or G2 labels, and a gate that reaches neither label fail the check.
 
-The comparator's benches are ngspice decks that make writes to build/KIT/benches (`python3 -m benches.compare --kit KIT --out DIR`). Signoff runs them on the extracted comparator at tt, slow_cold and fast_hot, and the rows are the project's own. SAMPLE runs at 10 MHz, high for 10 ns with 0.5 ns edges, CMP carries 10 fF, and IBIAS is a 0.5 uA source from VDD. The tap is driven through the ladder's Thevenin resistance at the middle code (911 kOhm on sky130A, 500 kOhm on ihp-sg13g2, without the multiplexer's switches) with the speed-up capacitor alone from TAP to VSS (300 fF and 1.0 pF), where a bench says so, and straight from a source otherwise.
+The comparator's benches are ngspice decks that make writes to build/KIT/benches (`python3 -m benches.compare --kit KIT --out DIR`). Signoff runs them on the extracted comparator at tt, slow_cold and fast_hot, and the rows are the project's own. SAMPLE runs at 10 MHz, high for 10 ns with 0.5 ns edges, CMP carries 10 fF, and IBIAS is a 0.5 uA source from VDD. The tap is driven through the ladder's Thevenin resistance at the middle code (911 kOhm on sky130A, 500 kOhm on ihp-sg13g2, without the multiplexer's switches) with the speed-up capacitor alone from TAP to VSS (300 fF and 1.0 pF), where a bench says so, and straight from a source otherwise. The kickback row holds for this source only. Through the multiplexer from the divider, as hv_pump connects TAP, the speed-up capacitor sits on T0 behind the ladder and the switches, and on sky130A the kick on TAP then fails the 0.5 mV limit. On ihp-sg13g2 the kick through the multiplexer has not been measured.
 
 | bench | what it does | row |
 |---|---|---|
@@ -185,7 +185,7 @@ In the signoff runs of both configurations made for this change (`make signoff`)
 | resolve | 1, 1, 1 | 1, 1, 1 |
 | wrong decisions from rest, not judged | 1, 0, 2 | 0, 0, 0 |
 | delay, worst of four | 2.19, 3.17, 1.87 ns | 1.06, 1.43, 0.98 ns |
-| kickback | 0.295, 0.237, 0.402 mV | 0.095, 0.033, 0.213 mV |
+| kickback, speed-up capacitor on TAP | 0.295, 0.237, 0.402 mV | 0.095, 0.033, 0.213 mV |
 | supply current, IBIAS included | 4.83, 3.96, 6.19 uA | 4.02, 3.23, 6.04 uA |
 | offset over 30 samples at tt, mean minus and plus three sigma | -10.75 and 11.28 mV | -11.95 and 9.38 mV |
 
