@@ -719,6 +719,17 @@ them from the boundaries.
      - minor
      - Both statements now say what holds.
      - README sections 3 and 3.2, signoff/pending, tests/test_mim.py
+   * - U10
+     - Builds on ihp-sg13g2 started together stopped with "the PCell library
+       SG13_dev did not load": the kit's library writes its preprocessed
+       modules to the shared temporary folder under fixed names. Three of
+       six such builds on two cores failed, as did signoff's divider_leg
+       fault build in CI.
+     - major
+     - Each KLayout host runs with a temporary folder of its own (TMPDIR),
+       and the error now carries the end of KLayout's output.
+     - tests/test_pcell_host.py, six hosts started together on the
+       product's host environment
 
 The same check found three faults of the design itself, given below in the
 same form.

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import json
-import os
 import shutil
 import subprocess
 import textwrap
@@ -12,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from hodder_lift import kits
+from hodder_lift.layout import pcells
 from hodder_lift.layout.draw import Drawing
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -92,12 +92,10 @@ DRAW = textwrap.dedent("""
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     program = shutil.which("klayout")
-    root    = os.environ.get("PDK_ROOT")
     assert program is not None, "klayout is not on PATH"
-    assert root, "PDK_ROOT is not set"
     folder = tmp_path_factory.mktemp("resistor_sg13g2")
     (folder / "draw.py").write_text(DRAW)
-    environment = dict(os.environ, KLAYOUT_PATH=str(Path(root) / KIT.NAME / KIT.PCELL_KLAYOUT_PATH))
+    environment = pcells.host_environment(KIT, folder)
     subprocess.run([program, "-zz", "-r", str(folder / "draw.py"), "-rd", f"root={ROOT}",
                     "-rd", f"out={folder / 'boxes.json'}"],
                    env=environment, capture_output=True, text=True, timeout=300, check=True)

@@ -75,17 +75,29 @@ def klayout_path(kit):
     return path
 
 
+def host_environment(kit, folder):
+    """Environment of a KLayout host that runs in folder."""
+    environment = dict(os.environ)
+    environment["KLAYOUT_PATH"] = str(klayout_path(kit))
+
+    # The SG13G2 PCell library writes each preprocessed module to the
+    # temporary folder under a fixed name and deletes it after the import,
+    # so hosts that share one folder race and lose the library
+    private = Path(folder) / "tmp"
+    private.mkdir(exist_ok=True)
+    environment["TMPDIR"] = str(private)
+    return environment
+
+
 def generate(kit, design_path, overrides):
     """Every output of the build, made by the same generators inside KLayout."""
     program = shutil.which("klayout")
     if program is None:
         raise PCellError(f"klayout is not on PATH, and the {kit.NAME} layouts need its PCells")
 
-    environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = str(klayout_path(kit))
-
     with tempfile.TemporaryDirectory(prefix="hodder_pcells_") as folder:
         folder = Path(folder)
+        environment = host_environment(kit, folder)
         request = {"kit": kit.NAME, "design": str(design_path) if design_path else None,
                    "overrides": list(overrides), "out": str(folder / "out")}
         (folder / "request.json").write_text(json.dumps(request))
@@ -98,7 +110,9 @@ def generate(kit, design_path, overrides):
 
         error = folder / "out" / "error.txt"
         if error.is_file():
-            raise PCellError(error.read_text().strip())
+            message = error.read_text().strip()
+            tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
+            raise PCellError(f"{message}\n{tail}" if tail else message)
         manifest = folder / "out" / "manifest.json"
         if result.returncode != 0 or not manifest.is_file():
             tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])

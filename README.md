@@ -36,7 +36,7 @@ The accepted kits are sky130A and ihp-sg13g2. The build stops with a one-line er
 | `<cell>.spice` | one `.subckt` named as the cell |
 | `<cell>.gds` | one top cell named as the cell |
 
-On sky130A the library draws its own devices. On ihp-sg13g2 the MOSFETs and MiM capacitors come from the kit's SG13_dev PCells, which run only inside KLayout, so the build starts `klayout -zz -r` with KLAYOUT_PATH set to `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout` and runs the same generators there. Each PCell is converted to a static cell named after the device (for example pump_stage_n_n1). A MOSFET finger under 0.30 um, or a width or length off the 10 nm grid, is refused before the PCell is called, because the kit's PCell then draws the device without contacts. The build stops with an error when PDK_ROOT is unset, when the kit's KLayout folder or the klayout program is missing, or when the PCell library does not load.
+On sky130A the library draws its own devices. On ihp-sg13g2 the MOSFETs and MiM capacitors come from the kit's SG13_dev PCells, which run only inside KLayout, so the build starts `klayout -zz -r` with KLAYOUT_PATH set to `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout` and runs the same generators there. Each such host gets a temporary folder of its own (TMPDIR), because the kit's PCell library writes its preprocessed modules there under fixed names and deletes them after the import; two builds that shared one folder lost the library in one of them. Each PCell is converted to a static cell named after the device (for example pump_stage_n_n1). A MOSFET finger under 0.30 um, or a width or length off the 10 nm grid, is refused before the PCell is called, because the kit's PCell then draws the device without contacts. The build stops with an error when PDK_ROOT is unset, when the kit's KLayout folder or the klayout program is missing, or when the PCell library does not load.
 
 ### 2.1 Layout checks
 
