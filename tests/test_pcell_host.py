@@ -34,7 +34,7 @@ def test_environment_gives_each_host_its_own_temporary_folder(tmp_path):
 
 def test_hosts_started_together_all_load_the_library(tmp_path):
     """The kit's library writes fixed names in the temporary folder; with one
-    shared folder, three of six hosts started together lost it on two cores."""
+    shared folder, four of six hosts started together lost it on two cores."""
     program = shutil.which("klayout")
     assert program is not None, "klayout is not on PATH"
     (tmp_path / "probe.py").write_text(PROBE)
@@ -51,7 +51,8 @@ def test_hosts_started_together_all_load_the_library(tmp_path):
         try:
             output, _ = process.communicate(timeout=300)
         except subprocess.TimeoutExpired:
-            process.kill()
+            for each in started:
+                each.kill()
             pytest.fail("a KLayout host did not end in 300 s")
         printed.append(output)
 

@@ -108,14 +108,13 @@ def generate(kit, design_path, overrides):
         except subprocess.TimeoutExpired:
             raise PCellError(f"klayout did not finish the {kit.NAME} layouts in {HOST_TIMEOUT} s") from None
 
+        tail  = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
         error = folder / "out" / "error.txt"
         if error.is_file():
             message = error.read_text().strip()
-            tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
             raise PCellError(f"{message}\n{tail}" if tail else message)
         manifest = folder / "out" / "manifest.json"
         if result.returncode != 0 or not manifest.is_file():
-            tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
             raise PCellError(f"klayout ended with exit {result.returncode} and no outputs:\n{tail}")
 
         outputs = {}
